@@ -1,0 +1,21 @@
+* cedwake start-up from a supply ramp with en tied high
+
+.include ../spice/cedwake.spice
+
+* Every node starts at 0 V, x0 and x1 included, so no reset has armed either thyristor
+vdd vdd 0 pwl(0 0 1m {vdd})
+ren vdd en 10k
+vrange range_drive 0 0
+rrange range_drive range 10k
+
+xdut vdd 0 en range osc cedwake
+cload osc 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(osc)
+tran 5n 1.3m uic
+wrdata powerup.txt v(vdd) v(en) v(osc)
+.endc
+.end

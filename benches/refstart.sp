@@ -1,0 +1,40 @@
+* cedwake reference start-up
+
+* en case: supply up in 10 ns, en driven high at 5 us
+* ramp case: supply ramped over 1 ms, en tied to it
+.param ramp=10n tie=1e12 drive=10k
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
+ren en_drive en {drive}
+rtie vdd en {tie}
+
+* Phase 0 steered, both outputs held mid-ramp
+rs0n 0 s0n 10k
+rs1n vdd s1n 10k
+vout vc0 0 0.3
+vout1 vc1 0 0.3
+
+xiref vdd 0 en pb pc cw_iref
+xmirror vdd 0 pb pc s0n s1n vc0 vc1 cw_mirror
+cw_en en 0 5f
+cw_pb pb 0 5f
+cw_pc pc 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) i(vout)
+tran 5n 200u
+wrdata refstart_en.txt v(vdd) v(en) i(vout)
+destroy all
+
+alterparam ramp=1m
+alterparam tie=10k
+alterparam drive=1e12
+reset
+save v(vdd) v(en) i(vout)
+tran 5n 1.3m
+wrdata refstart_ramp.txt v(vdd) v(en) i(vout)
+.endc
+.end

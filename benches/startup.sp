@@ -1,0 +1,22 @@
+* cedwake start-up from enable
+
+.include ../spice/cedwake.spice
+
+* Supply and drivers
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
+ren en_drive en 10k
+vrange range_drive 0 0
+rrange range_drive range 10k
+
+xdut vdd 0 en range osc cedwake
+cload osc 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(osc)
+tran 5n 400u
+wrdata startup.txt v(vdd) v(en) v(osc)
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed by reading it against the specification before any design work, and the faults below were
+fixed in the plan. A second reading of the plan added three more cases (13 to 15). Each row names the test or run
+that covers it in this project. "Not yet built" names the part that will bring the test, and the part stands in
+``signoff/pending`` until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - With the lower trigger of the slow low-range ramp and a fixed decision time, 2.5 pF of range capacitor gives
+       a ratio of about 6.1 to 6.8, below the 6.8 minimum.
+     - high
+     - The range capacitor is built from whole MIM units and its count is set from a tt run of the freq bench for a
+       ratio of 8.0.
+     - freq at every corner (row ratio). The cw_core decision at both slews is not yet built (model and drawn core).
+   * - 2
+     - The PMOS diode of the reference stands on M2 above Vgs(M1). At ss_cold the stack needs 1.5 to 1.7 V of a
+       1.6 V supply, so M2 falls into triode and the current follows the supply.
+     - high
+     - Wide diode (W/L 27) and M1 in weak inversion. At ss_cold the stack is 1.35 V plus the margin of M2.
+     - refstart and startup at ss_cold, supply at tt (1.6 V point). The saturation margins of M2 and the mirror
+       devices are printed by the refstart bench.
+   * - 3
+     - A qualifier that counts edges from en releases clk_out after about 11 clean cycles, and a clear clocked by
+       osc never happens while en is low.
+     - high
+     - Asynchronous clear on en low, released through two osc flops, K discarded edges and then 16 counted.
+     - Not yet built (qualifier). The startup bench already prints the edges before settling (settle_edges).
+   * - 4
+     - The supply-ramp case of refstart had no time origin and could pass with a dead start-up branch.
+     - high
+     - Timed from the moment vdd reaches its final value, clipped at zero, and no value if the current never
+       stays within 5%.
+     - refstart at every corner, and the measurement tests with a ramp case timed from the ramp end and a current
+       that never starts.
+   * - 5
+     - The qualifier's standby leakage is in no row, and ten flops at ff and 70 C exceed 5 nA on their own.
+     - high
+     - The powerdown row holds the macro's supply. The datasheet states the qualifier's leakage beside it.
+     - Not yet built (qualifier flow and datasheet standby table).
+   * - 6
+     - The period left out about 50 fF of node parasitics, so tt ran at 123 to 134 kHz and ss_cold below the
+       110 kHz stretch floor.
+     - medium
+     - The fixed MIM is sized with the Mn gate, junctions and wire loads counted, and tt is centred near 141 kHz.
+     - freq at ss_cold and ff_hot (row f_high, stretch). The extracted run is not yet built (drawn core).
+   * - 7
+     - The phase-change order was open, so the mirror output could float or dump charge into the next ramp.
+     - medium
+     - The drivers reset the fired phase first, then close the new switch, then open the old one, and last
+       release the new phase, all from the one latch output and its delayed copies.
+     - startup at ss_cold and ff_hot, supply at tt.
+   * - 8
+     - The decision term grows with temperature in the same direction as the resistor, which exceeds 12% unless
+       the tracking term is negative.
+     - medium
+     - M1's current density is chosen near that of the thyristor NMOS at firing.
+     - drift at tt in both ranges. The cw_core decision at 0 and 70 C is not yet built (model).
+   * - 9
+     - Figures that pass by sign or truncation: a negative supply current, a signed model error, an oscillator
+       that stops before the end of the run.
+     - medium
+     - powerdown and power average the delivered current and give no value if it is negative. The period script
+       needs a full-swing edge within two periods of the end of the run.
+     - Measurement tests with a reversed current and a stopped waveform. The model error is not yet built (model).
+   * - 10
+     - About 170 fF switches each period and the thyristor fights its reset, so the power budget was low.
+     - medium
+     - Switched capacitance counted node by node, and the reset overlap bounded.
+     - power at tt, with the supply current split by block.
+   * - 11
+     - The mismatch samples and the faults make the sign-off run about 50 CPU-minutes, not 30.
+     - medium
+     - Faults aim at short benches and the benches run in parallel.
+     - The whole sign-off run in CI, timed.
+   * - 12
+     - The crossing list named ff at 0 C instead of fast and hot at low supply.
+     - medium
+     - Crossings are ss at 0 C at both supply ends, ff at 70 C and 1.6 V, sf and fs, and passives against
+       transistors.
+     - Not yet built (the crossing runs come before the corners are closed).
+   * - 13
+     - With en tied high while the supply ramps, both thyristors can wake fired. Drivers taken from both outputs
+       of a NOR latch then hold neither phase in reset, and the oscillator never starts.
+     - high
+     - Every driver is taken from the one latch output and its delayed copies, so one phase is always in reset.
+     - powerup bench at every corner (row powerup): a 1 ms supply ramp with en tied high and every node from 0 V
+       must give settled oscillation.
+   * - 14
+     - With en tied high at power-up, the qualifier is never cleared and can release clk_out before 16 clean
+       cycles.
+     - high
+     - The qualifier gets a power-on reset input, and it is cleared while that is active or en is low.
+     - Not yet built (qualifier). Its bench must start with en high from time zero.
+   * - 15
+     - Rows required on the extracted core can pass on a schematic core without its wire loads, and the layout's
+       wiring moves the ratio.
+     - high
+     - startup, freq, drift, supply and model simulate the extracted cw_core, built in the same run. power,
+       powerdown and mc keep the estimated loads of the schematic.
+     - Not yet built (drawn core).

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+# Oscillator waveform measurements
+import argparse
+import math
+import os
+import re
+import sys
+
+SETTLE_TOLERANCE = 0.05
+SETTLED_PERIODS = 5
+LOW_FRACTION = 0.1
+HIGH_FRACTION = 0.9
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wave(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such waveform")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty waveform")
+    names = lines[0]
+    if names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header must start with 'time' and name each column once")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unparsed line") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns["time"]
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def column(wave, name):
+    if name not in wave:
+        raise MeasureError(f"waveform has no column {name}")
+    return wave[name]
+
+
+def zero_crossing(time, index, before, after):
+    """Time at which a quantity going from before to after, between samples index-1 and index, is zero."""
+    t0, t1 = time[index - 1], time[index]
+    if after == before:
+        return t1
+    return t0 + (0.0 - before) * (t1 - t0) / (after - before)
+
+
+def full_swing_edges(wave, signal="v(osc)"):
+    """Rising and falling mid-supply crossings of transitions that go rail to rail.
+
+    A transition counts only where the signal left the bottom tenth of the supply and
+    reached the top tenth (or the reverse); its time is the last mid-supply crossing.
+    """
+    time = wave["time"]
+    values = column(wave, signal)
+    supply = column(wave, "v(vdd)")
+    rising, falling = [], []
+    state = None
+    last_up = last_down = None
+    for index in range(len(time)):
+        level, value = supply[index], values[index]
+        if index > 0:
+            before = values[index - 1] - 0.5 * supply[index - 1]
+            after = value - 0.5 * level
+            if before < 0 <= after:
+                last_up = zero_crossing(time, index, before, after)
+            elif before >= 0 > after:
+                last_down = zero_crossing(time, index, before, after)
+        if value <= LOW_FRACTION * level:
+            if state == "high" and last_down is not None:
+                falling.append(last_down)
+            state = "low"
+        elif value >= HIGH_FRACTION * level:
+            if state == "low" and last_up is not None:
+                rising.append(last_up)
+            state = "high"
+    return rising, falling
+
+
+def first_crossing(wave, signal, fraction, falling=False):
+    """First crossing of a fraction of the supply, upward unless falling."""
+    time = wave["time"]
+    values = column(wave, signal)
+    supply = column(wave, "v(vdd)")
+    sign = -1.0 if falling else 1.0
+    for index in range(1, len(time)):
+        before = sign * (values[index - 1] - fraction * supply[index - 1])
+        now = sign * (values[index] - fraction * supply[index])
+        if before < 0 <= now:
+            return zero_crossing(time, index, before, now)
+    way = "falls" if falling else "rises"
+    raise MeasureError(f"{signal} never {way} through {fraction:g} of the supply")
+
+
+def supply_up_time(wave):
+    """Time at which vdd first reaches its final value (within 0.1%)."""
+    time = wave["time"]
+    supply = column(wave, "v(vdd)")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError("supply never comes up")
+    for index, value in enumerate(supply):
+        if value >= final * (1 - 1e-3):
+            return time[index]
+    raise MeasureError("supply never reaches its final value")
+
+
+def settle(edges, start, end):
+    """Settling of a series of rising edges after start, up to the end of the window."""
+    edges = [edge for edge in edges if start < edge <= end]
+    periods = [later - earlier for earlier, later in zip(edges, edges[1:])]
+    if len(periods) < SETTLED_PERIODS:
+        raise MeasureError(f"only {len(periods)} full-swing periods, {SETTLED_PERIODS} needed")
+    settled = sum(periods[-SETTLED_PERIODS:]) / SETTLED_PERIODS
+    if edges[-1] < end - 2 * settled:
+        raise MeasureError("oscillation stops before the end of the run")
+    first = len(periods)
+    for index in range(len(periods) - 1, -1, -1):
+        if abs(periods[index] - settled) > SETTLE_TOLERANCE * settled:
+            break
+        first = index
+    if first == len(periods):
+        raise MeasureError("the last period is off the settled period")
+    return {
+        "period": settled,
+        "t_settle": max(edges[first] - start, 0.0),
+        "clean_cycles": len(periods) - first,
+        "settle_edges": first,
+    }
+
+
+def mean_between(time, values, start, end):
+    """Time-weighted mean of a sampled signal over [start, end]."""
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start:g} to {end:g} s lies outside the run")
+    area = 0.0
+    for index in range(1, len(time)):
+        t0, t1 = max(time[index - 1], start), min(time[index], end)
+        if t1 <= t0:
+            continue
+        v0 = interpolate(time, values, index, t0)
+        v1 = interpolate(time, values, index, t1)
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (end - start)
+
+
+def interpolate(time, values, index, at):
+    t0, t1 = time[index - 1], time[index]
+    if t1 == t0:
+        return values[index]
+    return values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+
+
+def supply_current(wave):
+    """Current delivered by the supplies: the sum of every i() column, sign turned."""
+    names = [name for name in wave if name.startswith("i(")]
+    if not names:
+        raise MeasureError("waveform has no supply current column")
+    return names, [-sum(wave[name][index] for name in names) for index in range(len(wave["time"]))]
+
+
+# ---- measurements ----
+
+def measure_startup(wave, origin="en"):
+    time = wave["time"]
+    if origin == "en":
+        start = first_crossing(wave, "v(en)", 0.5)
+    else:
+        start = supply_up_time(wave)
+    rising, _ = full_swing_edges(wave)
+    result = settle(rising, start, time[-1])
+    return {
+        "t_settle_us": result["t_settle"] * 1e6,
+        "clean_cycles": result["clean_cycles"],
+        "f_khz": 1e-3 / result["period"],
+        "settle_edges": result["settle_edges"],
+    }
+
+
+def range_windows(wave):
+    """High-range window up to the range change, low-range window after it."""
+    time = wave["time"]
+    change = first_crossing(wave, "v(range)", 0.5)
+    start = first_crossing(wave, "v(en)", 0.5)
+    return (start, change), (change, time[-1])
+
+
+def measure_freq(wave):
+    rising, _ = full_swing_edges(wave)
+    high, low = range_windows(wave)
+    period_high = settle(rising, *high)["period"]
+    period_low = settle(rising, *low)["period"]
+    return {
+        "f_high_khz": 1e-3 / period_high,
+        "f_low_khz": 1e-3 / period_low,
+        "ratio": period_low / period_high,
+    }
+
+
+def measure_sweep(points, reference):
+    """Peak-to-peak frequency over a sweep, as a share of the reference point."""
+    if reference not in points:
+        raise MeasureError(f"no sweep point at the reference {reference:g}")
+    result = {}
+    for key in ("high", "low"):
+        values = {point: figures[f"f_{key}_khz"] for point, figures in points.items()}
+        spread = max(values.values()) - min(values.values())
+        result[f"{key}_pct"] = 100.0 * spread / values[reference]
+    return result
+
+
+def measure_power(wave, periods=10):
+    time = wave["time"]
+    rising, _ = full_swing_edges(wave)
+    start = first_crossing(wave, "v(en)", 0.5)
+    settle(rising, start, time[-1])
+    edges = [edge for edge in rising if edge > start]
+    if len(edges) < periods + 1:
+        raise MeasureError(f"only {len(edges) - 1} periods to average, {periods} needed")
+    window = (edges[-periods - 1], edges[-1])
+    names, current = supply_current(wave)
+    mean = mean_between(time, current, *window)
+    if mean <= 0:
+        raise MeasureError("mean supply current is not positive: the supply sinks current")
+    supply = mean_between(time, column(wave, "v(vdd)"), *window)
+    result = {"p_uw": mean * supply * 1e6, "i_na": mean * 1e9}
+    if len(names) > 1:
+        for name in names:
+            result[f"i_{name[2:-1]}_na"] = -mean_between(time, wave[name], *window) * 1e9
+    return result
+
+
+def measure_powerdown(wave, begin=60e-6, end=100e-6):
+    time = wave["time"]
+    fall = first_crossing(wave, "v(en)", 0.5, falling=True)
+    _, current = supply_current(wave)
+    mean = mean_between(time, current, fall + begin, fall + end)
+    if mean <= 0:
+        raise MeasureError("mean supply current is not positive: the supply sinks current")
+    return {"i_na": mean * 1e9}
+
+
+def reference_settle(wave, start, final, signal):
+    """Time after start from which the current stays within 5% of final."""
+    time = wave["time"]
+    current = column(wave, signal)
+    band = SETTLE_TOLERANCE * abs(final)
+    if abs(current[-1] - final) > band:
+        raise MeasureError("the reference current never settles within 5%")
+    for index in range(len(time) - 1, -1, -1):
+        excess = abs(current[index] - final) - band
+        if excess > 0:
+            after = abs(current[index + 1] - final) - band
+            entry = zero_crossing(time, index + 1, excess, after)
+            return max(entry - start, 0.0)
+    return 0.0
+
+
+def tail_mean(wave, signal, share=0.1):
+    time = wave["time"]
+    start = time[-1] - share * (time[-1] - time[0])
+    return mean_between(time, column(wave, signal), start, time[-1])
+
+
+def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
+    start_en = first_crossing(en_wave, "v(en)", 0.5)
+    final = tail_mean(en_wave, signal)
+    # Judge the current off over the second half of the wait, after the supply's own transient
+    before = mean_between(en_wave["time"], column(en_wave, signal), 0.5 * start_en, start_en)
+    if final <= 0 or abs(before) > SETTLE_TOLERANCE * final:
+        raise MeasureError("en does not start the reference current")
+    start_ramp = supply_up_time(ramp_wave)
+    final_ramp = tail_mean(ramp_wave, signal)
+    if abs(final_ramp - final) > SETTLE_TOLERANCE * final:
+        raise MeasureError("the supply ramp leaves the reference at another current")
+    en_time = reference_settle(en_wave, start_en, final, signal)
+    ramp_time = reference_settle(ramp_wave, start_ramp, final_ramp, signal)
+    return {
+        "en_us": en_time * 1e6,
+        "ramp_us": ramp_time * 1e6,
+        "t_us": max(en_time, ramp_time) * 1e6,
+        "i_na": final * 1e9,
+    }
+
+
+# ---- command line ----
+
+def sweep_points(paths):
+    points = {}
+    for path in paths:
+        match = re.search(r"_([-+0-9.]+)\.txt$", os.path.basename(path))
+        if not match:
+            raise MeasureError(f"{path}: name must end in _VALUE.txt")
+        points[float(match.group(1))] = measure_freq(read_wave(path))
+    return points
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Measure cedwake waveforms written by wrdata.")
+    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart"]
+    parser.add_argument("kind", choices=kinds)
+    parser.add_argument("waves", nargs="+", help="waveform files, relative to --dir")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--reference", type=float, help="sweep point that the spread is taken of")
+    arguments = parser.parse_args(argv)
+    paths = [os.path.join(arguments.dir, wave) for wave in arguments.waves]
+    try:
+        if arguments.kind in ("startup", "powerup"):
+            origin = "en" if arguments.kind == "startup" else "supply"
+            figures = measure_startup(read_wave(paths[0]), origin)
+        elif arguments.kind == "high":
+            figures = {"f_high_khz": measure_startup(read_wave(paths[0]))["f_khz"]}
+        elif arguments.kind == "freq":
+            figures = measure_freq(read_wave(paths[0]))
+        elif arguments.kind == "sweep":
+            if arguments.reference is None:
+                raise MeasureError("sweep needs --reference")
+            points = sweep_points(paths)
+            figures = measure_sweep(points, arguments.reference)
+            for point, values in sorted(points.items()):
+                tag = f"{point:g}".replace(".", "p").replace("-", "m")
+                figures[f"f_high_{tag}_khz"] = values["f_high_khz"]
+                figures[f"f_low_{tag}_khz"] = values["f_low_khz"]
+        elif arguments.kind == "power":
+            figures = measure_power(read_wave(paths[0]))
+        elif arguments.kind == "powerdown":
+            figures = measure_powerdown(read_wave(paths[0]))
+        else:
+            if len(paths) != 2:
+                raise MeasureError("refstart needs the en waveform and the supply-ramp waveform")
+            figures = measure_refstart(read_wave(paths[0]), read_wave(paths[1]))
+    except MeasureError as error:
+        print(f"measure {arguments.kind}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,282 @@
+# Tests of the waveform measurements
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+VDD = 1.8
+EDGE = 5e-9
+
+
+def square(periods, start, high_share=0.5, vdd=VDD):
+    """Corner points of a rail-to-rail clock whose rising edges start at start."""
+    points = [(0.0, 0.0)]
+    now = start
+    for period in periods:
+        high = high_share * period
+        points += [(now, 0.0), (now + EDGE, vdd), (now + high, vdd), (now + high + EDGE, 0.0)]
+        now += period
+    return points, now
+
+
+def step(at, low=0.0, high=VDD):
+    return [(0.0, low), (at, low), (at + EDGE, high)]
+
+
+def sample(points, time):
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def write(path, end, signals):
+    """Write a wrdata-style file sampled at every corner of every signal."""
+    times = sorted({0.0, end, *(t for points in signals.values() for t, _ in points if t <= end)})
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time", *signals]) + "\n")
+        for time in times:
+            row = [time] + [sample(points, time) for points in signals.values()]
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return str(path)
+
+
+def constant(value):
+    return [(0.0, value)]
+
+
+def startup_wave(tmp_path, periods, end, en_at=5e-6, high_share=0.5, name="startup.txt"):
+    osc, _ = square(periods, en_at + 20e-6, high_share)
+    return write(tmp_path / name, end, {"v(vdd)": constant(VDD), "v(en)": step(en_at), "v(osc)": osc})
+
+
+# ---- startup ----
+
+def test_startup_settles_at_known_edge(tmp_path):
+    print("startup: three long periods, then 7 us")
+    periods = [10e-6, 9e-6, 8e-6] + [7e-6] * 20
+    path = startup_wave(tmp_path, periods, end=5e-6 + 20e-6 + sum(periods) + 1e-6)
+    figures = measure.measure_startup(measure.read_wave(path))
+    first_settled = 5e-6 + 20e-6 + 27e-6 + EDGE / 2
+    assert figures["t_settle_us"] == pytest.approx((first_settled - 5e-6 - EDGE / 2) * 1e6, abs=1e-3)
+    assert figures["clean_cycles"] == 19
+    assert figures["f_khz"] == pytest.approx(1e3 / 7, rel=1e-4)
+    assert figures["settle_edges"] == 3
+
+
+def test_startup_uses_rising_edges(tmp_path):
+    print("startup: a short high time must not move the settling edge")
+    periods = [12e-6] + [7e-6] * 12
+    path = startup_wave(tmp_path, periods, end=26e-6 + sum(periods), high_share=0.2)
+    figures = measure.measure_startup(measure.read_wave(path))
+    assert figures["t_settle_us"] == pytest.approx(20 + 12, abs=1e-3)
+
+
+def test_startup_five_percent_boundary(tmp_path):
+    print("startup: 4.9% in, 5.1% out")
+    inside = [7e-6 * 1.049] + [7e-6] * 10
+    outside = [7e-6 * 1.051] + [7e-6] * 10
+    wave_in = startup_wave(tmp_path, inside, 26e-6 + sum(inside), name="a.txt")
+    wave_out = startup_wave(tmp_path, outside, 26e-6 + sum(outside), name="b.txt")
+    fig_in = measure.measure_startup(measure.read_wave(wave_in))
+    fig_out = measure.measure_startup(measure.read_wave(wave_out))
+    assert fig_in["clean_cycles"] == 10
+    assert fig_out["clean_cycles"] == 9
+
+
+def test_startup_rejects_stopped_oscillation(tmp_path):
+    print("startup: oscillation that stops at 250 us of 400 us")
+    periods = [7e-6] * 32
+    path = startup_wave(tmp_path, periods, end=400e-6)
+    with pytest.raises(measure.MeasureError, match="stops"):
+        measure.measure_startup(measure.read_wave(path))
+
+
+def test_startup_rejects_half_swing(tmp_path):
+    print("startup: a clock that never reaches the rails has no edges")
+    osc, _ = square([7e-6] * 20, 25e-6, vdd=1.0)
+    path = write(tmp_path / "half.txt", 170e-6, {"v(vdd)": constant(VDD), "v(en)": step(5e-6), "v(osc)": osc})
+    with pytest.raises(measure.MeasureError, match="full-swing"):
+        measure.measure_startup(measure.read_wave(path))
+
+
+def test_powerup_timed_from_supply(tmp_path):
+    print("powerup: timed from the end of a 1 ms ramp")
+    periods = [7e-6] * 30
+    osc, _ = square(periods, 1.01e-3)
+    supply = [(0.0, 0.0), (1e-3, VDD)]
+    path = write(tmp_path / "ramp.txt", 1.01e-3 + sum(periods), {"v(vdd)": supply, "v(en)": supply, "v(osc)": osc})
+    figures = measure.measure_startup(measure.read_wave(path), origin="supply")
+    assert figures["t_settle_us"] == pytest.approx(10, abs=1e-2)
+    assert figures["clean_cycles"] == 29
+
+
+# ---- frequency and sweeps ----
+
+def freq_wave(tmp_path, high_period, low_period, name="freq.txt"):
+    change = 150e-6
+    high_count = int((change - 25e-6) // high_period)
+    osc, now = square([high_period] * high_count, 25e-6)
+    tail, end = square([low_period] * 8, now)
+    osc += tail[1:]
+    signals = {"v(vdd)": constant(VDD), "v(en)": step(5e-6), "v(range)": step(now - 1e-6), "v(osc)": osc}
+    return write(tmp_path / name, end, signals)
+
+
+def test_freq_both_ranges(tmp_path):
+    print("freq: 7.1 us high range, 57 us low range")
+    figures = measure.measure_freq(measure.read_wave(freq_wave(tmp_path, 7.1e-6, 57e-6)))
+    assert figures["f_high_khz"] == pytest.approx(1e3 / 7.1, rel=1e-4)
+    assert figures["f_low_khz"] == pytest.approx(1e3 / 57, rel=1e-4)
+    assert figures["ratio"] == pytest.approx(57 / 7.1, rel=1e-4)
+
+
+def test_sweep_spread_in_both_orders():
+    print("sweep: spread of unequal points, largest first and last")
+    rising = {0.0: {"f_high_khz": 130.0, "f_low_khz": 16.0}, 25.0: {"f_high_khz": 140.0, "f_low_khz": 17.0},
+              70.0: {"f_high_khz": 150.0, "f_low_khz": 17.5}}
+    falling = {0.0: {"f_high_khz": 150.0, "f_low_khz": 17.5}, 25.0: {"f_high_khz": 140.0, "f_low_khz": 17.0},
+               70.0: {"f_high_khz": 130.0, "f_low_khz": 16.0}}
+    for points in (rising, falling):
+        figures = measure.measure_sweep(points, 25.0)
+        assert figures["high_pct"] == pytest.approx(100 * 20 / 140)
+        assert figures["low_pct"] == pytest.approx(100 * 1.5 / 17)
+
+
+def test_sweep_needs_reference():
+    with pytest.raises(measure.MeasureError, match="reference"):
+        measure.measure_sweep({0.0: {"f_high_khz": 1, "f_low_khz": 1}}, 25.0)
+
+
+# ---- supply current ----
+
+def power_wave(tmp_path, current, name="power.txt"):
+    periods = [7e-6] * 20
+    osc, end = square(periods, 25e-6)
+    signals = {"v(vdd)": constant(VDD), "v(en)": step(5e-6), "v(osc)": osc, "i(vdd)": constant(current)}
+    return write(tmp_path / name, end + 1e-6, signals)
+
+
+def test_power_known_current(tmp_path):
+    print("power: 300 nA from 1.8 V")
+    figures = measure.measure_power(measure.read_wave(power_wave(tmp_path, -300e-9)))
+    assert figures["p_uw"] == pytest.approx(0.54, rel=1e-6)
+
+
+def test_power_rejects_reversed_current(tmp_path):
+    print("power: a supply that sinks current has no value")
+    with pytest.raises(measure.MeasureError, match="sinks"):
+        measure.measure_power(measure.read_wave(power_wave(tmp_path, 300e-9)))
+
+
+def powerdown_wave(tmp_path, sign):
+    fall = 50e-6
+    current = [(0.0, sign * 300e-9), (fall + 20e-6, sign * 300e-9), (fall + 20e-6 + EDGE, sign * 2e-9)]
+    en = [(0.0, 0.0), (5e-6, 0.0), (5e-6 + EDGE, VDD), (fall, VDD), (fall + EDGE, 0.0)]
+    return write(tmp_path / "pd.txt", fall + 120e-6, {"v(vdd)": constant(VDD), "v(en)": en, "i(vdd)": current})
+
+
+def test_powerdown_window(tmp_path):
+    print("powerdown: mean from 60 to 100 us after en falls")
+    figures = measure.measure_powerdown(measure.read_wave(powerdown_wave(tmp_path, -1)))
+    assert figures["i_na"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_powerdown_rejects_reversed_current(tmp_path):
+    with pytest.raises(measure.MeasureError, match="sinks"):
+        measure.measure_powerdown(measure.read_wave(powerdown_wave(tmp_path, 1)))
+
+
+# ---- reference start-up ----
+
+def reference_wave(tmp_path, name, start, settle, final=50e-9, end=None, ramp=False):
+    """Current that is zero before start and reaches final at start + settle, tailing inside 1%."""
+    points = [(0.0, 0.0), (start, 0.0), (start + settle, 0.96 * final), (start + settle + 1e-6, final)]
+    end = end or start + settle + 200e-6
+    supply = [(0.0, 0.0), (1e-3, VDD)] if ramp else constant(VDD)
+    en = supply if ramp else step(start)
+    return write(tmp_path / name, end, {"v(vdd)": supply, "v(en)": en, "i(vout)": points})
+
+
+def test_refstart_ramp_timed_from_ramp_end(tmp_path):
+    print("refstart: en case 40 us, ramp case 30 us after the ramp")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    figures = measure.measure_refstart(en_wave, ramp_wave)
+    band_entry = 0.95 / 0.96
+    assert figures["en_us"] == pytest.approx(40 * band_entry, rel=1e-3)
+    assert figures["ramp_us"] == pytest.approx(30 * band_entry, rel=1e-3)
+    assert figures["t_us"] == pytest.approx(40 * band_entry, rel=1e-3)
+
+
+def test_refstart_worst_in_both_orders(tmp_path):
+    print("refstart: the later case wins whichever it is")
+    en_fast = measure.read_wave(reference_wave(tmp_path, "en1.txt", 10e-6, 20e-6))
+    en_slow = measure.read_wave(reference_wave(tmp_path, "en2.txt", 10e-6, 80e-6))
+    ramp_fast = measure.read_wave(reference_wave(tmp_path, "r1.txt", 1e-3, 20e-6, ramp=True))
+    ramp_slow = measure.read_wave(reference_wave(tmp_path, "r2.txt", 1e-3, 80e-6, ramp=True))
+    assert measure.measure_refstart(en_slow, ramp_fast)["t_us"] == pytest.approx(80 * 0.95 / 0.96, rel=1e-3)
+    assert measure.measure_refstart(en_fast, ramp_slow)["t_us"] == pytest.approx(80 * 0.95 / 0.96, rel=1e-3)
+
+
+def test_refstart_clips_at_zero(tmp_path):
+    print("refstart: a reference that settles during the ramp gives zero")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 0.5e-3, 30e-6, ramp=True, end=1.2e-3))
+    assert measure.measure_refstart(en_wave, ramp_wave)["ramp_us"] == 0.0
+
+
+def test_refstart_rejects_current_that_never_starts(tmp_path):
+    print("refstart: the ramp case never starts")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    dead = write(tmp_path / "dead.txt", 1.3e-3, {"v(vdd)": [(0.0, 0.0), (1e-3, VDD)],
+                                                 "v(en)": [(0.0, 0.0), (1e-3, VDD)], "i(vout)": constant(1e-12)})
+    with pytest.raises(measure.MeasureError):
+        measure.measure_refstart(en_wave, measure.read_wave(dead))
+    with pytest.raises(measure.MeasureError):
+        measure.measure_refstart(measure.read_wave(dead), measure.read_wave(dead))
+
+
+# ---- bad input ----
+
+@pytest.mark.parametrize("case", ["garbled_header.txt", "unparsed_line.txt", "ragged_row.txt", "empty.txt",
+                                  "time_backwards.txt"])
+def test_bad_input_fails(case):
+    print(f"bad input: {case}")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wave(os.path.join(CASES, case))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such"):
+        measure.read_wave(str(tmp_path / "absent.txt"))
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "noosc.txt", 1e-4, {"v(vdd)": constant(VDD), "v(en)": step(5e-6)})
+    with pytest.raises(measure.MeasureError, match="v\\(osc\\)"):
+        measure.measure_startup(measure.read_wave(path))
+
+
+def test_command_line_fails_on_bad_input(tmp_path, capsys):
+    print("command line: exit 1 and no figure on a garbled file")
+    code = measure.main(["startup", "garbled_header.txt", "--dir", CASES])
+    output = capsys.readouterr()
+    assert code == 1
+    assert " = " not in output.out
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    periods = [7e-6] * 12
+    startup_wave(tmp_path, periods, end=30e-6 + sum(periods))
+    assert measure.main(["startup", "startup.txt", "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines)
+    assert math.isclose(float(figures["f_khz"]), 1e3 / 7, rel_tol=1e-4)
