@@ -22,6 +22,7 @@ bench:
 test: test-scripts signoff pending
 
 test-scripts:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -v tests
 
 signoff:

@@ -1,15 +1,6 @@
 * cedwake high-range frequency, one mismatch sample
 
-.include ../spice/cedwake.spice
-
-vdd vdd 0 {vdd}
-ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
-ren en_drive en 10k
-vrange range_drive 0 0
-rrange range_drive range 10k
-
-xdut vdd 0 en range osc cedwake
-cload osc 0 20f
+.include high_range.inc
 
 .control
 set wr_singlescale

@@ -27,6 +27,15 @@ set wr_vecnames
 save v(vdd) v(en) i(vout)
 tran 5n 200u
 wrdata refstart_en.txt v(vdd) v(en) i(vout)
+
+* Print saturation margins at the end of the run
+let m2_margin_mv = 1000 * (abs(@m.xiref.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xiref.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
+let diode_margin_mv = 1000 * (abs(@m.xiref.xpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xiref.xpa.msky130_fd_pr__pfet_01v8[vdsat]))
+let mirror_margin_mv = 1000 * (abs(@m.xiref.xpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xiref.xpb.msky130_fd_pr__pfet_01v8[vdsat]))
+let copy_margin_mv = 1000 * (abs(@m.xmirror.xp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmirror.xp.msky130_fd_pr__pfet_01v8[vdsat]))
+let cascode_margin_mv = 1000 * (abs(@m.xiref.xcb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xiref.xcb.msky130_fd_pr__pfet_01v8[vdsat]))
+let copy_cascode_margin_mv = 1000 * (abs(@m.xmirror.xc.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xmirror.xc.msky130_fd_pr__pfet_01v8[vdsat]))
+print m2_margin_mv diode_margin_mv mirror_margin_mv copy_margin_mv cascode_margin_mv copy_cascode_margin_mv
 destroy all
 
 alterparam ramp=1m

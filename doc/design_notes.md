@@ -1,0 +1,66 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix that went into the cells or benches.
+
+## Reference (cw_iref, cw_mirror)
+
+**Supply currents ring under the trapezoidal method.** The current through the 0.3 V load of the refstart bench
+rang by about 6% for tens of microseconds while every node voltage was steady, so the 5% settling time read 25 us
+instead of 10 us. The cause is the trapezoidal integrator on the stiff loop. Every bench now runs with
+`method=gear` (set once in the sign-off configuration).
+
+**A hard start-up kick collapses the loop.** A W/L 1 device pulling pb and pc straight to vss drove M1's gate to
+0.73 V, far past its final 0.43 V. The loop then fell back toward zero current and restarted slowly (31 us at tt,
+and no start for 200 us at ff_hot). The kick now pulls pb only toward M2's gate (node b), which bounds how far pb
+can fall, and pulls pc to vss.
+
+**A weak discharge of the start-up node leaves the kick on.** With the node discharged by a W/L 0.1 device, M2
+conducted in reverse at ss and held M1's gate at 0.36 V while the kick drew 27 uA. The discharge device is W/L 10.
+
+**A diode-stack start-up alone leaves the cascodes off.** A continuous stack kept pc high, and the reference took
+170 us at tt and never started at ss. The stack stays only as the guard against a collapse after the kick.
+
+**The kit's pfet_01v8 has no usable bin at W 0.42 and L 20 at ss.** The model stops with "Pclm not positive". The
+cascode bias devices use W 1.
+
+**The tt frequency came out at 171 kHz.** The cell's own parasitics on vck are about 8 fF, not the 40 fF assumed,
+and Vgs(M1) is only 0.43 V. The resistor was lengthened from ten segments of 865 um to ten of 1049 um (about
+10.5 Mohm, 41 nA), which centres the high range at 141.2 kHz.
+
+## Thyristor core (cw_core)
+
+**The output inverter draws shunt current while x falls.** An inverter NMOS of 0.42/0.5 drew 0.5 to 1 uA while x0
+sat between 0.65 and 0.9 V. The NMOS is now 0.42/0.15, which loads x0 less and moves the switching point, and the
+high-range charge per firing fell from 128 to 97 fC. In the low range x0 still falls slowly (about 1 us from 0.9 to
+0.65 V), because Mp gives only about 0.4 uA there while it lifts 2.8 pF. The shunt costs about 174 fC a firing at
+tt. A second thyristor stage or a current limiter in series with Mp would remove it.
+
+**A strong Mp lifts vck far past the decision.** Mp at 0.42/1 (11 uA) lifted vck to 1.2 to 1.4 V before the reset,
+costing about 300 fC a firing. Mp is 0.42/2.
+
+**The node capacitance fell short with two large units.** Two MIM units of 125 fF gave only 267 fF on vck. The
+fixed capacitor is three units of 93.8 fF, giving 299 fF with the devices and wire loads.
+
+**The ratio came out at 7.45 with 27 range units.** The lower trigger of the slow ramp and the fixed logic delay
+shorten the low-range period. Two more units (29 in all) give 7.89 at tt from the freq bench. One unit moves the
+ratio by about 3%.
+
+## Control (cw_ctl)
+
+**Static long devices in series with short switches make no delay.** The channel charge of the long device dumps
+into the output when the switch closes, so each tap gave only about 1 ns at tt. The length is now in the switching
+pull-ups of each delay tap.
+
+**The kit has no nfet or pfet bin above L 20 at W 0.42.** ngspice reports "could not find a valid modelname".
+
+**The first cut drew 54 nA.** osc is now taken from r1, r0n is driven straight from the NOR3, s0n is one OAI on
+the half-taps, and each tap's length was trimmed. The control now draws about 50 nA at 140 kHz.
+
+**One edge of the order was short at ff.** After the s0n change, its two-high pull-up left 1.76 ns from s0n to r1
+at ff_hot. That pull-up is 0.84 wide and the last pull-up L 3.2, which gives 2.13 ns.
+
+## Measurement
+
+**The supply's own power-up transient looked like a running reference.** The refstart script checked that en
+really starts the current by averaging the current before en, and the 10 ns supply step at the start of the run
+filled that average. It now averages over the second half of the wait before en.
