@@ -19,7 +19,7 @@ typical:
 bench:
 	$(SIGNOFF) sim signoff/cedwake.toml $(BENCH) --corner $(or $(CORNER),tt)
 
-test: test-scripts signoff pending
+test: test-scripts signoff
 
 test-scripts:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest

@@ -27,24 +27,24 @@ Every figure below comes from the schematic (the four cells as SPICE netlists wi
 wire loads), simulated by `signoff run signoff/cedwake.toml`, with the bench and corner named in each row. No
 figure comes from the model or from an extracted layout yet.
 
-| figure | bench | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
-|---|---|---|---|---|---|---|
-| start-up to within 5% of settled | startup | 7.9 us | 9.3 us | 13.1 us | 200 us | met |
-| clean cycles after start-up | startup | 54 | 44 | 67 | at least 16 | met |
-| osc edges before settling | startup | 0 | 0 | 1 | | |
-| settled frequency, high range | startup | 141.2 kHz | 114.7 kHz | 177.9 kHz | 70 to 280 kHz | met |
-| frequency, high range | freq | 141.2 kHz | 114.7 kHz | 177.9 kHz | 110 to 180 kHz (stretch) | met |
-| frequency, low range | freq | 17.90 kHz | 13.96 kHz | 25.10 kHz | | |
-| range ratio | freq | 7.89 | 8.22 | 7.09 | 6.8 to 9.2 | met |
-| supply power, high range | power | 0.343 uW | | | 1.0 uW at tt | met |
-| power-down current | powerdown | 0.10 nA | 0.08 nA | 0.20 nA | 5 nA | met |
-| drift 0 to 70 C, high range | drift | 2.99% | | | 12% at tt | met |
-| drift 0 to 70 C, low range | drift | 9.18% | | | 12% at tt | met |
-| supply 1.6 to 2.0 V, high range | supply | 0.64% | | | 3% at tt | met |
-| supply 1.6 to 2.0 V, low range | supply | 1.21% | | | 3% at tt | met |
-| mismatch sigma/mean, high range (30 samples) | mc | 2.37% (mean 141.7 kHz) | | | 5% at tt | met |
-| reference start-up | refstart | 12.0 us | 13.4 us | 19.6 us | 100 us | met |
-| clean cycles after a 1 ms supply ramp with en high | powerup | 41 | 34 | 52 | at least 16 | met |
+| figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
+|---|---|---|---|---|---|---|---|
+| start-up to within 5% of settled | startup | schematic | 7.9 us | 9.3 us | 13.1 us | 200 us | met |
+| clean cycles after start-up | startup | schematic | 54 | 44 | 67 | at least 16 | met |
+| osc edges before settling | startup | schematic | 0 | 0 | 1 | | |
+| settled frequency, high range | startup | schematic | 141.2 kHz | 114.7 kHz | 177.9 kHz | 70 to 280 kHz | met |
+| frequency, high range | freq | schematic | 141.2 kHz | 114.7 kHz | 177.9 kHz | 110 to 180 kHz (stretch) | met |
+| frequency, low range | freq | schematic | 17.90 kHz | 13.96 kHz | 25.10 kHz | | |
+| range ratio | freq | schematic | 7.89 | 8.22 | 7.09 | 6.8 to 9.2 | met |
+| supply power, high range | power | schematic | 0.343 uW | | | 1.0 uW at tt | met |
+| power-down current | powerdown | schematic | 0.10 nA | 0.08 nA | 0.20 nA | 5 nA | met |
+| drift 0 to 70 C, high range | drift | schematic | 2.99% | | | 12% at tt | met |
+| drift 0 to 70 C, low range | drift | schematic | 9.18% | | | 12% at tt | met |
+| supply 1.6 to 2.0 V, high range | supply | schematic | 0.64% | | | 3% at tt | met |
+| supply 1.6 to 2.0 V, low range | supply | schematic | 1.21% | | | 3% at tt | met |
+| mismatch sigma/mean, high range (30 samples) | mc | schematic | 2.37% (mean 141.7 kHz) | | | 5% at tt | met |
+| reference start-up | refstart | schematic | 12.0 us | 13.4 us | 19.6 us | 100 us | met |
+| clean cycles after a 1 ms supply ramp with en high | powerup | schematic | 41 | 34 | 52 | at least 16 | met |
 
 The supply current of the power bench at tt splits as follows: cw_iref 86 nA, cw_mirror 40 nA, cw_core 14 nA and
 cw_ctl 50 nA. The refstart bench also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror
