@@ -62,17 +62,17 @@ def zero_crossing(time, index, before, after):
 
 
 def full_swing_edges(wave, signal="v(osc)"):
-    """Rising and falling mid-supply crossings of transitions that go rail to rail.
+    """Mid-supply crossing times of the rising transitions that go rail to rail.
 
     A transition counts only where the signal left the bottom tenth of the supply and
-    reached the top tenth (or the reverse); its time is the last mid-supply crossing.
+    then reached the top tenth; its time is the last upward mid-supply crossing.
     """
     time = wave["time"]
     values = column(wave, signal)
     supply = column(wave, "v(vdd)")
-    rising, falling = [], []
-    state = None
-    last_up = last_down = None
+    rising = []
+    was_low = False
+    last_up = None
     for index in range(len(time)):
         level, value = supply[index], values[index]
         if index > 0:
@@ -80,17 +80,13 @@ def full_swing_edges(wave, signal="v(osc)"):
             after = value - 0.5 * level
             if before < 0 <= after:
                 last_up = zero_crossing(time, index, before, after)
-            elif before >= 0 > after:
-                last_down = zero_crossing(time, index, before, after)
         if value <= LOW_FRACTION * level:
-            if state == "high" and last_down is not None:
-                falling.append(last_down)
-            state = "low"
-        elif value >= HIGH_FRACTION * level:
-            if state == "low" and last_up is not None:
-                rising.append(last_up)
-            state = "high"
-    return rising, falling
+            was_low = True
+            last_up = None
+        elif value >= HIGH_FRACTION * level and was_low and last_up is not None:
+            rising.append(last_up)
+            was_low = False
+    return rising
 
 
 def first_crossing(wave, signal, fraction, falling=False):
@@ -183,7 +179,7 @@ def measure_startup(wave, origin="en"):
         start = first_crossing(wave, "v(en)", 0.5)
     else:
         start = supply_up_time(wave)
-    rising, _ = full_swing_edges(wave)
+    rising = full_swing_edges(wave)
     result = settle(rising, start, time[-1])
     return {
         "t_settle_us": result["t_settle"] * 1e6,
@@ -202,7 +198,7 @@ def range_windows(wave):
 
 
 def measure_freq(wave):
-    rising, _ = full_swing_edges(wave)
+    rising = full_swing_edges(wave)
     high, low = range_windows(wave)
     period_high = settle(rising, *high)["period"]
     period_low = settle(rising, *low)["period"]
@@ -227,7 +223,7 @@ def measure_sweep(points, reference):
 
 def measure_power(wave, periods=10):
     time = wave["time"]
-    rising, _ = full_swing_edges(wave)
+    rising = full_swing_edges(wave)
     start = first_crossing(wave, "v(en)", 0.5)
     settle(rising, start, time[-1])
     edges = [edge for edge in rising if edge > start]

@@ -46,9 +46,9 @@ figure comes from the model or from an extracted layout yet.
 | reference start-up | refstart | schematic | 12.0 us | 13.4 us | 19.6 us | 100 us | met |
 | clean cycles after a 1 ms supply ramp with en high | powerup | schematic | 41 | 34 | 52 | at least 16 | met |
 
-The supply current of the power bench at tt splits as follows: cw_iref 86 nA, cw_mirror 40 nA, cw_core 14 nA and
+The supply current of the power bench at tt (schematic) splits as follows: cw_iref 86 nA, cw_mirror 40 nA, cw_core 14 nA and
 cw_ctl 50 nA. The refstart bench also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror
-devices. At ss_cold these are 231 mV for M2 and 113 mV for the mirror devices.
+devices. At ss_cold (schematic) these are 231 mV for M2 and 113 mV for the mirror devices.
 
 Not built yet: the real-number model, the qualifier with its flow, the drawn and extracted core, the datasheet
 and the crossing runs. `signoff/pending` lists each of them with what it must bring, and every row that they
