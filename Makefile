@@ -1,29 +1,43 @@
 # cedwake
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
+VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := startup freq power
 
-.PHONY: all typical test test-scripts signoff pending bench clean
+.PHONY: all typical layout picture test test-scripts signoff pending bench crossings clean
 
 all: typical
 
 # Run the whole circuit at typical and print its figures
-typical:
+typical: layout
 	@for bench in $(TYPICAL_BENCHES); do \
 	  $(SIGNOFF) sim signoff/cedwake.toml $$bench --corner tt || exit 1; \
 	done
 
 # Run one bench while designing: make bench BENCH=freq CORNER=ss_cold
-bench:
+bench: layout
 	$(SIGNOFF) sim signoff/cedwake.toml $(BENCH) --corner $(or $(CORNER),tt)
 
-test: test-scripts signoff
+# Draw the core and write build/gds/cw_core.gds
+layout:
+	$(PYTHON_EXE) layout/cw_core.py
 
-test-scripts:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest
-	$(PYTHON) -m pytest -v tests
+# Render the layout picture of the README from the GDS
+picture: layout
+	$(PYTHON_EXE) layout/plot_layout.py doc/cw_core_layout.png
+
+test: test-scripts layout signoff
+
+# Install pytest into a virtual environment, because the system Python refuses pip
+$(VENV)/bin/pytest:
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
+
+test-scripts: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -v tests
 
 signoff:
 	@status=0; \
@@ -37,6 +51,14 @@ signoff:
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# Run the block benches at the crossings, outside CI, and tabulate them
+crossings:
+	@status=0; \
+	$(SIGNOFF) run crossings/crossings.toml || status=$$?; \
+	$(PYTHON) scripts/crossings_table.py --config crossings/crossings.toml \
+	  --run build/signoff/crossings --output doc/crossings.md || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed by reading it against the specification before any design work, and the faults below were
-fixed in the plan. A second reading of the plan added three more cases (13 to 15). Each row names the test or run
-that covers it in this project. "Not yet built" names the part that will bring the test, and the part stands in
+fixed in the plan. A second reading of the plan added three more cases (13 to 15), and a reading of the drawn
+core, the qualifier in the loop and the model added five (16 to 20). Each row names the test or run that covers it
+in this project. "Not yet built" names the part that will bring the test, and the part stands in
 ``signoff/pending`` until then.
 
 .. list-table::
@@ -21,7 +22,9 @@ that covers it in this project. "Not yet built" names the part that will bring t
      - high
      - The range capacitor is built from whole MIM units and its count is set from a tt run of the freq bench for a
        ratio of 8.0.
-     - freq at every corner (row ratio). The cw_core decision at both slews is not yet built (model and drawn core).
+     - freq at every corner on the extracted core (row ratio), and the decision bench of the drawn core, which
+       measures Vtrig + dV at both slews (row decision at the high range's slew). The model's use of both slews
+       is not yet built.
    * - 2
      - The PMOS diode of the reference stands on M2 above Vgs(M1). At ss_cold the stack needs 1.5 to 1.7 V of a
        1.6 V supply, so M2 falls into triode and the current follows the supply.
@@ -52,7 +55,8 @@ that covers it in this project. "Not yet built" names the part that will bring t
        110 kHz stretch floor.
      - medium
      - The fixed MIM is sized with the Mn gate, junctions and wire loads counted, and tt is centred near 141 kHz.
-     - freq at ss_cold and ff_hot (row f_high, stretch). The extracted run is not yet built (drawn core).
+     - freq at ss_cold and ff_hot on the extracted core (row f_high, stretch). The drawn wiring on vck came to
+       about 27 fF, and the reference resistor was shortened to centre tt at 141 kHz again.
    * - 7
      - The phase-change order was open, so the mirror output could float or dump charge into the next ramp.
      - medium
@@ -87,7 +91,8 @@ that covers it in this project. "Not yet built" names the part that will bring t
      - medium
      - Crossings are ss at 0 C at both supply ends, ff at 70 C and 1.6 V, sf and fs, and passives against
        transistors.
-     - Not yet built (the crossing runs come before the corners are closed).
+     - ``make crossings`` runs the shortest bench of each block at the seven crossings from a configuration
+       outside CI. The results, misses included, are recorded in the crossing table.
    * - 13
      - With en tied high while the supply ramps, both thyristors can wake fired. Drivers taken from both outputs
        of a NOR latch then hold neither phase in reset, and the oscillator never starts.
@@ -105,6 +110,40 @@ that covers it in this project. "Not yet built" names the part that will bring t
      - Rows required on the extracted core can pass on a schematic core without its wire loads, and the layout's
        wiring moves the ratio.
      - high
-     - startup, freq, drift, supply and model simulate the extracted cw_core, built in the same run. power,
-       powerdown and mc keep the estimated loads of the schematic.
-     - Not yet built (drawn core).
+     - The layout key belongs to the cell, so every bench of the macro's configuration simulates the extracted
+       cw_core, built in the same run, while the other cells stay schematic with their estimated loads.
+     - Every bench of the macro's configuration, power, powerdown and mc included, and the source column of the
+       results table.
+   * - 16
+     - The qualifier never runs with the transistors, and the count of discarded edges K is held by no row once the
+       core is extracted.
+     - high
+     - A system bench runs cedwake_qual through d_cosim with the whole circuit, and a row holds the edges before
+       settling at or below K/2 at every corner.
+     - Not yet built (qualifier and system bench).
+   * - 17
+     - Once cw_core has its layout key, a fault that patches its schematic no longer reaches the simulation.
+     - high
+     - Circuit faults patch cells that stay schematic. A slip in the core is a patch to the layout script, which the
+       fault's build step redraws.
+     - The circuit fault (a reference resistor segment wired to vss, caught by row function_freq_tt) and the
+       layout fault (a range switch gate drawn to the reset track, caught by LVS).
+   * - 18
+     - An odd count of range units cannot centre on an even array, and equal counts in every row and column are
+       impossible with three fixed units a phase.
+     - medium
+     - The two range sets share one centroid within a tenth of a pitch of the array's centre, the fixed sets share
+       one, and row and column counts differ by at most one.
+     - The layout script prints the centroids and counts and stops where a rule is broken, in every build. LVS
+       counts the units of each net.
+   * - 19
+     - A capacitance summed from the netlist misses 3 to 6% of the node, so a model built on it misses 3%.
+     - medium
+     - The model's block runs charge the extracted core from the mirror with the top level's wire loads.
+     - Not yet built (model). The decision bench already charges the extracted core from the schematic mirror and
+       prints the ramp slope of both ranges.
+   * - 20
+     - The reset test cannot see a gate register left out of the clear.
+     - medium
+     - The reset test also holds por_n low with en high while osc toggles, at both osc levels.
+     - Not yet built (qualifier).

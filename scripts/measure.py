@@ -10,6 +10,10 @@ SETTLE_TOLERANCE = 0.05
 SETTLED_PERIODS = 5
 LOW_FRACTION = 0.1
 HIGH_FRACTION = 0.9
+# Time the ramp between 50 and 200 mV. The lower level clears the step that the reset's falling gate couples
+# onto vck, and the upper one stays below the ramp's bend, which starts near 250 mV in the low range at ff_hot.
+RAMP_LEVELS = (0.05, 0.2)
+RAMP_STRAIGHTNESS = 0.02
 
 
 class MeasureError(Exception):
@@ -295,6 +299,67 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
     }
 
 
+def rising_after(time, values, levels, start):
+    """First upward crossing of values through levels (one a sample) at or after start, or None."""
+    for index in range(1, len(time)):
+        if time[index] < start:
+            continue
+        before = values[index - 1] - levels[index - 1]
+        now = values[index] - levels[index]
+        if before < 0 <= now:
+            crossing = zero_crossing(time, index, before, now)
+            if crossing >= start:
+                return crossing
+    return None
+
+
+def value_at(time, values, at):
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            return interpolate(time, values, index, at)
+    return values[-1]
+
+
+def measure_decision(wave, range_high):
+    """Ramp slope on vc0, time from the release of the reset to firing, and their product."""
+    time = wave["time"]
+    supply = column(wave, "v(vdd)")
+    ramp = column(wave, "v(vc0)")
+    output = column(wave, "v(d0)")
+
+    # Find the release and check the state at it
+    release = first_crossing(wave, "v(r0)", 0.5, falling=True)
+    mid = 0.5 * value_at(time, supply, release)
+    if (value_at(time, column(wave, "v(range)"), release) > mid) != range_high:
+        wanted = "high" if range_high else "low"
+        raise MeasureError(f"range is not {wanted} at the release")
+    if value_at(time, output, release) > mid:
+        raise MeasureError("d0 is already high at the release")
+    if value_at(time, ramp, release) >= RAMP_LEVELS[0]:
+        raise MeasureError("vc0 is not reset at the release")
+
+    # Find the firing
+    fire = rising_after(time, output, [0.5 * level for level in supply], release)
+    if fire is None:
+        raise MeasureError("d0 never fires after the release")
+
+    # Time the ramp between its two levels and check that both halves agree
+    low, high = RAMP_LEVELS
+    levels = (low, 0.5 * (low + high), high)
+    crossings = [rising_after(time, ramp, [level] * len(time), release) for level in levels]
+    if None in crossings or crossings[-1] > fire:
+        raise MeasureError(f"vc0 does not rise through {low:g} and {high:g} V between the release and firing")
+    slope = (high - low) / (crossings[2] - crossings[0])
+    lower = (levels[1] - low) / (crossings[1] - crossings[0])
+    upper = (high - levels[1]) / (crossings[2] - crossings[1])
+    if abs(upper - lower) > RAMP_STRAIGHTNESS * slope:
+        raise MeasureError(f"vc0 is not a straight ramp from {low:g} to {high:g} V: its halves differ by "
+                           f"{100 * abs(upper - lower) / slope:.1f}%")
+    tag = "low" if range_high else "high"
+    return {f"vdec_{tag}_mv": 1e3 * slope * (fire - release), f"slope_{tag}_v_per_us": 1e-6 * slope,
+            f"t_fire_{tag}_us": 1e6 * (fire - release)}
+
+
 # ---- command line ----
 
 def sweep_points(paths):
@@ -309,7 +374,7 @@ def sweep_points(paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure cedwake waveforms written by wrdata.")
-    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart"]
+    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart", "decision"]
     parser.add_argument("kind", choices=kinds)
     parser.add_argument("waves", nargs="+", help="waveform files, relative to --dir")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -337,6 +402,11 @@ def main(argv=None):
             figures = measure_power(read_wave(paths[0]))
         elif arguments.kind == "powerdown":
             figures = measure_powerdown(read_wave(paths[0]))
+        elif arguments.kind == "decision":
+            if len(paths) != 2:
+                raise MeasureError("decision needs the high-range waveform and the low-range waveform")
+            figures = measure_decision(read_wave(paths[0]), range_high=False)
+            figures.update(measure_decision(read_wave(paths[1]), range_high=True))
         else:
             if len(paths) != 2:
                 raise MeasureError("refstart needs the en waveform and the supply-ramp waveform")

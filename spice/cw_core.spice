@@ -20,13 +20,14 @@ Xinv_n0 d0 x0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Xinv_p0 d0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Phase 0 capacitor array
-* Three units of 93.8 fF: about 300 fF on vc0 with the devices and the 10 fF wire outside
+* Three units of 93.8 fF: with the devices, the drawn wiring (about 27 fF) and 10 fF outside, about 340 fF on vc0
 Xfixed0_1 vc0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xfixed0_2 vc0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xfixed0_3 vc0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 * W/L 4/0.15: below 15 kohm for vc0 up to 0.8 V at ss, 1.6 V, 0 C (range high selects the low range)
 Xswitch0 vc0 range plate0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Range units: 29 of 93.8 fF (2.72 pF), the count set from a tt freq run for a ratio of 8.0; one unit moves it by 3%
+* Range units: 31 of 93.8 fF (2.91 pF), the count set from extracted corner runs so that the ratio's extremes
+* sit geometrically centred in 6.8 to 9.2; one unit moves the ratio by about 3%
 Xrange0_01 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange0_02 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange0_03 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
@@ -56,10 +57,8 @@ Xrange0_26 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange0_27 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange0_28 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange0_29 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
-
-* Phase 0 wire loads
-Cw_x0 x0 vss 1f
-Cw_plate0 plate0 vss 1f
+Xrange0_30 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+Xrange0_31 plate0 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
 * Phase 1 thyristor
 * W/L 2/0.5: matched to Mn0
@@ -86,7 +85,7 @@ Xfixed1_2 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xfixed1_3 vc1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 * W/L 4/0.15: as the phase 0 switch
 Xswitch1 vc1 range plate1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Range units: 29 of 93.8 fF, matched to phase 0
+* Range units: 31 of 93.8 fF, matched to phase 0
 Xrange1_01 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange1_02 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange1_03 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
@@ -116,8 +115,7 @@ Xrange1_26 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange1_27 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange1_28 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 Xrange1_29 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+Xrange1_30 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+Xrange1_31 plate1 vss sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
 
-* Phase 1 wire loads
-Cw_x1 x1 vss 1f
-Cw_plate1 plate1 vss 1f
 .ends cw_core

@@ -6,17 +6,17 @@ Xm1 b a vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.
 * W/L 5: sets only the loop gain, and its Vgs keeps b low enough for the cascode at ss_cold
 Xm2 pb b a vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Ten equal res_high_po segments set I = Vgs(M1)/R
-Xr1 a r1 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=1049
-Xr10 r9 vss vss sky130_fd_pr__res_high_po w=0.35 l=1049
+* Ten equal res_high_po segments set I = Vgs(M1)/R, about 9.2 Mohm, for 141 kHz with the drawn core
+Xr1 a r1 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr5 r4 r5 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr6 r5 r6 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr7 r6 r7 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=916
+Xr10 r9 vss vss sky130_fd_pr__res_high_po w=0.35 l=916
 
 * W/L 40/1.5: weak-inversion diode for headroom, W*L 60 for matching
 Xpa da pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -244,6 +244,84 @@ def test_refstart_rejects_current_that_never_starts(tmp_path):
         measure.measure_refstart(measure.read_wave(dead), measure.read_wave(dead))
 
 
+# ---- decision ----
+
+def decision_wave(tmp_path, slope, t_fire, name="decision.txt", range_high=False, swapped=False, ramp=None):
+    """Reset released at 10 us, vc0 ramping at slope (V/s) from the release, d0 rising at release + t_fire."""
+    release = 10e-6 + EDGE / 2
+    fire = release + t_fire
+    reset = [(0.0, VDD), (10e-6, VDD), (10e-6 + EDGE, 0.0)]
+    if swapped:
+        reset = [(at, VDD - level) for at, level in reset]
+    ramp = ramp or [(0.0, 0.0), (release, 0.0), (fire, slope * t_fire), (fire + EDGE, VDD)]
+    output = [(0.0, 0.0), (fire - EDGE / 2, 0.0), (fire + EDGE / 2, VDD)]
+    signals = {"v(vdd)": constant(VDD), "v(r0)": reset, "v(range)": constant(VDD if range_high else 0.0),
+               "v(vc0)": ramp, "v(d0)": output}
+    return write(tmp_path / name, fire + 2e-6, signals)
+
+
+def test_decision_known_ramp(tmp_path):
+    print("decision: 0.15 V/us for 3.2 us is 480 mV")
+    figures = measure.measure_decision(measure.read_wave(decision_wave(tmp_path, 0.15e6, 3.2e-6)), False)
+    assert figures["vdec_high_mv"] == pytest.approx(480, rel=1e-3)
+    assert figures["slope_high_v_per_us"] == pytest.approx(0.15, rel=1e-3)
+    assert figures["t_fire_high_us"] == pytest.approx(3.2, rel=1e-3)
+
+
+def test_decision_never_fires(tmp_path):
+    print("decision: d0 stays low")
+    path = decision_wave(tmp_path, 0.15e6, 3.2e-6)
+    wave = measure.read_wave(path)
+    wave["v(d0)"] = [0.0] * len(wave["time"])
+    with pytest.raises(measure.MeasureError, match="never fires"):
+        measure.measure_decision(wave, False)
+
+
+def test_decision_swapped_reset_edge(tmp_path):
+    print("decision: a reset that rises instead of falling has no release")
+    path = decision_wave(tmp_path, 0.15e6, 3.2e-6, swapped=True)
+    with pytest.raises(measure.MeasureError, match="v\\(r0\\) never falls"):
+        measure.measure_decision(measure.read_wave(path), False)
+
+
+def test_decision_ramp_below_levels(tmp_path):
+    print("decision: vc0 fires at 150 mV, below the upper timing level")
+    path = decision_wave(tmp_path, 0.15e6, 1e-6)
+    with pytest.raises(measure.MeasureError, match="does not rise"):
+        measure.measure_decision(measure.read_wave(path), False)
+
+
+def test_decision_bent_ramp(tmp_path):
+    print("decision: a ramp that doubles its slope at 125 mV is refused")
+    release = 10e-6 + EDGE / 2
+    bend = release + 0.125 / 0.15e6
+    ramp = [(0.0, 0.0), (release, 0.0), (bend, 0.125), (bend + 0.5e-6, 0.275), (release + 3.2e-6, 0.4)]
+    path = decision_wave(tmp_path, 0.15e6, 3.2e-6, ramp=ramp)
+    with pytest.raises(measure.MeasureError, match="straight"):
+        measure.measure_decision(measure.read_wave(path), False)
+
+
+def test_decision_range_checked(tmp_path):
+    print("decision: the low-range run must have range high")
+    path = decision_wave(tmp_path, 0.015e6, 25e-6)
+    with pytest.raises(measure.MeasureError, match="range"):
+        measure.measure_decision(measure.read_wave(path), True)
+
+
+def test_decision_command_line(tmp_path, capsys):
+    print("decision: both ranges on the command line, then a garbled file")
+    decision_wave(tmp_path, 0.15e6, 3.2e-6, name="high.txt")
+    decision_wave(tmp_path, 0.015e6, 25e-6, name="low.txt", range_high=True)
+    assert measure.main(["decision", "high.txt", "low.txt", "--dir", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert float(figures["vdec_high_mv"]) == pytest.approx(480, rel=1e-3)
+    assert float(figures["vdec_low_mv"]) == pytest.approx(375, rel=1e-3)
+    garbled = os.path.join(CASES, "garbled_header.txt")
+    assert measure.main(["decision", str(tmp_path / "high.txt"), garbled]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
 # ---- bad input ----
 
 @pytest.mark.parametrize("case", ["garbled_header.txt", "unparsed_line.txt", "ragged_row.txt", "empty.txt",

@@ -6,13 +6,14 @@ threshold-referenced current charges one of two capacitors while the other is he
 node reaches the NMOS threshold, that phase's thyristor fires and a transistor RS latch hands the current to the
 other phase. The clock has two ranges, 140 kHz and 17.5 kHz, draws under 1 uW from 1.6 to 2.0 V over 0 to 70 C,
 and settles within 200 us of enable. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
-pfet_01v8, cap_mim_m3_1 and res_high_po.
+pfet_01v8, cap_mim_m3_1 and res_high_po, and the core (thyristors, resets and capacitor array) is also drawn, by a
+klayout.db script, and simulated from its extraction.
 
 ```
  en ───┬──────────────────┬───────────────────────┐
        │                  │                       │
  ┌─────┼── cedwake (analog macro, vdd and vss) ───┼─────────────────────────────┐
- │  cw_iref ─pb,pc─► cw_mirror ─vc0,vc1─► cw_core ◄─────────────── range ◄──────┼── range
+ │  cw_iref ─pb,pc─► cw_mirror ─vc0,vc1─► cw_core (drawn) ◄─────── range ◄──────┼── range
  │  Vgs/R source     1:1 cascode copy     thyristors T0 and T1, resets,         │
  │  start-up branch  steering switches    C0 and C1 with range capacitors       │
  │                         ▲ s0n,s1n         │ d0,d1        ▲ r0,r0n,r1,r1n     │
@@ -23,68 +24,97 @@ pfet_01v8, cap_mim_m3_1 and res_high_po.
 
 ## Results
 
-Every figure below comes from the schematic (the four cells as SPICE netlists with junction areas and estimated
-wire loads), simulated by `signoff run signoff/cedwake.toml`, with the bench and corner named in each row. No
-figure comes from the model or from an extracted layout yet.
+The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`. In every
+bench of the macro's configuration, cw_core is the netlist that Magic extracts from the drawn core (capacitance
+only), built from `layout/cw_core.py` in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists
+with junction areas and estimated wire loads. The source column says "extracted core" for these runs. refstart
+holds no core, so its source is the schematic. No figure comes from the model yet.
 
 | figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
 |---|---|---|---|---|---|---|---|
-| start-up to within 5% of settled | startup | schematic | 7.9 us | 9.3 us | 13.1 us | 200 us | met |
-| clean cycles after start-up | startup | schematic | 54 | 44 | 67 | at least 16 | met |
-| osc edges before settling | startup | schematic | 0 | 0 | 1 | | |
-| settled frequency, high range | startup | schematic | 141.2 kHz | 114.7 kHz | 177.9 kHz | 70 to 280 kHz | met |
-| frequency, high range | freq | schematic | 141.2 kHz | 114.7 kHz | 177.9 kHz | 110 to 180 kHz (stretch) | met |
-| frequency, low range | freq | schematic | 17.90 kHz | 13.96 kHz | 25.10 kHz | | |
-| range ratio | freq | schematic | 7.89 | 8.22 | 7.09 | 6.8 to 9.2 | met |
-| supply power, high range | power | schematic | 0.343 uW | | | 1.0 uW at tt | met |
-| power-down current | powerdown | schematic | 0.10 nA | 0.08 nA | 0.20 nA | 5 nA | met |
-| drift 0 to 70 C, high range | drift | schematic | 2.99% | | | 12% at tt | met |
-| drift 0 to 70 C, low range | drift | schematic | 9.18% | | | 12% at tt | met |
-| supply 1.6 to 2.0 V, high range | supply | schematic | 0.64% | | | 3% at tt | met |
-| supply 1.6 to 2.0 V, low range | supply | schematic | 1.21% | | | 3% at tt | met |
-| mismatch sigma/mean, high range (30 samples) | mc | schematic | 2.37% (mean 141.7 kHz) | | | 5% at tt | met |
-| reference start-up | refstart | schematic | 12.0 us | 13.4 us | 19.6 us | 100 us | met |
-| clean cycles after a 1 ms supply ramp with en high | powerup | schematic | 41 | 34 | 52 | at least 16 | met |
+| start-up to within 5% of settled | startup | extracted core | 7.7 us | 9.1 us | 14.2 us | 200 us | met |
+| clean cycles after start-up | startup | extracted core | 54 | 44 | 66 | at least 16 | met |
+| settled frequency, high range | startup | extracted core | 141.3 kHz | 116.5 kHz | 173.9 kHz | 70 to 280 kHz | met |
+| frequency, high range | freq | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met |
+| range ratio | freq | extracted core | 8.22 | 8.54 | 7.49 | 6.8 to 9.2 | met |
+| supply power, high range | power | extracted core | 0.388 uW | | | 1.0 uW at tt | met |
+| power-down current | powerdown | extracted core | 0.10 nA | 0.08 nA | 0.20 nA | 5 nA | met |
+| drift 0 to 70 C, high range | drift | extracted core | 4.64% | | | 12% at tt | met |
+| drift 0 to 70 C, low range | drift | extracted core | 5.78% | | | 12% at tt | met |
+| supply 1.6 to 2.0 V, high range | supply | extracted core | 0.48% | | | 3% at tt | met |
+| supply 1.6 to 2.0 V, low range | supply | extracted core | 1.31% | | | 3% at tt | met |
+| mismatch sigma/mean, high range (30 samples) | mc | extracted core | 2.49% | | | 5% at tt | met |
+| reference start-up | refstart | schematic | 10.7 us | 11.9 us | 16.3 us | 100 us | met |
+| clean cycles after a 1 ms supply ramp with en high | powerup | extracted core | 42 | 34 | 52 | at least 16 | met |
+| decision Vtrig + dV, high-range slew | decision | extracted core | 495 mV | 540 mV | 422 mV | 390 to 570 mV | met |
 
-The supply current of the power bench at tt (schematic) splits as follows: cw_iref 86 nA, cw_mirror 40 nA, cw_core 14 nA and
-cw_ctl 50 nA. The refstart bench also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror
-devices. At ss_cold (schematic) these are 231 mV for M2 and 113 mV for the mirror devices.
+The supply current of the power bench at tt splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
+cw_ctl 51 nA. The startup bench counts at most one osc edge before settling (ff_hot). The refstart bench also
+prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold are 218 mV for M2
+and 115 mV for the mirror devices.
 
-Not built yet: the real-number model, the qualifier with its flow, the drawn and extracted core, the datasheet
-and the crossing runs. `signoff/pending` lists each of them with what it must bring, and every row that they
-judge stands open there.
+The drawn core passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches it to
+`spice/cw_core.spice`. Its area is 8914 um2. The extraction adds about 27 fF on vc0 and vc1, 5.5 fF on x0 and x1,
+and about 150 fF on each range plate, of which 61 fF is between the two plates.
+
+The crossings of process, passives, supply and temperature are run by `make crossings`, outside CI, and recorded
+in `doc/crossings.md`. The high-range frequency leaves the stretch window at the two passive crossings, as expected
+for an untrimmed oscillator.
+
+Not built yet: the real-number model, the qualifier with its flow and its system bench, and the datasheet.
+`signoff/pending` lists each of them with what it must bring, and every row that they judge stands open there.
+
+## Drawn core
+
+![cw_core layout](doc/cw_core_layout.png)
+
+The capacitor array sits above the transistors. Every MIM unit is 6.7 um square on one met3 sheet, which is the
+bottom plate of every unit and is tied to vss. A ring of dummy units surrounds the 8 by 9 active block, and four
+more dummies fill its corners. The three fixed units of each phase share the middle row and one centroid, and each
+phase reaches them with one met4 bus in the lane beside that row. The 31 range units of each phase are
+interleaved so that the two sets share one centroid, and they are collected by met5 buses, two a column. The
+script prints the centroids and the row and column counts, and it stops where a rule is broken.
+
+The two thyristors, their resets, inverters and range switches are mirror images about the array's vertical axis.
+The NMOS sit in a p-tap ring with the vss rail, and the PMOS in an n-well with an n-tap ring and the vdd rail.
+Every port is labelled on metal in the top cell. `layout/plot_layout.py` renders the picture above from the GDS.
 
 ## Getting started
 
-The machine must have `signoff`, ngspice and the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off
-tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on the pending list.
+The machine must have `signoff`, ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the
+SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and a tool the project needs. Its last line
+is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
+pending list.
 
-To run the whole circuit at typical and print its figures (start-up, both ranges and power):
+To draw the core and run the whole circuit at typical (start-up, both ranges and power):
 
 ```
 make
 ```
 
-To install the test tools and run the tests (the measurement tests, then `signoff run` on each configuration in
-`signoff/`, then the pending list):
+To install the test tools and run the tests (the measurement tests, the layout, then `signoff run` on each
+configuration in `signoff/`, then the pending list):
 
 ```
 make test
 ```
 
-While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner.
+While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws
+build/gds/cw_core.gds. `make crossings` runs the crossing table, which takes about ten minutes on 8 cores.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
 | `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells |
+| `layout/` | the script that draws cw_core, and the one that renders its picture |
 | `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration |
-| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current and reference start-up from wrdata waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up and the core's decision from wrdata waveforms |
+| `scripts/crossings_table.py` | writes `doc/crossings.md` from the crossing run |
+| `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, which CI does not run |
 | `tests/` | tests of the measurement script, their input cases and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes, the crossing table and the layout picture |
 
 ## Testbenches
 
@@ -102,6 +132,7 @@ reads the waveforms that the bench writes and prints `name = number`.
 | supply | freq at 1.6, 1.7, 1.8, 1.9 and 2.0 V | high_pct, low_pct |
 | mc | high range, one mismatch sample a run | f_high_khz |
 | refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us and saturation margins |
+| decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
 
 The settling time runs from the 50% crossing of en to the start of the first period after which every period lies
 within 5% of the settled period, which is the mean of the last five. A period counts only between rail-to-rail

@@ -25,7 +25,12 @@ cascode bias devices use W 1.
 
 **The tt frequency came out at 171 kHz.** The cell's own parasitics on vck are about 8 fF, not the 40 fF assumed,
 and Vgs(M1) is only 0.43 V. The resistor was lengthened from ten segments of 865 um to ten of 1049 um (about
-10.5 Mohm, 41 nA), which centres the high range at 141.2 kHz.
+10.5 Mohm, 41 nA), which centres the high range at 141.2 kHz on the schematic.
+
+**The extracted core ran at 123 kHz.** With the drawn core, the vck node grew by about 9% (the slope of the
+decision bench fell from 0.134 to 0.122 V/us) and the decision rose by about 5% (467 to 489 mV at tt), because the
+layout adds about 27 fF on vck and 4 fF on x. The resistor segments were shortened to 916 um (about 9.2 Mohm),
+which puts the high range at 141.3 kHz at tt on the extracted core and 116 and 174 kHz at the two extreme corners.
 
 ## Thyristor core (cw_core)
 
@@ -44,6 +49,44 @@ fixed capacitor is three units of 93.8 fF, giving 299 fF with the devices and wi
 **The ratio came out at 7.45 with 27 range units.** The lower trigger of the slow ramp and the fixed logic delay
 shorten the low-range period. Two more units (29 in all) give 7.89 at tt from the freq bench. One unit moves the
 ratio by about 3%.
+
+**The ratio moves with the drawn wiring.** The schematic's 29 range units gave 7.09 at ff_hot and 7.03 at the
+crossing with fast devices and high passives. A schematic trial with 31 units and 10 fF more on vck gave 7.23 to
+8.48 over the corners and the passive crossings. The extracted core with 31 units reads 7.49 at ff_hot and 8.54 at
+ss_cold, because the range plates also gained about 150 fF each. The count stays at 31 (see the crossing table for
+the passive crossings).
+
+## Crossings
+
+**The passive crossings leave the stretch window.** On the schematic with 29 range units, the high range read
+106.7 kHz with fast devices and high passives and 193.8 kHz with slow devices and low passives, and the ratio read
+7.03 at the first of these. On the extracted core with 31 units they read 106.0 and 192.7 kHz, and the ratio lies
+from 7.47 to 8.54 over all seven crossings. The high-range frequency is a stretch row and the trim mirror is later
+work, so no design change was made for it. Every binding row holds at every crossing (doc/crossings.md).
+
+## Drawn core (layout/cw_core.py)
+
+**Metal over the MIM array is expensive.** Magic's extraction puts about 166 aF/um on a 0.3 um met4 wire over the
+met3 bottom plate, and it also counts a met4 top-plate pad over the capm against vss (1.7 fF more for a 6.1 by 2 um
+pad than for a 1.2 um one). The first floor plan (1.8 um lanes, two lane buses a phase, large pads) gave 53 fF of
+wiring on vck. The fixed units now share one row, so each phase needs one lane bus, the lanes are 0.9 um, and every
+unit has a small pad. That gives 27 fF, of which about 9 fF is the lane bus over the sheet, 4 fF the riser outside
+it and the rest the pads, the stubs and the track.
+
+**A long x track slows the decision.** With the devices in a 3.5 um pitch, the x track ran 18 um beside the vc
+track and x carried 7.2 fF. The devices were packed so that the x stubs span 5.5 um, and x runs between tracks that
+hold still while it falls (r and rn). x now carries 5.5 fF, of which 0.7 fF is to vc.
+
+**Magic does not stack a via4 on a MIM contact.** Via3s under the footprint of the via4 on a range unit's pad were
+cut into slivers, which Magic's rules report as MIM contacts under 0.32 um. The via3s sit at the pad's corners,
+clear of the via4.
+
+**Contacts stacked at the licon pitch break the mcon spacing.** An mcon on every licon of a column is 0.17 um from
+the next, against 0.19 um. The mcons of a column are placed at a 0.36 um pitch of their own.
+
+**The decision limits came from the schematic.** The first limits of the decision row (358 to 540 mV) were the
+schematic's corner values widened for a factor of 2 in slew, and the extracted core read 539.6 mV at ss_cold. The
+limits now come from the extracted core's corner values widened the same way (390 to 570 mV).
 
 ## Control (cw_ctl)
 
