@@ -93,19 +93,26 @@ def full_swing_edges(wave, signal="v(osc)"):
     return rising
 
 
-def first_crossing(wave, signal, fraction, falling=False):
-    """First crossing of a fraction of the supply, upward unless falling."""
+def first_crossing(wave, signal, fraction=None, falling=False, after=0.0, volts=None):
+    """First crossing at or after a time of a fraction of the supply, or of a level in volts, upward unless falling."""
     time = wave["time"]
     values = column(wave, signal)
     supply = column(wave, "v(vdd)")
     sign = -1.0 if falling else 1.0
     for index in range(1, len(time)):
-        before = sign * (values[index - 1] - fraction * supply[index - 1])
-        now = sign * (values[index] - fraction * supply[index])
+        if time[index] < after:
+            continue
+        level_before = volts if volts is not None else fraction * supply[index - 1]
+        level_now = volts if volts is not None else fraction * supply[index]
+        before = sign * (values[index - 1] - level_before)
+        now = sign * (values[index] - level_now)
         if before < 0 <= now:
-            return zero_crossing(time, index, before, now)
+            crossing = zero_crossing(time, index, before, now)
+            if crossing >= after:
+                return crossing
     way = "falls" if falling else "rises"
-    raise MeasureError(f"{signal} never {way} through {fraction:g} of the supply")
+    level = f"{volts:g} V" if volts is not None else f"{fraction:g} of the supply"
+    raise MeasureError(f"{signal} never {way} through {level}")
 
 
 def supply_up_time(wave):
@@ -299,20 +306,6 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
     }
 
 
-def rising_after(time, values, levels, start):
-    """First upward crossing of values through levels (one a sample) at or after start, or None."""
-    for index in range(1, len(time)):
-        if time[index] < start:
-            continue
-        before = values[index - 1] - levels[index - 1]
-        now = values[index] - levels[index]
-        if before < 0 <= now:
-            crossing = zero_crossing(time, index, before, now)
-            if crossing >= start:
-                return crossing
-    return None
-
-
 def value_at(time, values, at):
     for index in range(1, len(time)):
         if time[index] >= at:
@@ -339,15 +332,19 @@ def measure_decision(wave, range_high):
         raise MeasureError("vc0 is not reset at the release")
 
     # Find the firing
-    fire = rising_after(time, output, [0.5 * level for level in supply], release)
-    if fire is None:
-        raise MeasureError("d0 never fires after the release")
+    try:
+        fire = first_crossing(wave, "v(d0)", 0.5, after=release)
+    except MeasureError:
+        raise MeasureError("d0 never fires after the release") from None
 
     # Time the ramp between its two levels and check that both halves agree
     low, high = RAMP_LEVELS
     levels = (low, 0.5 * (low + high), high)
-    crossings = [rising_after(time, ramp, [level] * len(time), release) for level in levels]
-    if None in crossings or crossings[-1] > fire:
+    try:
+        crossings = [first_crossing(wave, "v(vc0)", volts=level, after=release) for level in levels]
+    except MeasureError:
+        crossings = None
+    if crossings is None or crossings[-1] > fire:
         raise MeasureError(f"vc0 does not rise through {low:g} and {high:g} V between the release and firing")
     slope = (high - low) / (crossings[2] - crossings[0])
     lower = (levels[1] - low) / (crossings[1] - crossings[0])

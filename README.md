@@ -48,13 +48,14 @@ holds no core, so its source is the schematic. No figure comes from the model ye
 | clean cycles after a 1 ms supply ramp with en high | powerup | extracted core | 42 | 34 | 52 | at least 16 | met |
 | decision Vtrig + dV, high-range slew | decision | extracted core | 495 mV | 540 mV | 422 mV | 390 to 570 mV | met |
 
-The supply current of the power bench at tt splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
-cw_ctl 51 nA. The startup bench counts at most one osc edge before settling (ff_hot). The refstart bench also
-prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold are 218 mV for M2
-and 115 mV for the mirror devices.
+The supply current of the power bench at tt (extracted core) splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
+cw_ctl 51 nA. The startup bench (extracted core) counts at most one osc edge before settling, at ff_hot. The refstart bench
+(schematic) also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold
+are 218 mV for M2 and 115 mV for the mirror devices.
 
 The drawn core passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches it to
-`spice/cw_core.spice`. Its area is 8914 um2. The extraction adds about 27 fF on vc0 and vc1, 5.5 fF on x0 and x1,
+`spice/cw_core.spice`. Its area is 8914 um2 (signoff's LVS figure). The extraction
+(`signoff extract signoff/cw_core.toml cw_core`) adds about 27 fF on vc0 and vc1, 5.5 fF on x0 and x1,
 and about 150 fF on each range plate, of which 61 fF is between the two plates.
 
 The crossings of process, passives, supply and temperature are run by `make crossings`, outside CI, and recorded
@@ -106,7 +107,7 @@ build/gds/cw_core.gds. `make crossings` runs the crossing table, which takes abo
 
 | path | contents |
 |---|---|
-| `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells |
+| `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells, and `cedwake.cells.toml`, the cell list that the sign-off and crossing configurations include |
 | `layout/` | the script that draws cw_core, and the one that renders its picture |
 | `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration |
 | `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up and the core's decision from wrdata waveforms |

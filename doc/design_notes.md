@@ -84,6 +84,14 @@ clear of the via4.
 **Contacts stacked at the licon pitch break the mcon spacing.** An mcon on every licon of a column is 0.17 um from
 the next, against 0.19 um. The mcons of a column are placed at a 0.36 um pitch of their own.
 
+**The PMOS gate pads sat too close to the n-tap ring.** The li of a gate contact below the PMOS was 0.16 um from
+the ring's li, against 0.17 um, and the met4 riser did not enclose its via3 by 0.065 um. The n-tap ring moved down
+by 0.1 um, and the riser ends on a 0.4 um pad around the via3.
+
+**A planted fault stopped applying.** The circuit fault is a patch to cw_iref.spice, and it was written before the
+resistor segments were shortened, so its context no longer matched and the fault check failed to run. The patch
+is now made against the cell as it stands. Any change to a patched line needs its fault patch remade.
+
 **The decision limits came from the schematic.** The first limits of the decision row (358 to 540 mV) were the
 schematic's corner values widened for a factor of 2 in slew, and the extracted core read 539.6 mV at ss_cold. The
 limits now come from the extracted core's corner values widened the same way (390 to 570 mV).
