@@ -7,7 +7,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := startup freq power
 
-.PHONY: all typical layout picture test test-scripts signoff pending bench crossings clean
+.PHONY: all typical layout picture test test-scripts signoff pending bench crossings datasheet clean
 
 all: typical
 
@@ -31,10 +31,10 @@ picture: layout
 
 test: test-scripts layout signoff
 
-# Install pytest into a virtual environment, because the system Python refuses pip
+# Install pytest and matplotlib into a virtual environment, because the system Python refuses pip
 $(VENV)/bin/pytest:
 	$(PYTHON) -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check pytest matplotlib
 
 test-scripts: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -v tests
@@ -50,7 +50,7 @@ signoff:
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
-	@cat signoff/pending
+	@if grep -q . signoff/pending; then cat signoff/pending; else echo "(nothing)"; fi
 
 # Run the block benches at the crossings, outside CI, and tabulate them
 crossings:
@@ -59,6 +59,12 @@ crossings:
 	$(PYTHON) scripts/crossings_table.py --config crossings/crossings.toml \
 	  --run build/signoff/crossings --output doc/crossings.md || exit 1; \
 	exit $$status
+
+# Write doc/datasheet.md and its plots from the reports of whole runs of both configurations
+datasheet: $(VENV)/bin/pytest
+	@$(VENV)/bin/python -c 'import matplotlib' 2>/dev/null || \
+	  $(VENV)/bin/pip install --quiet --disable-pip-version-check matplotlib
+	$(VENV)/bin/python scripts/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed by reading it against the specification before any design work, and the faults below were
 fixed in the plan. A second reading of the plan added three more cases (13 to 15), and a reading of the drawn
 core, the qualifier in the loop and the model added five (16 to 20). Each row names the test or run that covers it
-in this project. "Not yet built" names the part that will bring the test, and the part stands in
-``signoff/pending`` until then.
+in this project.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +22,8 @@ in this project. "Not yet built" names the part that will bring the test, and th
      - The range capacitor is built from whole MIM units and its count is set from a tt run of the freq bench for a
        ratio of 8.0.
      - freq at every corner on the extracted core (row ratio), and the decision bench of the drawn core, which
-       measures Vtrig + dV at both slews (row decision at the high range's slew). The model's use of both slews
-       is not yet built.
+       measures Vtrig + dV at both slews (row decision at the high range's slew). The model bench takes the
+       decision level of each range at its own slew.
    * - 2
      - The PMOS diode of the reference stands on M2 above Vgs(M1). At ss_cold the stack needs 1.5 to 1.7 V of a
        1.6 V supply, so M2 falls into triode and the current follows the supply.
@@ -37,7 +36,8 @@ in this project. "Not yet built" names the part that will bring the test, and th
        osc never happens while en is low.
      - high
      - Asynchronous clear on en low, released through two osc flops, K discarded edges and then 16 counted.
-     - Not yet built (qualifier). The startup bench already prints the edges before settling (settle_edges).
+     - The reset test of the qual bench (row qualifier_reset), and the logic fault gate_register_without_clear,
+       which it catches. The startup bench already prints the edges before settling (settle_edges).
    * - 4
      - The supply-ramp case of refstart had no time origin and could pass with a dead start-up branch.
      - high
@@ -49,7 +49,8 @@ in this project. "Not yet built" names the part that will bring the test, and th
      - The qualifier's standby leakage is in no row, and ten flops at ff and 70 C exceed 5 nA on their own.
      - high
      - The powerdown row holds the macro's supply. The datasheet states the qualifier's leakage beside it.
-     - Not yet built (qualifier flow and datasheet standby table).
+     - The flow bench prints the qualifier's leakage from three Liberty files, and the datasheet's standby table
+       sets it beside the macro's power-down current.
    * - 6
      - The period left out about 50 fF of node parasitics, so tt ran at 123 to 134 kHz and ss_cold below the
        110 kHz stretch floor.
@@ -68,14 +69,16 @@ in this project. "Not yet built" names the part that will bring the test, and th
        the tracking term is negative.
      - medium
      - M1's current density is chosen near that of the thyristor NMOS at firing.
-     - drift at tt in both ranges. The cw_core decision at 0 and 70 C is not yet built (model).
+     - drift at tt in both ranges, and the model bench's block runs, which take the decision level at 0 or 70 C
+       beside each corner's own temperature.
    * - 9
      - Figures that pass by sign or truncation: a negative supply current, a signed model error, an oscillator
        that stops before the end of the run.
      - medium
      - powerdown and power average the delivered current and give no value if it is negative. The period script
        needs a full-swing edge within two periods of the end of the run.
-     - Measurement tests with a reversed current and a stopped waveform. The model error is not yet built (model).
+     - Measurement tests with a reversed current and a stopped waveform. The model's period error is a magnitude, and its
+       tests pick the larger of two errors of either sign in both orders.
    * - 10
      - About 170 fF switches each period and the thyristor fights its reset, so the power budget was low.
      - medium
@@ -105,7 +108,8 @@ in this project. "Not yet built" names the part that will bring the test, and th
        cycles.
      - high
      - The qualifier gets a power-on reset input, and it is cleared while that is active or en is low.
-     - Not yet built (qualifier). Its bench must start with en high from time zero.
+     - The reset test of the qual bench (row qualifier_reset), and the logic fault gate_register_without_clear,
+       which it catches. Its bench must start with en high from time zero.
    * - 15
      - Rows required on the extracted core can pass on a schematic core without its wire loads, and the layout's
        wiring moves the ratio.
@@ -120,7 +124,8 @@ in this project. "Not yet built" names the part that will bring the test, and th
      - high
      - A system bench runs cedwake_qual through d_cosim with the whole circuit, and a row holds the edges before
        settling at or below K/2 at every corner.
-     - Not yet built (qualifier and system bench).
+     - The system bench (rows system_qualified and system_pulses) at tt, ss_cold and ff_hot, with one range change
+       each way at tt, and the row settle_edges on the startup bench at every corner.
    * - 17
      - Once cw_core has its layout key, a fault that patches its schematic no longer reaches the simulation.
      - high
@@ -140,10 +145,11 @@ in this project. "Not yet built" names the part that will bring the test, and th
      - A capacitance summed from the netlist misses 3 to 6% of the node, so a model built on it misses 3%.
      - medium
      - The model's block runs charge the extracted core from the mirror with the top level's wire loads.
-     - Not yet built (model). The decision bench already charges the extracted core from the schematic mirror and
-       prints the ramp slope of both ranges.
+     - The model bench (row model) at tt, ss_cold and ff_hot prints the block run's slope beside the whole
+       circuit's for each range. They agree within 0.4%.
    * - 20
      - The reset test cannot see a gate register left out of the clear.
      - medium
      - The reset test also holds por_n low with en high while osc toggles, at both osc levels.
-     - Not yet built (qualifier).
+     - The reset test of the qual bench (row qualifier_reset), and the logic fault gate_register_without_clear,
+       which it catches.

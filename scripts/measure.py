@@ -357,6 +357,185 @@ def measure_decision(wave, range_high):
             f"t_fire_{tag}_us": 1e6 * (fire - release)}
 
 
+# ---- qualifier in the loop ----
+
+MIN_CLOCK_PULSES = 3
+
+
+def level_crossings(wave, signal, fraction=0.5):
+    """Every crossing of a fraction of the supply, as (time, rising)."""
+    time = wave["time"]
+    values = column(wave, signal)
+    supply = column(wave, "v(vdd)")
+    crossings = []
+    for index in range(1, len(time)):
+        before = values[index - 1] - fraction * supply[index - 1]
+        after = values[index] - fraction * supply[index]
+        if (before < 0 <= after) or (before >= 0 > after):
+            crossings.append((zero_crossing(time, index, before, after), after >= 0))
+    return crossings
+
+
+def pulses(wave, signal):
+    """High pulses of a clock, one for each excursion above the bottom tenth of the supply.
+
+    Each pulse holds its first upward and last downward mid-supply crossings (None where the
+    excursion never crosses, or is still high at the end of the run), its start and whether it
+    reached the top tenth.
+    """
+    time = wave["time"]
+    values = column(wave, signal)
+    supply = column(wave, "v(vdd)")
+    found = []
+    current = None
+    for index in range(len(time)):
+        level, value = supply[index], values[index]
+        if current is None and value > LOW_FRACTION * level:
+            current = {"start": time[index], "rise": None, "fall": None, "full": False, "closed": False}
+            if index == 0 and value >= 0.5 * level:
+                current["rise"] = time[0]
+        if current is not None:
+            if index > 0:
+                before = values[index - 1] - 0.5 * supply[index - 1]
+                after = value - 0.5 * level
+                if before < 0 <= after and current["rise"] is None:
+                    current["rise"] = zero_crossing(time, index, before, after)
+                if before >= 0 > after:
+                    current["fall"] = zero_crossing(time, index, before, after)
+            if value >= HIGH_FRACTION * level:
+                current["full"] = True
+            if value <= LOW_FRACTION * level:
+                current["closed"] = True
+                found.append(current)
+                current = None
+    if current is not None:
+        found.append(current)
+    return found
+
+
+def segment_name(rising):
+    """Name of the part that a range edge starts: range high selects the low range."""
+    return "to_low" if rising else "to_high"
+
+
+def qualified_cycles(periods, first_pulse, settled):
+    """Settled periods that end by first_pulse, counted back to the last unsettled one."""
+    count = 0
+    for begin, end in reversed([period for period in periods if period[1] <= first_pulse]):
+        if abs((end - begin) - settled) > SETTLE_TOLERANCE * settled:
+            break
+        count += 1
+    return count
+
+
+def measure_system(wave, changes=0):
+    """Qualified cycles before clk_out opens, bad clk_out pulses and the timing of range changes.
+
+    The run is split at every range change, and each part is judged against its own settled
+    osc period and high time (the means of its last five).
+    """
+    time = wave["time"]
+    supply = column(wave, "v(vdd)")
+    for name in ("v(en)", "v(por_n)", "v(osc)", "v(clk_out)", "v(ready)", "v(range)"):
+        column(wave, name)
+
+    # Find the release of the clear and the range changes
+    start = max(first_crossing(wave, "v(en)", 0.5), first_crossing(wave, "v(por_n)", 0.5))
+    moves = [(at, rising) for at, rising in level_crossings(wave, "v(range)") if at > start]
+    if len(moves) != changes:
+        raise MeasureError(f"range changes {len(moves)} times after the clear is released, {changes} expected")
+    bounds = [start] + [at for at, _ in moves] + [time[-1]]
+    names = ["startup"] + [segment_name(rising) for _, rising in moves]
+
+    # Split osc and clk_out into the parts
+    osc_rising = full_swing_edges(wave)
+    osc_pulses = [pulse for pulse in pulses(wave, "v(osc)") if pulse["full"] and pulse["closed"]]
+    clock = pulses(wave, "v(clk_out)")
+    clock_rising = [pulse["rise"] for pulse in clock if pulse["full"] and pulse["rise"] is not None]
+    ready_falls = [at for at, rising in level_crossings(wave, "v(ready)") if not rising]
+
+    def part_of(at):
+        if at <= start:
+            return None
+        for index in range(len(names)):
+            if bounds[index] < at <= bounds[index + 1]:
+                return index
+        return len(names) - 1
+
+    parts = []
+    for index, name in enumerate(names):
+        lower, upper = bounds[index], bounds[index + 1]
+        try:
+            settled_run = settle(osc_rising, lower, upper)
+        except MeasureError as error:
+            raise MeasureError(f"osc in the {name} part: {error}") from None
+        highs = [pulse["fall"] - pulse["rise"] for pulse in osc_pulses
+                 if pulse["rise"] is not None and pulse["fall"] is not None
+                 and lower < pulse["rise"] and pulse["fall"] <= upper]
+        if len(highs) < SETTLED_PERIODS:
+            raise MeasureError(f"osc in the {name} part: only {len(highs)} high times, {SETTLED_PERIODS} needed")
+        edges = [edge for edge in osc_rising if lower < edge <= upper]
+        opened = [at for at in clock_rising if lower < at <= upper]
+        if len(opened) < MIN_CLOCK_PULSES:
+            raise MeasureError(f"clk_out gives {len(opened)} pulses in the {name} part, "
+                               f"{MIN_CLOCK_PULSES} needed to judge it")
+        period = settled_run["period"]
+        parts.append({
+            "name": name,
+            "period": period,
+            "high": sum(highs[-SETTLED_PERIODS:]) / SETTLED_PERIODS,
+            "qualified": qualified_cycles(list(zip(edges, edges[1:])), opened[0], period),
+            "pulses": len(opened),
+            "bad": 0,
+        })
+
+    # Judge every clk_out high time and runt
+    for pulse in clock:
+        index = part_of(pulse["start"])
+        if index is None:
+            raise MeasureError("clk_out rises before the clear is released")
+        part = parts[index]
+        if not pulse["closed"]:
+            continue
+        if not pulse["full"] or pulse["rise"] is None or pulse["fall"] is None:
+            part["bad"] += 1
+        elif abs((pulse["fall"] - pulse["rise"]) - part["high"]) > SETTLE_TOLERANCE * part["high"]:
+            part["bad"] += 1
+
+    # Judge every clk_out period, skipping the gaps while the gate is closed
+    for earlier, later in zip(clock_rising, clock_rising[1:]):
+        part = parts[part_of(later)]
+        length = later - earlier
+        if length < 0.5 * part["period"]:
+            part["bad"] += 1
+        elif any(earlier < at < later for at in ready_falls):
+            continue
+        elif abs(length - part["period"]) > SETTLE_TOLERANCE * part["period"]:
+            part["bad"] += 1
+
+    figures = {
+        "qualified_cycles": min(part["qualified"] for part in parts),
+        "bad_pulses": sum(part["bad"] for part in parts),
+        "clk_pulses": min(part["pulses"] for part in parts),
+        "f_khz": 1e-3 / parts[0]["period"],
+    }
+    if changes:
+        clock_values = column(wave, "v(clk_out)")
+        while_high = 0
+        for at, _ in moves:
+            index = next(index for index in range(1, len(time)) if time[index] >= at)
+            if interpolate(time, clock_values, index, at) > 0.5 * interpolate(time, supply, index, at):
+                while_high += 1
+        figures["range_edges_clk_high"] = while_high
+        figures["range_changes_clean"] = int(while_high == 0)
+        for part in parts:
+            figures[f"qualified_cycles_{part['name']}"] = part["qualified"]
+            figures[f"bad_pulses_{part['name']}"] = part["bad"]
+            figures[f"clk_pulses_{part['name']}"] = part["pulses"]
+            figures[f"f_{part['name']}_khz"] = 1e-3 / part["period"]
+    return figures
+
+
 # ---- command line ----
 
 def sweep_points(paths):
@@ -371,11 +550,12 @@ def sweep_points(paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure cedwake waveforms written by wrdata.")
-    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart", "decision"]
+    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart", "decision", "system"]
     parser.add_argument("kind", choices=kinds)
     parser.add_argument("waves", nargs="+", help="waveform files, relative to --dir")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--reference", type=float, help="sweep point that the spread is taken of")
+    parser.add_argument("--changes", type=int, default=0, help="range changes that a system run holds")
     arguments = parser.parse_args(argv)
     paths = [os.path.join(arguments.dir, wave) for wave in arguments.waves]
     try:
@@ -399,6 +579,8 @@ def main(argv=None):
             figures = measure_power(read_wave(paths[0]))
         elif arguments.kind == "powerdown":
             figures = measure_powerdown(read_wave(paths[0]))
+        elif arguments.kind == "system":
+            figures = measure_system(read_wave(paths[0]), arguments.changes)
         elif arguments.kind == "decision":
             if len(paths) != 2:
                 raise MeasureError("decision needs the high-range waveform and the low-range waveform")

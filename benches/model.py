@@ -1,0 +1,278 @@
+#!/usr/bin/env python3
+# cedwake model against the transistors
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+from measure import MeasureError, read_wave  # noqa: E402
+import model_fit  # noqa: E402
+
+# Block-run schedule (s). The bench steers the mirror to vc0 throughout, and pulses the latch inputs d0 and d1
+# of cw_ctl, which drives the resets of the core. vc0 ramps once from en on the starting reference, then once
+# in each range. Each ramp starts 30 us after the last reset, because a thyristor left fired pulls the
+# mirror out of saturation and its bias takes that long to recover.
+ENABLE = 1e-6
+SELECTS = {"high": (55e-6, 45e-6), "low": (130e-6, 86e-6)}
+RESET_FIRST = 15e-6
+RANGE_LOW = 56e-6
+BLOCK_END = 132e-6
+PULSE = 300e-9
+EDGE = 10e-9
+
+# Whole-circuit and model runs: en at 5 us, low range from 150 us
+MODEL_ENABLE = 5e-6
+MODEL_CHANGE = 150e-6
+MODEL_END = 700e-6
+
+BLOCK_NODES = " ".join(["v(vdd) v(en) v(range) v(ctl_d0) v(ctl_d1)"] +
+                       [f"v(xopen.{net})" for net in ("vc0", "d0", "r0", "r1")])
+WHOLE_NODES = "v(vdd) v(en) v(range) v(osc) v(xdut.xblocks.vc0)"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def open_loop_blocks():
+    """The top level's block subcircuit with the loop cut at the control.
+
+    cw_ctl drives the resets of the core as in the loop, but its latch inputs come from the bench, and
+    its switch outputs drive a copy of the mirror's switches, because the bench steers the mirror. A second
+    cw_ctl loads the core's d0 and d1. Everything else, the wire loads included, is taken from
+    spice/cedwake.spice.
+    """
+    path = os.path.join(ROOT, "spice", "cedwake.spice")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        begin = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt cedwake_blocks "))
+        end = next(i for i in range(begin, len(lines)) if lines[i].lower().startswith(".ends"))
+    except StopIteration:
+        raise MeasureError(f"{path}: no cedwake_blocks subcircuit") from None
+    header = lines[begin].split()
+    supplies = header[2:6]
+    body = []
+    control = None
+    for line in lines[begin + 1:end]:
+        fields = line.split()
+        if fields and fields[0].lower() == "xctl":
+            control = fields
+        else:
+            body.append(line)
+    if control is None or control[-1] != "cw_ctl" or len(control) != 14:
+        raise MeasureError(f"{path}: cedwake_blocks must hold one cw_ctl instance xctl with 12 nets")
+    switched = control[4:12]
+    if switched[:2] != ["d0", "d1"]:
+        raise MeasureError(f"{path}: unexpected nets of xctl")
+
+    # Feed the latch from the bench and load the control's switch outputs as the mirror does
+    own = {"d0": "ctl_d0", "d1": "ctl_d1", "s0n": "ctl_s0n", "s1n": "ctl_s1n"}
+    body.append(" ".join(control[:4] + [own.get(net, net) for net in switched] + [control[12], "cw_ctl"]))
+    body.append(f"xload_mirror {control[1]} {control[2]} {control[1]} {control[1]} ctl_s0n ctl_s1n "
+                "load_vc0 load_vc1 cw_mirror")
+    body.append(f"xload_ctl {' '.join(control[1:4])} d0 d1 " +
+                " ".join(f"load_{net}" for net in switched[2:]) + f" {control[12]}_load cw_ctl")
+    for line in list(body):
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith("c") and fields[1] in ("s0n", "s1n"):
+            body.append(" ".join([f"{fields[0]}_ctl", own[fields[1]]] + fields[2:]))
+    body.append("cw_load_vc0 load_vc0 vss 10f")
+    body.append("cw_load_vc1 load_vc1 vss 10f")
+
+    ports = " ".join(supplies + ["vss", "en", "range", "s0n", "s1n", "ctl_d0", "ctl_d1"])
+    return "\n".join([f".subckt cedwake_open {ports}"] + body + [".ends cedwake_open"])
+
+
+def pulses(times):
+    """PWL of pulses into the latch."""
+    points = ["0 0"]
+    for at in times:
+        points += [f"{at:.9g} 0", f"{at + EDGE:.9g} {{vdd}}", f"{at + PULSE:.9g} {{vdd}}",
+                   f"{at + PULSE + EDGE:.9g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def steps(start, changes):
+    """PWL of a level that starts at start (0 or 1, in units of vdd) and toggles at each time."""
+    levels = ("0", "{vdd}")
+    level = start
+    points = [f"0 {levels[level]}"]
+    for at in changes:
+        points += [f"{at:.9g} {levels[level]}", f"{at + EDGE:.9g} {levels[1 - level]}"]
+        level = 1 - level
+    return "pwl(" + " ".join(points) + ")"
+
+
+def block_deck(header, netlist, points):
+    runs = []
+    for index, (supply, temperature) in enumerate(points):
+        runs += [f"alterparam vdd={supply:g}", "reset", f"option temp={temperature:g}", f"save {BLOCK_NODES}",
+                 f"tran 5n {BLOCK_END:.9g}", f"wrdata block_{index}.txt {BLOCK_NODES}", "destroy all"]
+    drivers = [
+        ("en", steps(0, [ENABLE])),
+        ("range", steps(0, [RANGE_LOW])),
+        ("s0n", "0"),
+        ("s1n", "{vdd}"),
+        ("ctl_d0", pulses([RESET_FIRST, SELECTS["high"][0], SELECTS["low"][0]])),
+        ("ctl_d1", pulses([SELECTS["high"][1], SELECTS["low"][1]])),
+    ]
+    sources = []
+    for net, value in drivers:
+        sources += [f"v{net} {net}_drive 0 {value}", f"r{net} {net}_drive {net} 10k"]
+    return "\n".join([
+        "* cedwake model block runs",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'spice', 'cedwake.spice')}",
+        open_loop_blocks(),
+        "",
+        "vdd vdd 0 {vdd}",
+    ] + sources + [
+        ".options method=gear",
+        "xopen vdd vdd vdd vdd 0 en range s0n s1n ctl_d0 ctl_d1 cedwake_open",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ] + runs + [".endc", ".end", ""])
+
+
+def whole_deck(header, netlist):
+    with open(os.path.join(ROOT, "benches", "both_ranges.inc")) as handle:
+        stimulus = handle.read().replace("../spice/", os.path.join(ROOT, "spice") + "/")
+    return "\n".join([
+        "* cedwake whole circuit for the model comparison",
+        f".include {header}",
+        f".include {netlist}",
+        stimulus,
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {WHOLE_NODES}",
+        f"tran 5n {MODEL_END:.9g}",
+        f"wrdata whole.txt {WHOLE_NODES}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def model_testbench(parameters, supply, temperature):
+    overrides = ",\n        ".join(f".{name.upper()}({value:.9g})" for name, value in sorted(parameters.items()))
+    return f"""`timescale 1ns / 1ps
+
+module model_top;
+    logic en = 1'b0;
+    logic range = 1'b0;
+    real supply = {supply:.6g};
+    real temperature = {temperature:.6g};
+    logic osc;
+
+    cedwake_osc #(
+        {overrides}
+    ) dut (.en(en), .range(range), .supply(supply), .temperature(temperature), .osc(osc));
+
+    always @(posedge osc) $display("edge %.3f", $realtime);
+
+    initial begin
+        #({MODEL_ENABLE * 1e9:.0f}) en = 1'b1;
+        #({(MODEL_CHANGE - MODEL_ENABLE) * 1e9:.0f}) range = 1'b1;
+        #({(MODEL_END - MODEL_CHANGE) * 1e9:.0f}) $finish;
+    end
+endmodule
+"""
+
+
+def run(command, log, folder):
+    print(f"model: running {' '.join(command)}", file=sys.stderr, flush=True)
+    with open(os.path.join(folder, log), "w") as handle:
+        status = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"{command[0]} failed with status {status}, see {log}")
+
+
+def operating_points(supply, temperature):
+    """The corner's point, then one at the far end of the supply range, then one at the far end of temperature."""
+    other_supply = 1.6 if supply >= 1.9 else 2.0
+    other_temperature = 0.0 if temperature >= 50 else 70.0
+    return [(supply, temperature), (other_supply, temperature), (supply, other_temperature)]
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    supply = float(environment("SIGNOFF_VDD"))
+    temperature = float(environment("SIGNOFF_TEMP"))
+    points = operating_points(supply, temperature)
+
+    # Run the blocks at the three points
+    with open(os.path.join(folder, "block.sp"), "w") as handle:
+        handle.write(block_deck(header, netlist, points))
+    run(["ngspice", "-b", "block.sp"], "block.log", folder)
+    measured = []
+    for index, (point_supply, point_temperature) in enumerate(points):
+        wave = read_wave(os.path.join(folder, f"block_{index}.txt"))
+        wave = {name.replace("xopen.", ""): values for name, values in wave.items()}
+        measured.append((point_supply, point_temperature, model_fit.block_parameters(wave, SELECTS)))
+        if index == 0:
+            start = model_fit.reference_start(wave, measured[0][2]["high"]["slope"])
+
+    # Write the model's parameters
+    base = measured[0][2]
+    parameters = {"supply_ref": supply, "temp_ref": temperature}
+    for name in model_fit.RANGES:
+        for quantity in model_fit.QUANTITIES:
+            parameters[f"{quantity}_{name}"] = base[name][quantity]
+    parameters.update(model_fit.coefficients(measured))
+    parameters.update(start)
+    with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
+        for name, value in sorted(parameters.items()):
+            handle.write(f"{name.upper()} = {value:.9g}\n")
+
+    # Run the model in Icarus
+    with open(os.path.join(folder, "model_top.sv"), "w") as handle:
+        handle.write(model_testbench(parameters, supply, temperature))
+    run(["iverilog", "-g2012", "-o", "model.vvp", os.path.join(ROOT, "model", "cedwake_osc.sv"), "model_top.sv"],
+        "iverilog.log", folder)
+    run(["vvp", "-n", "model.vvp"], "model_edges.txt", folder)
+    model_periods = model_fit.range_periods(model_fit.read_edges(os.path.join(folder, "model_edges.txt")),
+                                            MODEL_ENABLE, MODEL_CHANGE, MODEL_END)
+
+    # Run the whole circuit
+    with open(os.path.join(folder, "whole.sp"), "w") as handle:
+        handle.write(whole_deck(header, netlist))
+    run(["ngspice", "-b", "whole.sp"], "whole.log", folder)
+    transistor_periods, whole_slopes = model_fit.transistor_run(read_wave(os.path.join(folder, "whole.txt")))
+
+    errors, worst = model_fit.period_error(model_periods, transistor_periods)
+    figures = {"period_err_pct": worst}
+    for name in model_fit.RANGES:
+        figures[f"err_{name}_pct"] = errors[name]
+        figures[f"model_period_{name}_us"] = model_periods[name] * 1e6
+        figures[f"transistor_period_{name}_us"] = transistor_periods[name] * 1e6
+        figures[f"block_slope_{name}_v_per_us"] = base[name]["slope"]
+        figures[f"whole_slope_{name}_v_per_us"] = whole_slopes[name]
+        figures[f"decision_{name}_v"] = base[name]["decision"]
+        figures[f"delay_{name}_ns"] = base[name]["delay"]
+    figures["reference_delay_us"] = start["reference_delay"]
+    figures["reference_tau_us"] = start["reference_tau"]
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

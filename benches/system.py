@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+# cedwake with its qualifier in the loop
+import os
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import measure  # noqa: E402
+
+SOURCES = [os.path.join(ROOT, "benches", "system_wrapper.sv"), os.path.join(ROOT, "rtl", "cedwake_qual.sv")]
+TOP = "cedwake_qual_cosim"
+QUALIFIER = "qual.vvp"
+
+# Run times in us. The start-up run gives at least 10 clk_out pulses at ss_cold (116 kHz), where clk_out opens
+# about 200 us after en. The range run at tt gives about 12 high-range pulses before range_req rises and 12
+# at the end. range_req falls half a low-range period after the first low-range pulse (1313 us), so that
+# exactly 3 pass before the gate closes. Move REQUEST_FALL with the low-range frequency, or the run fails for
+# want of low-range pulses.
+EN_AT = 5
+POR_AT = 2
+STARTUP_STOP = 300
+REQUEST_RISE = 250
+REQUEST_FALL = 1345
+RANGE_STOP = 1700
+# Limit the step to 10 ns, against 5 ns in the other benches, to keep the range run at tt within about four
+# minutes. The settled period moves by under 0.2%, and the first period at ff_hot, 5% short, by 0.2 points.
+STEP_NS = 10
+TIMEOUT_FACTOR = 4
+SECONDS_PER_US = 0.1
+
+DECK = """\
+* cedwake with cedwake_qual through d_cosim
+
+.include {header}
+.include {netlist}
+.include {top}
+
+vdd vdd 0 {{vdd}}
+ven en_drive 0 pwl(0 0 {en}u 0 {en_edge}u {{vdd}})
+ren en_drive en 10k
+vpor por_drive 0 pwl(0 0 {por}u 0 {por_edge}u {{vdd}})
+rpor por_drive por_n 10k
+vrequest request_drive 0 {request}
+rrequest request_drive range_req 10k
+
+xdut vdd 0 en range osc cedwake
+cload osc 0 20f
+
+* Qualifier, with one vector each way, most significant bit first
+ain [range_req por_n en osc] [request_d por_d en_d osc_d] to_digital
+aqual [request_d por_d en_d osc_d] [range_d ready_d clk_d] qualifier
+aout [range_d ready_d clk_d] [range_drive ready clk_out] to_analog
+rrange range_drive range 10k
+
+.model qualifier d_cosim simulation="ivlng" sim_args=["{qualifier}"]
+.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise=10n t_fall=10n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
+tran {step}n {stop}u
+wrdata {wave} v(vdd) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def compile_qualifier(folder):
+    print("system: compiling cedwake_qual", flush=True)
+    result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", QUALIFIER, *SOURCES],
+                            cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(os.path.join(folder, QUALIFIER)):
+        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+
+
+def write_deck(folder, name, request, stop):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(DECK.format(
+            header=os.path.abspath(environment("SIGNOFF_HEADER")),
+            netlist=os.path.abspath(environment("SIGNOFF_NETLIST")),
+            top=os.path.join(ROOT, "spice", "cedwake.spice"),
+            en=EN_AT, en_edge=EN_AT + 0.01, por=POR_AT, por_edge=POR_AT + 0.01,
+            request=request, qualifier=QUALIFIER, step=STEP_NS, stop=stop, wave=f"{name}.txt"))
+    return path
+
+
+def simulate(folder, name, request, stop):
+    deck = write_deck(folder, name, request, stop)
+    log = os.path.join(folder, f"{name}.log")
+    # A missing or stuck Icarus run hangs ngspice, so bound the run at a few times its usual length
+    limit = TIMEOUT_FACTOR * SECONDS_PER_US * stop + 60
+    print(f"system: running {name} to {stop} us", flush=True)
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    timeout=limit)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {limit:.0f} s and was stopped") from None
+    with open(log) as handle:
+        text = handle.read()
+    failures = [line for line in text.splitlines()
+                if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
+                or "timestep too small" in line.lower()]
+    if result.returncode != 0 or failures:
+        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}\n" + "\n".join(failures[:5]))
+    wave = measure.read_wave(os.path.join(folder, f"{name}.txt"))
+    if wave["time"][-1] < stop * 1e-6 * (1 - 1e-6):
+        raise BenchError(f"{name}: the run ends at {wave['time'][-1] * 1e6:.3f} us of {stop} us")
+    return wave
+
+
+def main():
+    try:
+        folder = environment("SIGNOFF_DIR")
+        corner = environment("SIGNOFF_CORNER")
+        compile_qualifier(folder)
+
+        # Start-up at every corner, and at tt one range change each way in the same run
+        if corner == "tt":
+            request = (f"pwl(0 0 {REQUEST_RISE}u 0 {REQUEST_RISE + 0.01}u {{vdd}} "
+                       f"{REQUEST_FALL}u {{vdd}} {REQUEST_FALL + 0.01}u 0)")
+            wave = simulate(folder, "system_range", request, RANGE_STOP)
+            figures = measure.measure_system(wave, changes=2)
+        else:
+            wave = simulate(folder, "system_startup", "0", STARTUP_STOP)
+            figures = measure.measure_system(wave)
+    except (BenchError, measure.MeasureError) as error:
+        print(f"system: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

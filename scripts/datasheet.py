@@ -1,0 +1,644 @@
+#!/usr/bin/env python3
+# cedwake datasheet
+import argparse
+import csv
+import glob
+import hashlib
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = "signoff/cedwake.toml"
+CORE_CONFIG = "signoff/cw_core.toml"
+CELLS = "spice/cedwake.cells.toml"
+QUALIFIER = "rtl/cedwake_qual.sv"
+ABSENT = "not in this report"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+# Benches that a report older than the model, the qualifier and the jitter estimate may lack
+LATER_BENCHES = ("model", "qual", "system", "flow", "noise")
+PLOT_DPI = 100
+PLOT_LIMIT_BYTES = 80_000
+STARTUP_WINDOW_US = 50.0
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+# Short names of the rows, in the order of the table
+LABELS = {
+    "startup": "start-up, enable to within 5% of settled, high range",
+    "function": "clean cycles after start-up",
+    "function_freq": "settled frequency after start-up, high range",
+    "f_high": "frequency, high range",
+    "f_low": "frequency, low range",
+    "ratio": "range ratio, high over low frequency",
+    "power": "supply power, high range",
+    "powerdown": "power-down current, en low",
+    "drift_high": "drift from 0 to 70 C, high range",
+    "drift_low": "drift from 0 to 70 C, low range",
+    "supply_high": "change from 1.6 to 2.0 V, high range",
+    "supply_low": "change from 1.6 to 2.0 V, low range",
+    "mismatch": "mismatch sigma over mean, high range, 30 samples",
+    "refstart": "reference start-up",
+    "powerup": "clean cycles after a 1 ms supply ramp with en tied high",
+    "settle_edges": "osc edges before settling",
+    "decision": "decision level Vtrig + dV of the drawn core, high-range slew",
+    "area": "area of the drawn core",
+    "model": "model period error against the transistors",
+    "qualifier_bench": "failed checks of the qualifier bench",
+    "qualifier_reset": "unknown qualifier outputs after reset",
+    "qualifier_route": "routing violations of the qualifier",
+    "qualifier_setup": "qualifier setup slack, slow and fast corners",
+    "qualifier_hold": "qualifier hold slack, slow and fast corners",
+}
+# Rows that repeat another row's figure at typical alone
+REPEATS = {"function_tt": "function", "function_freq_tt": "function_freq"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def progress(text):
+    print(f"datasheet: {text}", file=sys.stderr, flush=True)
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    return f"{value:.4g}" if abs(value) >= 1e-3 else f"{value:.3g}"
+
+
+# ---- configuration ----
+
+def read_toml(path):
+    full = os.path.join(ROOT, path)
+    if not os.path.isfile(full):
+        raise DatasheetError(f"{path}: no such configuration")
+    with open(full, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def configuration(path):
+    """A configuration with its included files, as {'spec': [...], 'corner': [...], 'bench': [...], 'cell': [...]}."""
+    top = read_toml(path)
+    included = top.get("include", [])
+    parts = [top] + [read_toml(name) for name in ([included] if isinstance(included, str) else included)]
+    merged = {"spec": [], "corner": [], "bench": [], "cell": []}
+    for part in parts:
+        for key in merged:
+            merged[key] += part.get(key, [])
+    return merged
+
+
+# ---- report ----
+
+def read_report(folder, config):
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no report; run signoff run {config} first")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: unreadable report: {error}") from None
+    if report.get("verdict") == "PARTIAL" or report.get("not_run"):
+        raise DatasheetError(f"{path}: a partial run (verdict {report.get('verdict')}, not run: "
+                             f"{', '.join(report.get('not_run', []))}); the datasheet needs a whole run")
+    if "spec" not in report.get("checks", {}):
+        raise DatasheetError(f"{path}: the report holds no spec check")
+    return report
+
+
+def read_values(folder):
+    """Row values of a run, {row: {corner: (value, unit)}}, from the table that signoff leaves for datasheets."""
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no such table")
+    values = {}
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for row in rows:
+        try:
+            value = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise DatasheetError(f"{path}: unparsed row {row}") from None
+        corner = row["where"].split(",")[0].strip()
+        values.setdefault(row["row"], {})[corner] = (value, row.get("unit", ""))
+    return values
+
+
+def read_log_figures(path):
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def bench_figures(folder, bench):
+    """Figures a bench printed in a run, {corner: {name: value}}, from its post or command log."""
+    found = {}
+    for corner_folder in sorted(glob.glob(os.path.join(folder, "spec", bench, "*"))):
+        corner = os.path.basename(corner_folder)
+        figures = {}
+        for log in ("post.log", "command.log"):
+            path = os.path.join(corner_folder, log)
+            if os.path.isfile(path):
+                figures.update(read_log_figures(path))
+        if figures:
+            found[corner] = figures
+    return found
+
+
+def stale_inputs(report):
+    """Source inputs of the run whose files have changed since. Files under build/ are remade by every run."""
+    changed = []
+    for name, digest in sorted(report.get("inputs", {}).items()):
+        path = os.path.normpath(os.path.join(ROOT, name))
+        if os.path.relpath(path, ROOT).startswith("build" + os.sep):
+            continue
+        if not os.path.isfile(path):
+            changed.append(os.path.relpath(path, ROOT))
+            continue
+        with open(path, "rb") as handle:
+            if hashlib.sha256(handle.read()).hexdigest() != digest:
+                changed.append(os.path.relpath(path, ROOT))
+    return changed
+
+
+def qualifier_parameters():
+    """Discarded edges and counted cycles of cedwake_qual, from the defaults of its parameters."""
+    path = os.path.join(ROOT, QUALIFIER)
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{QUALIFIER}: no such file")
+    with open(path) as handle:
+        text = handle.read()
+    found = {}
+    for name in ("DISCARD_EDGES", "COUNT_CYCLES"):
+        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*([0-9]+)", text)
+        if not match:
+            raise DatasheetError(f"{QUALIFIER}: no default for {name}")
+        found[name] = int(match.group(1))
+    return found["DISCARD_EDGES"], found["COUNT_CYCLES"]
+
+
+# ---- characteristics table ----
+
+def limit_text(spec):
+    unit = f" {spec['unit']}" if spec.get("unit") else ""
+    if "min" in spec and "max" in spec:
+        text = f"{number(spec['min'])} to {number(spec['max'])}{unit}"
+    elif "max" in spec:
+        text = f"at most {number(spec['max'])}{unit}"
+    else:
+        text = f"at least {number(spec['min'])}{unit}"
+    if spec.get("corners") == ["tt"] and not spec["figure"].startswith(("qual.", "flow.")):
+        text += " at tt"
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source_of(bench, core_drawn):
+    if bench == "model":
+        return "model"
+    if bench == "qual":
+        return "RTL around the model"
+    if bench == "flow":
+        return "routed qualifier"
+    if bench == "system":
+        return "extracted core with the qualifier's RTL"
+    if bench == "refstart" or not core_drawn:
+        return "schematic"
+    return "extracted core"
+
+
+def status_of(report, name, stretch):
+    items = {item["name"]: item for item in report["checks"]["spec"].get("items", [])}
+    if stretch:
+        for note in report["checks"]["spec"].get("notes", []):
+            match = re.match(rf"stretch row {re.escape(name)}, (\w+)", note)
+            if match:
+                return f"{match.group(1)} (stretch)"
+        return "stretch, not judged"
+    item = items.get(name)
+    if item is None:
+        return "not judged in this run"
+    if item["status"] == "pass":
+        return "met"
+    if item.get("pending"):
+        return "open"
+    return "not met"
+
+
+def spread(values, single):
+    """Min, typical and max cells of a figure over the corners."""
+    typical = number(values["tt"][0])
+    if len(values) == 1:
+        return single, typical, single
+    numbers = [value for value, _ in values.values()]
+    return number(min(numbers)), typical, number(max(numbers))
+
+
+def logged_values(run, spec, corners):
+    """A row's figure from its bench's logs, where the run predates the row. Mismatch rows are left out."""
+    if spec.get("samples"):
+        return None
+    bench, name = spec["figure"].split(".", 1)
+    wanted = spec.get("corners", list(corners))
+    found = {corner: (figures[name], spec.get("unit", "")) for corner, figures in bench_figures(run, bench).items()
+             if corner in wanted and name in figures}
+    return found if set(found) == set(wanted) else None
+
+
+def characteristics(run, report, values, core_values, core_report, specs, core_drawn, freq):
+    lines = []
+    by_name = {spec["name"]: spec for spec in specs}
+    for name, target in REPEATS.items():
+        if name in by_name and target not in by_name:
+            raise DatasheetError(f"row {name} repeats {target}, which is missing")
+    ordered = [name for name in LABELS if name in by_name] + \
+        [spec["name"] for spec in specs if spec["name"] not in LABELS and spec["name"] not in REPEATS]
+
+    def add(label, cells, unit, limit, source, run, status):
+        lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {limit} | {source} | {run} | {status} |")
+
+    for name in ordered:
+        spec = by_name[name]
+        bench = spec["figure"].split(".")[0]
+        once = bench in ("qual", "flow")
+        single = "(run once)" if once else "(tt only)"
+        row_values = values.get(name) or logged_values(run, spec, CORNERS)
+        if row_values is None:
+            if bench not in LATER_BENCHES:
+                raise DatasheetError(f"the report has no value of row {name} ({spec['figure']})")
+            cells = (ABSENT,) * 3
+        else:
+            missing = set(spec.get("corners", CORNERS)) - set(row_values)
+            if missing and bench not in LATER_BENCHES:
+                raise DatasheetError(f"the report has no value of row {name} at {', '.join(sorted(missing))}")
+            cells = (ABSENT,) * 3 if missing else spread(row_values, single)
+        add(LABELS.get(name, spec.get("about", name)), cells, spec.get("unit", ""), limit_text(spec),
+            source_of(bench, core_drawn), f"{bench}, {CONFIG}", status_of(report, name, spec.get("stretch")))
+
+        # Put the low-range frequency, which no row holds, beside the high-range one
+        if name == "f_high":
+            low = {corner: (figures["f_low_khz"], "kHz") for corner, figures in freq.items() if "f_low_khz" in figures}
+            if set(low) != set(CORNERS):
+                raise DatasheetError("the freq bench gives no f_low_khz at some corner")
+            add(LABELS["f_low"], spread(low, "(tt only)"), "kHz", "none (17.5 nominal)",
+                source_of("freq", core_drawn), f"freq, {CONFIG}", "no row")
+
+    decision = core_values.get("decision")
+    if decision is None or set(decision) != set(CORNERS):
+        raise DatasheetError("the drawn core's report lacks the decision value at some corner")
+    core_spec = next((spec for spec in configuration(CORE_CONFIG)["spec"] if spec["name"] == "decision"), None)
+    if core_spec is None:
+        raise DatasheetError(f"{CORE_CONFIG} has no decision row")
+    add(LABELS["decision"], spread(decision, "(tt only)"), core_spec.get("unit", "mV"), limit_text(core_spec),
+        "extracted core", f"decision, {CORE_CONFIG}", status_of(core_report, "decision", False))
+    area = core_report.get("figures", {}).get("cw_core.area_um2")
+    if area is None:
+        raise DatasheetError("the drawn core's report has no cw_core.area_um2")
+    add(LABELS["area"], ("(one layout)", number(area), "(one layout)"), "um2", "none", "layout",
+        f"lvs, {CORE_CONFIG}", "no row")
+    return lines
+
+
+# ---- standby and jitter ----
+
+def standby(values, flow, corners):
+    """Macro power-down current at each corner beside the qualifier's leakage from the nearest Liberty file."""
+    liberty = {"tt": ("leakage_tt_25c_na", "tt, 25 C"), "ss_cold": ("leakage_ss_100c_na", "ss, 100 C"),
+               "ff_hot": ("leakage_ff_100c_na", "ff, 100 C")}
+    powerdown = values.get("powerdown", {})
+    figures = next(iter(flow.values()), {}) if flow else {}
+    lines = []
+    for corner in corners:
+        if corner["name"] not in powerdown:
+            raise DatasheetError(f"the report has no power-down current at {corner['name']}")
+        macro = powerdown[corner["name"]][0]
+        name, where = liberty[corner["name"]]
+        if name in figures:
+            leakage, total = number(figures[name]), number(macro + figures[name])
+        else:
+            leakage, total = ABSENT, ABSENT
+        condition = f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C)"
+        lines.append(f"| {condition} | {number(macro)} | {leakage} | {where} | {total} |")
+    return lines
+
+
+def jitter(noise, corners):
+    names = ("jitter_high_ns", "jitter_high_ppm", "jitter_low_ns", "jitter_low_ppm", "current_noise_share_resistors")
+    lines = []
+    for corner in corners:
+        figures = noise.get(corner["name"], {})
+        cells = []
+        for name in names:
+            if name not in figures:
+                cells.append(ABSENT)
+            elif name.endswith("resistors"):
+                cells.append(f"{100 * figures[name]:.1f}%")
+            else:
+                cells.append(number(figures[name]))
+        lines.append(f"| {corner['name']} | {' | '.join(cells)} |")
+    return lines
+
+
+# ---- plots ----
+
+def sweep_points(figures, quantity, decode):
+    """{point: (f_high, f_low)} from figures named f_high_<point>_khz and f_low_<point>_khz."""
+    points = {}
+    for name, value in figures.items():
+        match = re.fullmatch(rf"f_(high|low)_(m?[0-9]+(?:p[0-9]+)?)_khz", name)
+        if match:
+            points.setdefault(decode(match.group(2)), {})[match.group(1)] = value
+    points = {point: pair for point, pair in points.items() if len(pair) == 2}
+    if len(points) < 2:
+        raise DatasheetError(f"fewer than two {quantity} points with both ranges")
+    return dict(sorted(points.items()))
+
+
+def decode_point(tag):
+    return float(tag.replace("p", ".").replace("m", "-"))
+
+
+def plot_sweep(plt, points, xlabel, path, title):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4))
+    xs = list(points)
+    upper.plot(xs, [points[x]["high"] for x in xs], "o-", color="tab:blue")
+    lower.plot(xs, [points[x]["low"] for x in xs], "s-", color="tab:red")
+    upper.set_ylabel("high range (kHz)")
+    lower.set_ylabel("low range (kHz)")
+    lower.set_xlabel(xlabel)
+    upper.set_title(title, fontsize=10)
+    for axis in (upper, lower):
+        axis.grid(True, alpha=0.3)
+    save(plt, figure, path)
+
+
+def save(plt, figure, path):
+    figure.tight_layout()
+    figure.savefig(os.path.join(ROOT, path), dpi=PLOT_DPI)
+    plt.close(figure)
+    size = os.path.getsize(os.path.join(ROOT, path))
+    if size > PLOT_LIMIT_BYTES:
+        raise DatasheetError(f"{path} is {size} bytes, over {PLOT_LIMIT_BYTES}")
+    progress(f"wrote {path} ({size // 1000} kB)")
+
+
+def startup_wave(folder, simulate, signoff):
+    wave = os.path.join(ROOT, folder, "spec", "startup", "tt", "startup.txt")
+    if simulate:
+        command = [signoff, "sim", CONFIG, "startup", "--corner", "tt", "--out", folder]
+        progress(f"running {' '.join(command)}")
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise DatasheetError(f"{' '.join(command)} exited with {done.returncode}: {done.stdout[-400:]}")
+    if not os.path.isfile(wave):
+        raise DatasheetError(f"{os.path.relpath(wave, ROOT)}: no start-up waveform")
+    sys.path.insert(0, os.path.join(ROOT, "scripts"))
+    import measure
+    try:
+        return measure.read_wave(wave)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def plot_startup(plt, wave, path):
+    time = [1e6 * t for t in wave["time"]]
+    keep = [index for index, t in enumerate(time) if t <= STARTUP_WINDOW_US]
+    if not keep or time[keep[-1]] < 0.9 * STARTUP_WINDOW_US:
+        raise DatasheetError(f"the start-up waveform ends before {STARTUP_WINDOW_US:g} us")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for name, offset, color in (("v(en)", 2.2, "tab:gray"), ("v(osc)", 0.0, "tab:blue")):
+        if name not in wave:
+            raise DatasheetError(f"the start-up waveform has no {name}")
+        axis.plot([time[i] for i in keep], [wave[name][i] + offset for i in keep], color=color, linewidth=0.8)
+        axis.text(STARTUP_WINDOW_US * 1.01, offset + 0.9, name[2:-1], va="center")
+    axis.set_yticks([0, 1.8, 2.2, 4.0], ["0", "1.8 V", "0", "1.8 V"])
+    axis.set_xlabel("time (us)")
+    axis.set_xlim(0, STARTUP_WINDOW_US)
+    axis.grid(True, alpha=0.3)
+    save(plt, figure, path)
+
+
+# ---- document ----
+
+def write_document(path, parts):
+    with open(os.path.join(ROOT, path), "w") as handle:
+        handle.write(parts)
+    progress(f"wrote {path}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write doc/datasheet.md and its plots from a whole sign-off run.")
+    parser.add_argument("--run", default="build/signoff/cedwake", help="folder of the whole run of the macro")
+    parser.add_argument("--core-run", default="build/signoff/cw_core", help="folder of the run of the drawn core")
+    parser.add_argument("--startup", default="build/datasheet/startup", help="folder of the start-up run at tt")
+    parser.add_argument("--no-startup-sim", action="store_true",
+                        help="plot the start-up waveform already in --startup instead of simulating it again")
+    parser.add_argument("--signoff", default=os.environ.get("SIGNOFF", "signoff"))
+    arguments = parser.parse_args(argv)
+
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        print("datasheet: ERROR: matplotlib is missing; run make datasheet, which installs it in build/venv",
+              file=sys.stderr)
+        return 1
+
+    try:
+        run = os.path.join(ROOT, arguments.run)
+        core_run = os.path.join(ROOT, arguments.core_run)
+
+        progress(f"reading {arguments.run}/report.json")
+        report = read_report(run, CONFIG)
+        values = read_values(run)
+        progress(f"reading {arguments.core_run}/report.json")
+        core_report = read_report(core_run, CORE_CONFIG)
+        core_values = read_values(core_run)
+
+        config = configuration(CONFIG)
+        corners = [corner for name in CORNERS for corner in config["corner"] if corner["name"] == name]
+        if len(corners) != len(CORNERS):
+            raise DatasheetError(f"{CONFIG} lacks one of the corners {', '.join(CORNERS)}")
+        cells = read_toml(CELLS)
+        core_drawn = any(cell["name"] == "cw_core" and "layout" in cell for cell in cells.get("cell", []))
+
+        progress("reading the bench figures")
+        freq = bench_figures(run, "freq")
+        drift = bench_figures(run, "drift").get("tt")
+        supply = bench_figures(run, "supply").get("tt")
+        if drift is None or supply is None:
+            raise DatasheetError("the report has no drift or supply figures at tt")
+        flow = bench_figures(run, "flow")
+        noise = bench_figures(run, "noise")
+        changed = sorted(set(stale_inputs(report) + stale_inputs(core_report)))
+
+        table = characteristics(run, report, values, core_values, core_report, config["spec"], core_drawn, freq)
+        standby_lines = standby(values, flow, corners)
+        jitter_lines = jitter(noise, corners)
+
+        progress("drawing the plots")
+        plot_startup(plt, startup_wave(arguments.startup, not arguments.no_startup_sim, arguments.signoff),
+                     "doc/datasheet_startup.png")
+        plot_sweep(plt, sweep_points(drift, "temperature", decode_point), "temperature (C)",
+                   "doc/datasheet_drift.png", "frequency against temperature, tt process, 1.8 V")
+        plot_sweep(plt, sweep_points(supply, "supply", decode_point), "supply (V)",
+                   "doc/datasheet_supply.png", "frequency against supply, tt process, 25 C")
+        if not os.path.isfile(os.path.join(ROOT, "doc/cw_core_layout.png")):
+            raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
+
+        document = render(report, core_report, corners, table, standby_lines, jitter_lines, changed, bool(flow),
+                          bool(noise), qualifier_parameters())
+        write_document("doc/datasheet.md", document)
+    except DatasheetError as error:
+        print(f"datasheet: ERROR: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, has_flow, has_noise, qualifier):
+    discard, count = qualifier
+    corner_rows = "\n".join(
+        f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | {corner['vdd']} V | "
+        f"{corner['temp']} C |" for corner in corners)
+    stale = ""
+    if changed:
+        stale = ("\nNote that these inputs have changed since that run, so the figures below may not describe "
+                 f"them: {', '.join(f'`{name}`' for name in changed)}.\n")
+    flow_note = "" if has_flow else (
+        f"\nThe qualifier's leakage reads \"{ABSENT}\" because this report holds no run of the flow bench.\n")
+    noise_note = "" if has_noise else (
+        f"\nThe figures read \"{ABSENT}\" because this report holds no run of the noise bench.\n")
+    return f"""<!-- Generated by scripts/datasheet.py from the report of a whole signoff run. Do not edit by hand. -->
+# cedwake datasheet
+
+cedwake is a nanowatt wake-up clock for the always-on domain of an Ethernet PHY in low-power idle. It is a
+relaxation oscillator on SKY130 in which two CMOS-thyristor decision elements take the place of comparators. A
+threshold-referenced current charges one of two capacitors while the other is held at ground, and
+when the charging node reaches the NMOS threshold, that phase's thyristor fires and an RS latch hands the current
+to the other phase. The clock has a high range near 140 kHz and a low range near 17.5 kHz, draws well under 1 uW
+and settles within tens of microseconds of enable. The macro has no trim, so its absolute frequency follows the
+process corner. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
+until it has settled.
+
+Every figure below comes from `signoff run {CONFIG}` (verdict {report.get('verdict')}) and
+`signoff run {CORE_CONFIG}` (verdict {core_report.get('verdict')}), signoff {report.get('version')}.
+{stale}
+## Pins
+
+| pin of cedwake | direction | function |
+|---|---|---|
+| vdd | supply | 1.6 to 2.0 V |
+| vss | ground | |
+| en | input | high runs the oscillator, low powers it down and holds osc low |
+| range | input | low selects the high range, high selects the low range |
+| osc | output | rail-to-rail clock, characterised into 20 fF |
+
+| pin of cedwake_qual | direction | function |
+|---|---|---|
+| osc | input | the macro's osc |
+| en | input | the macro's enable; low clears the qualifier |
+| por_n | input | power-on reset of the always-on domain, low until both rails are valid; low clears the qualifier |
+| range_req | input | requested range, synchronised to osc (low for the high range) |
+| range | output | range to the macro's range pin, changed only while clk_out is gated |
+| clk_out | output | osc once qualified, low otherwise |
+| ready | output | high while clk_out follows osc |
+
+## Operating conditions
+
+The macro runs from 1.6 to 2.0 V over 0 to 70 C. It is characterised at three corners, each a combination of
+process, passives, supply and temperature.
+
+| corner | process | resistors and capacitors | supply | temperature |
+|---|---|---|---|---|
+{corner_rows}
+
+## Using the clock
+
+Drive en high to start the oscillator. The reference starts within a few tens of microseconds and osc settles
+within 5% of its final period soon after. Drive en low to stop it. osc is then held low and the macro draws only
+leakage.
+
+Feed osc, en and the always-on domain's power-on reset into cedwake_qual and connect its range output to the
+macro's range pin. You request a range on range_req, never on the macro directly. While en or por_n is low the
+qualifier is cleared and clk_out and ready are low. Once both are high, two osc edges release the clear, the
+qualifier discards {discard} more edges and counts {count} cycles, and then asserts ready on a low phase of osc,
+after which clk_out follows osc. When range_req changes, the qualifier closes the gate on a low phase of osc,
+moves range, discards one cycle and counts {count} cycles again before ready returns. Use clk_out only while
+ready is high.
+
+## Characteristics
+
+Every bench of the macro simulates cw_core as extracted from its drawn layout (capacitance only), while cw_iref,
+cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire loads, so the source column
+reads "extracted core". The refstart bench holds no core, so its source is the schematic. The model row's figure
+comes from the real-number model, which is compared with the transistors. Rows at typical alone show no minimum
+or maximum, and the qualifier's rows run once.
+
+| figure | min | typical | max | unit | limit | source | run | status |
+|---|---|---|---|---|---|---|---|---|
+{chr(10).join(table)}
+
+## Standby current
+
+With en low, the macro draws the power-down current of its powerdown bench. The qualifier stays powered on the
+always-on rail and adds its own leakage, which the flow bench reads from the sky130hd Liberty files after the
+stock flow. The library has no 70 C file and no 0 C file, so the fast, hot corner uses the ff 100 C file and the
+slow, cold one the ss 100 C file. Both overstate the qualifier's leakage at those corners.
+
+| corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
+|---|---|---|---|---|
+{chr(10).join(standby_lines)}
+{flow_note}
+## Jitter
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an
+estimate from .noise, not a simulation of the running oscillator. The noise bench holds the mirror output at
+0.25 V with the macro's reference and mirror biased as in phase 0 and takes the spectrum of the charge current
+from 1 Hz to 100 MHz. This spectrum is weighted by the two ramps of one period, which share the same mirror
+device and therefore add their slow noise coherently. The thyristor NMOS is biased at the ramp level where its
+drain falls through mid-supply, and its input-referred noise is averaged over the time in which the ramp rises by
+n·UT. The kT/C noise that each reset leaves on the ramp capacitor is added, because .noise cannot show sampled
+noise. The period, the ramp time and the slope come from a transient of the whole macro in the same bench.
+Noise below 1 Hz is left out. The table gives the rms jitter of one period. Its last column is the share of the
+charge-current noise at 1 kHz that comes from the res_high_po segments, which shows that ngspice gives the
+resistors their thermal noise.
+
+| corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
+|---|---|---|---|---|---|
+{chr(10).join(jitter_lines)}
+{noise_note}
+## Plots
+
+![start-up at tt](datasheet_startup.png)
+
+osc and en against time for the first {STARTUP_WINDOW_US:g} us after start, at tt in the high range, from
+`signoff sim {CONFIG} startup --corner tt` (extracted core).
+
+![frequency against temperature](datasheet_drift.png)
+
+Frequency against temperature in both ranges at tt, from the drift bench of `signoff run {CONFIG}` (extracted
+core).
+
+![frequency against supply](datasheet_supply.png)
+
+Frequency against supply in both ranges at tt, from the supply bench of `signoff run {CONFIG}` (extracted core).
+
+![cw_core layout](cw_core_layout.png)
+
+The drawn core, rendered by `make picture` from the layout that `layout/cw_core.py` writes.
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,267 @@
+# Tests of the model's parameter extraction and comparison
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+import model_fit  # noqa: E402
+
+VDD = 1.8
+EDGE = 10e-9
+END = 170e-6
+
+
+def sample(points, time):
+    if time <= points[0][0]:
+        return points[0][1]
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+def wave_of(signals, end=END):
+    """Waveform sampled at every corner of the piecewise-linear signals, so that it is exact."""
+    times = sorted({0.0, end} | {t for points in signals.values() for t, _ in points if 0.0 <= t <= end})
+    wave = {"time": times, "v(vdd)": [VDD] * len(times)}
+    for name, points in signals.items():
+        wave[name] = [sample(points, t) for t in times]
+    return wave
+
+
+def pulse(times):
+    points = [(0.0, 0.0)]
+    for at in times:
+        points += [(at, 0.0), (at + EDGE, VDD), (at + 300e-9, VDD), (at + 300e-9 + EDGE, 0.0)]
+    return points
+
+
+SELECTS = {"high": (55e-6, 45e-6), "low": (130e-6, 86e-6)}
+
+
+def block_run(slopes, fires, delays):
+    """Block run with given slopes (V/s) and firing times (s) of vc0, and control delays (s) d0 to r1, d1 to r0.
+
+    Phase 1 holds until d1 selects phase 0 in each range, and d0 then selects phase 1 again.
+    """
+    reset0 = [(0.0, VDD)]
+    reset1 = [(0.0, 0.0)]
+    ramp = [(0.0, 0.0)]
+    fire = [(0.0, 0.0)]
+    for name in ("high", "low"):
+        to_phase1, to_phase0 = SELECTS[name]
+        delay1, delay0 = delays[name]
+        release = to_phase0 + delay0
+        top = release + fires[name]
+        reset1 += [(to_phase0, 0.0), (to_phase0 + EDGE, VDD), (to_phase1 + delay1, VDD),
+                   (to_phase1 + delay1 + EDGE, 0.0)]
+        reset0 += [(release, VDD), (release + EDGE, 0.0), (to_phase1, 0.0), (to_phase1 + EDGE, VDD)]
+        ramp += [(release, 0.0), (top, slopes[name] * fires[name]), (top + EDGE, VDD),
+                 (to_phase1, VDD), (to_phase1 + EDGE, 0.0)]
+        fire += [(top, 0.0), (top + EDGE, VDD), (to_phase1, VDD), (to_phase1 + EDGE, 0.0)]
+    return wave_of({"v(r0)": reset0, "v(r1)": reset1, "v(vc0)": ramp, "v(d0)": fire,
+                    "v(ctl_d0)": pulse([SELECTS[name][0] for name in ("high", "low")]),
+                    "v(ctl_d1)": pulse([SELECTS[name][1] for name in ("high", "low")])})
+
+
+SLOPES = {"high": 0.14e6, "low": 0.0175e6}
+FIRES = {"high": 3.5e-6, "low": 25e-6}
+DELAYS = {"high": (60e-9, 80e-9), "low": (70e-9, 90e-9)}
+
+
+def test_block_parameters_known_answer():
+    print("block run with known slopes, firing times and delays")
+    result = model_fit.block_parameters(block_run(SLOPES, FIRES, DELAYS), SELECTS)
+    assert result["high"]["slope"] == pytest.approx(0.14, rel=1e-6)
+    assert result["low"]["slope"] == pytest.approx(0.0175, rel=1e-6)
+    assert result["high"]["decision"] == pytest.approx(0.14e6 * 3.5e-6, rel=1e-6)
+    assert result["low"]["decision"] == pytest.approx(0.0175e6 * 25e-6, rel=1e-6)
+    # The delays are timed at mid-supply of equal edges, so they come out as built
+    assert result["high"]["delay"] == pytest.approx(70.0, rel=1e-6)
+    assert result["low"]["delay"] == pytest.approx(80.0, rel=1e-6)
+
+
+def test_block_parameters_halved_slope_is_seen():
+    print("a ramp at half the slope gives half the slope and the same decision time")
+    slopes = {name: value / 2 for name, value in SLOPES.items()}
+    result = model_fit.block_parameters(block_run(slopes, FIRES, DELAYS), SELECTS)
+    assert result["high"]["slope"] == pytest.approx(0.07, rel=1e-6)
+    assert result["high"]["decision"] == pytest.approx(0.07e6 * 3.5e-6, rel=1e-6)
+
+
+def test_ramp_not_reset_fails():
+    print("a ramp that starts above the lower ramp level fails")
+    wave = block_run(SLOPES, FIRES, DELAYS)
+    wave["v(vc0)"] = [value + 0.1 for value in wave["v(vc0)"]]
+    with pytest.raises(measure.MeasureError, match="not reset"):
+        model_fit.block_parameters(wave, SELECTS)
+
+
+def test_ramp_that_never_fires_fails():
+    print("a phase that never fires fails")
+    wave = block_run(SLOPES, FIRES, DELAYS)
+    wave["v(d0)"] = [0.0] * len(wave["time"])
+    with pytest.raises(measure.MeasureError, match="never fires"):
+        model_fit.block_parameters(wave, SELECTS)
+
+
+def test_missing_column_fails():
+    print("a block run without r1 fails")
+    wave = block_run(SLOPES, FIRES, DELAYS)
+    del wave["v(r1)"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        model_fit.block_parameters(wave, SELECTS)
+
+
+def crossing_times(delay, tau, slope):
+    """Times at which a ramp on a current rising with delay and tau passes the two start-up levels."""
+    times = []
+    for level in model_fit.START_LEVELS:
+        lower, upper = 0.0, 1e-3
+        for _ in range(200):
+            middle = 0.5 * (lower + upper)
+            if slope * model_fit.ramp_voltage(middle, delay, tau) < level:
+                lower = middle
+            else:
+                upper = middle
+        times.append(0.5 * (lower + upper))
+    return times
+
+
+@pytest.mark.parametrize("delay, tau", [(2e-6, 3e-6), (5e-6, 0.5e-6), (0.5e-6, 8e-6)])
+def test_fit_reference_known_answer(delay, tau):
+    print(f"reference start with delay {delay:g} s and time constant {tau:g} s")
+    first, second = crossing_times(delay, tau, 0.14e6)
+    fitted_delay, fitted_tau = model_fit.fit_reference(first, second, 0.14e6)
+    assert fitted_delay == pytest.approx(delay, rel=1e-3, abs=1e-9)
+    assert fitted_tau == pytest.approx(tau, rel=1e-3)
+
+
+def test_fit_reference_too_slow_fails():
+    print("a first ramp slower than any start-up of that slope fails")
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_reference(1e-6, 100e-6, 0.14e6)
+
+
+def test_fit_reference_out_of_order_fails():
+    print("crossings in the wrong order fail")
+    with pytest.raises(measure.MeasureError):
+        model_fit.fit_reference(5e-6, 4e-6, 0.14e6)
+
+
+def point(slope, decision, delay):
+    return {name: {"slope": slope, "decision": decision, "delay": delay} for name in model_fit.RANGES}
+
+
+def test_coefficients_known_answer():
+    print("a 2% slope rise over 0.2 V and a 3.5% decision fall over 45 C")
+    points = [(1.8, 25.0, point(0.14, 0.5, 60.0)), (2.0, 25.0, point(0.1428, 0.5, 60.0)),
+              (1.8, 70.0, point(0.14, 0.4825, 66.0))]
+    result = model_fit.coefficients(points)
+    assert result["slope_high_per_v"] == pytest.approx(0.1, rel=1e-6)
+    assert result["slope_low_per_c"] == pytest.approx(0.0, abs=1e-12)
+    assert result["decision_low_per_c"] == pytest.approx(-0.035 / 45, rel=1e-6)
+    assert result["delay_high_per_c"] == pytest.approx(0.1 / 45, rel=1e-6)
+
+
+def test_coefficients_points_in_wrong_order_fail():
+    print("points that move supply and temperature together fail")
+    points = [(1.8, 25.0, point(0.14, 0.5, 60.0)), (2.0, 70.0, point(0.14, 0.5, 60.0)),
+              (1.8, 70.0, point(0.14, 0.5, 60.0))]
+    with pytest.raises(measure.MeasureError):
+        model_fit.coefficients(points)
+
+
+@pytest.mark.parametrize("model, worst", [
+    ({"high": 7.0e-6 * 1.02, "low": 57e-6 * 0.99}, 2.0),
+    ({"high": 7.0e-6 * 0.99, "low": 57e-6 * 1.02}, 2.0),
+    ({"high": 7.0e-6 * 0.97, "low": 57e-6 * 1.01}, 3.0),
+])
+def test_period_error_picks_the_larger_magnitude(model, worst):
+    print(f"model periods {model}: worst error {worst}%")
+    errors, largest = model_fit.period_error(model, {"high": 7.0e-6, "low": 57e-6})
+    assert largest == pytest.approx(worst, rel=1e-6)
+    assert math.copysign(1, errors["high"]) == math.copysign(1, model["high"] - 7.0e-6)
+
+
+def test_range_periods_known_answer():
+    print("edges at 7 us, then at 56 us after the range change")
+    edges = [10e-6 + 7e-6 * k for k in range(20)]
+    change = edges[-1] + 1e-6
+    edges += [change + 5e-6 + 56e-6 * k for k in range(9)]
+    result = model_fit.range_periods(edges, 5e-6, change, edges[-1] + 10e-6)
+    assert result["high"] == pytest.approx(7e-6)
+    assert result["low"] == pytest.approx(56e-6)
+
+
+def test_read_edges(tmp_path):
+    print("edges read from the model's output, in seconds")
+    path = tmp_path / "edges.txt"
+    path.write_text("VCD info: none\nedge 1000.000\nedge 8000.500\n")
+    assert model_fit.read_edges(str(path)) == pytest.approx([1e-6, 8.0005e-6])
+
+
+@pytest.mark.parametrize("text, match", [
+    ("", "no edge"),
+    ("edge 1000 2000\n", "unparsed"),
+    ("edge ten\n", "unparsed"),
+    ("edge 2000\nedge 1000\n", "out of order"),
+])
+def test_read_edges_garbled_fails(tmp_path, text, match):
+    print(f"model output {text!r} fails")
+    path = tmp_path / "edges.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=match):
+        model_fit.read_edges(str(path))
+
+
+def test_read_edges_missing_file_fails(tmp_path):
+    print("a missing model output fails")
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        model_fit.read_edges(str(tmp_path / "none.txt"))
+
+
+def test_settled_slope_known_answer():
+    print("three ramps of 0.14 V/us in the window give 0.14 V/us")
+    points = [(0.0, 0.0)]
+    for k in range(3):
+        start = 10e-6 + 8e-6 * k
+        points += [(start, 0.0), (start + 4e-6, 0.56), (start + 4e-6 + EDGE, 0.0)]
+    wave = wave_of({"v(vc0)": points}, end=40e-6)
+    assert model_fit.settled_slope(wave, "v(vc0)", 5e-6, 40e-6) == pytest.approx(0.14, rel=1e-6)
+
+
+def test_slope_is_the_least_of_a_bent_ramp():
+    print("a ramp steep at its start and end gives the slope of its middle")
+    release, select = 38e-6 + 70e-9, 38e-6
+    points = [(0.0, 0.0), (release, 0.0), (release + 0.1e-6, 0.1), (release + 1.6e-6, 0.25),
+              (release + 1.8e-6, 0.5), (release + 1.8e-6 + EDGE, VDD)]
+    wave = wave_of({"v(vc0)": points, "v(r0)": [(0.0, VDD), (release - EDGE, VDD), (release, 0.0)],
+                    "v(d0)": [(0.0, 0.0), (release + 1.8e-6 - EDGE, 0.0), (release + 1.8e-6, VDD)],
+                    "v(d1_ctl)": pulse([select])})
+    slope, fire = model_fit.ramp(wave, "v(vc0)", "v(r0)", "v(d0)", select)
+    assert slope == pytest.approx(0.1e6, rel=1e-6)
+    # Release and firing are both timed at mid-supply, half an edge from their ends
+    assert fire == pytest.approx(1.8e-6, rel=1e-6)
+
+
+def test_ramp_too_short_fails():
+    print("a ramp that fires within three level steps fails")
+    release = 38e-6
+    points = [(0.0, 0.0), (release, 0.0), (release + 1e-6, 0.1), (release + 1e-6 + 2 * EDGE, VDD)]
+    wave = wave_of({"v(vc0)": points, "v(r0)": [(0.0, VDD), (release - EDGE, VDD), (release, 0.0)],
+                    "v(d0)": [(0.0, 0.0), (release + 1e-6 - EDGE, 0.0), (release + 1e-6, VDD)]})
+    with pytest.raises(measure.MeasureError, match="steps"):
+        model_fit.ramp(wave, "v(vc0)", "v(r0)", "v(d0)", 30e-6)
+
+
+def test_fit_reference_overshoot_is_a_step():
+    print("a first ramp faster than the settled slope gives a step after the delay")
+    slope = 0.14e6
+    first, second = 2e-6 + 0.05 / (1.2 * slope), 2e-6 + 0.25 / (1.2 * slope)
+    delay, tau = model_fit.fit_reference(first, second, slope)
+    assert tau == 0.0
+    assert delay == pytest.approx(first - 0.05 / slope, rel=1e-9)

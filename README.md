@@ -7,7 +7,10 @@ node reaches the NMOS threshold, that phase's thyristor fires and a transistor R
 other phase. The clock has two ranges, 140 kHz and 17.5 kHz, draws under 1 uW from 1.6 to 2.0 V over 0 to 70 C,
 and settles within 200 us of enable. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po, and the core (thyristors, resets and capacitor array) is also drawn, by a
-klayout.db script, and simulated from its extraction.
+klayout.db script, and simulated from its extraction. A SystemVerilog qualifier, cedwake_qual, holds the clock
+output low until 16 clean cycles have passed and changes range only while the output is gated, and a real-number
+SystemVerilog model of the macro stands in for the transistors in logic simulation. The datasheet is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
  en ───┬──────────────────┬───────────────────────┐
@@ -20,6 +23,8 @@ klayout.db script, and simulated from its extraction.
  │                         └──────────── cw_ctl ────────────┘                   │
  │                        NOR latch, phase drivers, output buffer ──────────────┼── osc
  └──────────────────────────────────────────────────────────────────────────────┘
+ osc, en, por_n ──► cedwake_qual (SystemVerilog on sky130hd cells) ──► clk_out, ready
+ range_req ──► cedwake_qual ──► range
 ```
 
 ## Results
@@ -62,8 +67,13 @@ The crossings of process, passives, supply and temperature are run by `make cros
 in `doc/crossings.md`. The high-range frequency leaves the stretch window at the two passive crossings, as expected
 for an untrimmed oscillator.
 
-Not built yet: the real-number model, the qualifier with its flow and its system bench, and the datasheet.
-`signoff/pending` lists each of them with what it must bring, and every row that they judge stands open there.
+The model bench (model), the system bench with cedwake_qual in the loop (system), the qualifier's testbench and
+reset test (qual), the stock flow on the qualifier (flow) and the jitter estimate from .noise (noise) are benches of
+`signoff/cedwake.toml`. Their figures are not in the table above yet, because no whole run has been made with them.
+Single-corner runs while they were built gave a model period error of 1.40% (tt), 0.98% (ss_cold) and 2.30%
+(ff_hot) against the extracted core, qualified_cycles of 17 to 22 and no bad clk_out pulse at the three corners,
+no qualifier failure or unknown output, and no routing violation with positive setup and hold slack after the
+stock flow. The datasheet must be regenerated from a whole run, as `signoff/pending` says.
 
 ## Drawn core
 

@@ -110,6 +110,64 @@ the half-taps, and each tap's length was trimmed. The control now draws about 50
 **One edge of the order was short at ff.** After the s0n change, its two-high pull-up left 1.76 ns from s0n to r1
 at ff_hot. That pull-up is 0.84 wide and the last pull-up L 3.2, which gives 2.13 ns.
 
+## Model (model/cedwake_osc.sv, benches/model.py)
+
+**A fired thyristor left latched spoils the next ramp.** The first block run pulsed the latch inputs on a fixed
+schedule, so each phase stayed fired for several microseconds. Its Mp held vck and the mirror's output node at
+vdd, which pulled the mirror out of saturation and kicked its cascode bias, and the next high-range ramp started
+with a step and ran 10% slow. The model then missed the high range by 18%. The block run now steers the mirror to
+vc0 throughout and waits 30 us after each reset before the next ramp.
+
+**Resets driven from the bench start the ramp differently from the control.** With r0 and r0n driven through
+10 kohm with 10 ns edges, the low-range ramp started about 4 mV higher than in the loop. cw_ctl now drives the
+core's resets in the block run, with its latch inputs pulsed from the bench. A smaller offset of the same sign is
+left in the low range, which the steered-mirror run does not reproduce, so the model's low-range period is 1.4 to
+2.3% short of the transistors' at the three corners. Its cause has not been isolated.
+
+**The high-range ramp is never straight.** The charge that the mirror's output node dumps at the switch steepens
+the first 0.7 us, and regeneration steepens the end. The slope is therefore the least slope over 25 mV steps,
+taken the same way on the block run and on the whole circuit, and the two agree within 0.4% at every corner.
+
+**The reference overshoots at ss_cold.** The first ramp after en crossed 50 and 250 mV faster than the settled
+slope allows, so a first-order start could not be fitted. Such a start is now taken as a step after the fitted
+delay.
+
+## Qualifier flow (flow/run.sh)
+
+**The stock flow's port and clock buffers leak more than the logic.** By default the flow puts clkdlybuf4s15_1
+delay buffers on every port and builds the clock tree from clkbuf_8. buf_1 on the ports and clkbuf_2 in the tree
+(BUFFER_PORTS_ARGS, CTS_BUF_LIST) cut the leakage in the ff 100 C Liberty from 549 to 496 nA. ABC_AREA gave 91
+cells instead of 68 and more leakage, so it is not used.
+
+**The worst hold check is a removal check.** It runs from the clear synchroniser's output to the asynchronous
+clears of the other flops at the fast corner, and HOLD_SLACK_MARGIN = 0.1 leaves it at about 0.09 ns.
+
+**The clk_out gate is not timed by the flow.** OpenSTA does not check the AND of osc and the gate register,
+because clk_out clocks nothing inside the block. The gate changes 0.33 ns (fast) to 1.01 ns (slow) after the
+falling edge of osc reaches the AND, read from the final design's arrival times. The system bench and the
+qualifier's testbench check for short clk_out pulses instead.
+
+## Qualifier (rtl/cedwake_qual.sv, tb/)
+
+**A reset test with por_n high from time zero finds every output unknown.** With en and por_n both high from the
+start, the clear never has an edge, so no flop is ever cleared and range, ready and clk_out stay unknown. Any
+design whose only clear is asynchronous behaves so. por_n is the always-on domain's power-on reset and is low
+until both rails are valid, so the reset test holds it low from time zero in its en-high case. The case with
+por_n high from time zero stays in the test, outside the interface, and its count is printed apart as
+unknown_outputs_without_reset (85).
+
+**Icarus 13 gets $isunknown of a concatenation wrong.** It returns 1 for {a, b} with both bits known. The
+testbenches use an XOR reduction instead.
+
+**The system bench's first ff_hot period moves with the time step.** ngspice lowers trtol to 1 when XSPICE
+devices are present. With a 20 ns step limit the first ff_hot period read 7.8% short of settled and
+qualified_cycles fell from 22 to 21. The bench uses a 10 ns limit, at which the frequency lies within 0.2% of
+a 5 ns run.
+
+**A missing qual.vvp did not hang ngspice here.** The run went to its end with the qualifier's outputs held low
+and no message. The bench checks that iverilog succeeded and that the file exists before it starts ngspice, and
+its measurement fails when clk_out gives fewer than three pulses.
+
 ## Measurement
 
 **The supply's own power-up transient looked like a running reference.** The refstart script checked that en
