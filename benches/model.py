@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from measure import MeasureError, read_wave  # noqa: E402
+from measure import MeasureError, print_figures, read_wave  # noqa: E402
 import model_fit  # noqa: E402
 
 # Block-run schedule (s). The bench steers the mirror to vc0 throughout, and pulses the latch inputs d0 and d1
@@ -265,8 +265,7 @@ def main():
         figures[f"delay_{name}_ns"] = base[name]["delay"]
     figures["reference_delay_us"] = start["reference_delay"]
     figures["reference_tau_us"] = start["reference_tau"]
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

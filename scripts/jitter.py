@@ -9,7 +9,8 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import RAMP_LEVELS, MeasureError, column, first_crossing, full_swing_edges, read_wave  # noqa: E402
+from measure import (RAMP_LEVELS, MeasureError, column, first_crossing, full_swing_edges, print_figures,  # noqa: E402
+                     read_wave)
 
 BOLTZMANN = 1.380649e-23
 LOG_POINTS_PER_DECADE = 200
@@ -373,8 +374,7 @@ def main(argv=None):
         print(f"jitter: ERROR: {error}", file=sys.stderr)
         return 1
     progress("estimate from .noise and kT/C only: ngspice devices are silent in transient")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

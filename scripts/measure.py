@@ -20,6 +20,12 @@ class MeasureError(Exception):
     pass
 
 
+def print_figures(figures):
+    """Print each figure as one 'name = value' line, the form the sign-off reads."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
 def read_wave(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
@@ -593,8 +599,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"measure {arguments.kind}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

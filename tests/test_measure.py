@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
+from waveforms import sample, write  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.8
@@ -26,26 +27,6 @@ def square(periods, start, high_share=0.5, vdd=VDD):
 
 def step(at, low=0.0, high=VDD):
     return [(0.0, low), (at, low), (at + EDGE, high)]
-
-
-def sample(points, time):
-    if time <= points[0][0]:
-        return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
-
-
-def write(path, end, signals):
-    """Write a wrdata-style file sampled at every corner of every signal."""
-    times = sorted({0.0, end, *(t for points in signals.values() for t, _ in points if t <= end)})
-    with open(path, "w") as handle:
-        handle.write(" ".join(["time", *signals]) + "\n")
-        for time in times:
-            row = [time] + [sample(points, time) for points in signals.values()]
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return str(path)
 
 
 def constant(value):

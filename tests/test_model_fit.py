@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
+from waveforms import corner_times, sample  # noqa: E402
 import model_fit  # noqa: E402
 
 VDD = 1.8
@@ -14,18 +15,9 @@ EDGE = 10e-9
 END = 170e-6
 
 
-def sample(points, time):
-    if time <= points[0][0]:
-        return points[0][1]
-    for (t0, v0), (t1, v1) in zip(points, points[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-    return points[-1][1]
-
-
 def wave_of(signals, end=END):
     """Waveform sampled at every corner of the piecewise-linear signals, so that it is exact."""
-    times = sorted({0.0, end} | {t for points in signals.values() for t, _ in points if 0.0 <= t <= end})
+    times = corner_times(signals, end)
     wave = {"time": times, "v(vdd)": [VDD] * len(times)}
     for name, points in signals.items():
         wave[name] = [sample(points, t) for t in times]

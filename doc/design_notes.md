@@ -168,6 +168,17 @@ a 5 ns run.
 and no message. The bench checks that iverilog succeeded and that the file exists before it starts ngspice, and
 its measurement fails when clk_out gives fewer than three pulses.
 
+## Jitter estimate (benches/noise.sp, scripts/jitter.py)
+
+**d0 is no trigger in the low range.** The reset that follows a firing cuts d0 short, and in the low range d0 can
+stay below mid-supply, so d0 cannot mark where the thyristor decides. The trigger level is the ramp voltage at
+which the thyristor's x0 falls through mid-supply, where the output inverter switches while the ramp still runs,
+and the ramp ends where r0 rises again.
+
+**pytest.approx passes tiny numbers by default.** Its default absolute tolerance of 1e-12 is larger than a
+period variance (about 1e-24 s^2) or a noise density, so such a comparison passes whatever the value. The jitter
+tests give abs=0 and a relative tolerance.
+
 ## Measurement
 
 **The supply's own power-up transient looked like a running reference.** The refstart script checked that en
