@@ -16,10 +16,7 @@ CONFIG = "signoff/cedwake.toml"
 CORE_CONFIG = "signoff/cw_core.toml"
 CELLS = "spice/cedwake.cells.toml"
 QUALIFIER = "rtl/cedwake_qual.sv"
-ABSENT = "not in this report"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-# Benches that a report older than the model, the qualifier and the jitter estimate may lack
-LATER_BENCHES = ("model", "qual", "system", "flow", "noise")
 PLOT_DPI = 100
 PLOT_LIMIT_BYTES = 80_000
 STARTUP_WINDOW_US = 50.0
@@ -51,6 +48,9 @@ LABELS = {
     "qualifier_route": "routing violations of the qualifier",
     "qualifier_setup": "qualifier setup slack, slow and fast corners",
     "qualifier_hold": "qualifier hold slack, slow and fast corners",
+    "system_qualified": "settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop",
+    "system_pulses": "bad clk_out pulses or periods, with cedwake_qual in the loop",
+    "jitter_resistors": "share of the charge-current noise from the poly resistors, at 1 kHz",
 }
 # Rows that repeat another row's figure at typical alone
 REPEATS = {"function_tt": "function", "function_freq_tt": "function_freq"}
@@ -244,18 +244,7 @@ def spread(values, single):
     return number(min(numbers)), typical, number(max(numbers))
 
 
-def logged_values(run, spec, corners):
-    """A row's figure from its bench's logs, where the run predates the row. Mismatch rows are left out."""
-    if spec.get("samples"):
-        return None
-    bench, name = spec["figure"].split(".", 1)
-    wanted = spec.get("corners", list(corners))
-    found = {corner: (figures[name], spec.get("unit", "")) for corner, figures in bench_figures(run, bench).items()
-             if corner in wanted and name in figures}
-    return found if set(found) == set(wanted) else None
-
-
-def characteristics(run, report, values, core_values, core_report, specs, core_drawn, freq):
+def characteristics(report, values, core_values, core_report, specs, core_drawn, freq):
     lines = []
     by_name = {spec["name"]: spec for spec in specs}
     for name, target in REPEATS.items():
@@ -272,16 +261,13 @@ def characteristics(run, report, values, core_values, core_report, specs, core_d
         bench = spec["figure"].split(".")[0]
         once = bench in ("qual", "flow")
         single = "(run once)" if once else "(tt only)"
-        row_values = values.get(name) or logged_values(run, spec, CORNERS)
+        row_values = values.get(name)
         if row_values is None:
-            if bench not in LATER_BENCHES:
-                raise DatasheetError(f"the report has no value of row {name} ({spec['figure']})")
-            cells = (ABSENT,) * 3
-        else:
-            missing = set(spec.get("corners", CORNERS)) - set(row_values)
-            if missing and bench not in LATER_BENCHES:
-                raise DatasheetError(f"the report has no value of row {name} at {', '.join(sorted(missing))}")
-            cells = (ABSENT,) * 3 if missing else spread(row_values, single)
+            raise DatasheetError(f"the report has no value of row {name} ({spec['figure']})")
+        missing = set(spec.get("corners", CORNERS)) - set(row_values)
+        if missing and not once:
+            raise DatasheetError(f"the report has no value of row {name} at {', '.join(sorted(missing))}")
+        cells = spread(row_values, single)
         add(LABELS.get(name, spec.get("about", name)), cells, spec.get("unit", ""), limit_text(spec),
             source_of(bench, core_drawn), f"{bench}, {CONFIG}", status_of(report, name, spec.get("stretch")))
 
@@ -323,10 +309,9 @@ def standby(values, flow, corners):
             raise DatasheetError(f"the report has no power-down current at {corner['name']}")
         macro = powerdown[corner["name"]][0]
         name, where = liberty[corner["name"]]
-        if name in figures:
-            leakage, total = number(figures[name]), number(macro + figures[name])
-        else:
-            leakage, total = ABSENT, ABSENT
+        if name not in figures:
+            raise DatasheetError(f"the flow bench gives no {name}")
+        leakage, total = number(figures[name]), number(macro + figures[name])
         condition = f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C)"
         lines.append(f"| {condition} | {number(macro)} | {leakage} | {where} | {total} |")
     return lines
@@ -340,8 +325,8 @@ def jitter(noise, corners):
         cells = []
         for name in names:
             if name not in figures:
-                cells.append(ABSENT)
-            elif name.endswith("resistors"):
+                raise DatasheetError(f"the noise bench gives no {name} at {corner['name']}")
+            if name.endswith("resistors"):
                 cells.append(f"{100 * figures[name]:.1f}%")
             else:
                 cells.append(number(figures[name]))
@@ -483,7 +468,7 @@ def main(argv=None):
         noise = bench_figures(run, "noise")
         changed = sorted(set(stale_inputs(report) + stale_inputs(core_report)))
 
-        table = characteristics(run, report, values, core_values, core_report, config["spec"], core_drawn, freq)
+        table = characteristics(report, values, core_values, core_report, config["spec"], core_drawn, freq)
         standby_lines = standby(values, flow, corners)
         jitter_lines = jitter(noise, corners)
 
@@ -497,8 +482,8 @@ def main(argv=None):
         if not os.path.isfile(os.path.join(ROOT, "doc/cw_core_layout.png")):
             raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
 
-        document = render(report, core_report, corners, table, standby_lines, jitter_lines, changed, bool(flow),
-                          bool(noise), qualifier_parameters())
+        document = render(report, core_report, corners, table, standby_lines, jitter_lines, changed,
+                          qualifier_parameters())
         write_document("doc/datasheet.md", document)
     except DatasheetError as error:
         print(f"datasheet: ERROR: {error}", file=sys.stderr)
@@ -506,7 +491,7 @@ def main(argv=None):
     return 0
 
 
-def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, has_flow, has_noise, qualifier):
+def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, qualifier):
     discard, count = qualifier
     corner_rows = "\n".join(
         f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | {corner['vdd']} V | "
@@ -515,10 +500,6 @@ def render(report, core_report, corners, table, standby_lines, jitter_lines, cha
     if changed:
         stale = ("\nNote that these inputs have changed since that run, so the figures below may not describe "
                  f"them: {', '.join(f'`{name}`' for name in changed)}.\n")
-    flow_note = "" if has_flow else (
-        f"\nThe qualifier's leakage reads \"{ABSENT}\" because this report holds no run of the flow bench.\n")
-    noise_note = "" if has_noise else (
-        f"\nThe figures read \"{ABSENT}\" because this report holds no run of the noise bench.\n")
     return f"""<!-- Generated by scripts/datasheet.py from the report of a whole signoff run. Do not edit by hand. -->
 # cedwake datasheet
 
@@ -599,7 +580,7 @@ slow, cold one the ss 100 C file. Both overstate the qualifier's leakage at thos
 | corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
 |---|---|---|---|---|
 {chr(10).join(standby_lines)}
-{flow_note}
+
 ## Jitter
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the period jitter is an
@@ -617,7 +598,7 @@ resistors their thermal noise.
 | corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
 |---|---|---|---|---|---|
 {chr(10).join(jitter_lines)}
-{noise_note}
+
 ## Plots
 
 ![start-up at tt](datasheet_startup.png)

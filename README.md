@@ -92,8 +92,9 @@ Every port is labelled on metal in the top cell. `layout/plot_layout.py` renders
 
 ## Getting started
 
-The machine must have `signoff`, ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`) and the
-SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and a tool the project needs. Its last line
+The machine must have `signoff`, ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus
+Verilog (iverilog and vvp), Yosys, OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130
+kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and a tool the project needs. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
 
@@ -112,6 +113,8 @@ make test
 
 While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws
 build/gds/cw_core.gds. `make crossings` runs the crossing table, which takes about ten minutes on 8 cores.
+`make datasheet` writes `doc/datasheet.md` and its plots from the reports that `make test` leaves in
+build/signoff/, and runs the start-up simulation that its first plot needs.
 
 ## Layout of the repository
 
@@ -120,12 +123,19 @@ build/gds/cw_core.gds. `make crossings` runs the crossing table, which takes abo
 | `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells, and `cedwake.cells.toml`, the cell list that the sign-off and crossing configurations include |
 | `layout/` | the script that draws cw_core, and the one that renders its picture |
 | `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration |
-| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up and the core's decision from wrdata waveforms |
+| `model/` | `cedwake_osc.sv`, the real-number model of the macro |
+| `rtl/` | `cedwake_qual.sv`, the clock qualifier |
+| `tb/` | the qualifier's self-checking testbench around the model, its reset test and the script that runs both |
+| `flow/` | the stock OpenROAD flow on cedwake_qual: its script, configuration, constraints and the timing and leakage reports |
+| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up, the core's decision and the system bench's clk_out checks from wrdata waveforms |
+| `scripts/model_fit.py` | the model's parameters from the block runs, and the comparison of model and transistor periods |
+| `scripts/jitter.py` | the period jitter estimate from the noise bench's spectra |
+| `scripts/datasheet.py` | writes `doc/datasheet.md` and its plots |
 | `scripts/crossings_table.py` | writes `doc/crossings.md` from the crossing run |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
-| `tests/` | tests of the measurement script, their input cases and the planted faults |
-| `doc/` | the design review table, the design notes, the crossing table and the layout picture |
+| `tests/` | tests of the measurement, model-fit and jitter scripts, their input cases and the planted faults |
+| `doc/` | the datasheet and its plots, the design review table, the design notes, the crossing table and the layout picture |
 
 ## Testbenches
 
@@ -144,6 +154,11 @@ reads the waveforms that the bench writes and prints `name = number`.
 | mc | high range, one mismatch sample a run | f_high_khz |
 | refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
+| model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points, the model in Icarus and the whole circuit, in both ranges | period_err_pct, the model's and the transistors' periods, slopes, decision levels and delays |
+| system | whole circuit with cedwake_qual in the loop through d_cosim, from en, and at tt one range change each way | qualified_cycles, bad_pulses |
+| qual | the qualifier's testbench around the model at three typed parameter sets, and its reset test, in Icarus | failures, unknown_outputs |
+| flow | the stock OpenROAD flow on cedwake_qual at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, leakage |
+| noise | .noise of the charge current and of the thyristor's NMOS at its trigger, with the settled ramp timing | jitter estimates of each range |
 
 The settling time runs from the 50% crossing of en to the start of the first period after which every period lies
 within 5% of the settled period, which is the mean of the last five. A period counts only between rail-to-rail

@@ -175,6 +175,11 @@ stay below mid-supply, so d0 cannot mark where the thyristor decides. The trigge
 which the thyristor's x0 falls through mid-supply, where the output inverter switches while the ramp still runs,
 and the ramp ends where r0 rises again.
 
+**A bench that no row reads is not run.** The whole run left the noise bench out ("not run, as no row uses
+them"), so the datasheet's jitter table had no figures. The row jitter_resistors, the share of the
+charge-current noise at 1 kHz that comes from the res_high_po segments, now makes every whole run take the noise
+bench at each corner, and the datasheet script stops where a row or a bench figure is missing.
+
 **pytest.approx passes tiny numbers by default.** Its default absolute tolerance of 1e-12 is larger than a
 period variance (about 1e-24 s^2) or a noise density, so such a comparison passes whatever the value. The jitter
 tests give abs=0 and a relative tolerance.
