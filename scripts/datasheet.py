@@ -235,17 +235,29 @@ def status_of(report, name, stretch):
     return "not met"
 
 
-def spread(values, single):
-    """Min, typical and max cells of a figure over the corners."""
-    typical = number(values["tt"][0])
-    if len(values) == 1:
-        return single, typical, single
-    numbers = [value for value, _ in values.values()]
-    return number(min(numbers)), typical, number(max(numbers))
+class Row:
+    """One figure of the results: its value at each corner where it was run, and where it comes from."""
+
+    def __init__(self, label, values, single, unit, limit, source, run, status):
+        self.label, self.values, self.single, self.unit = label, values, single, unit
+        self.limit, self.source, self.run, self.status = limit, source, run, status
+
+    def spread(self):
+        """Min, typical and max cells over the corners."""
+        typical = number(self.values["tt"])
+        if len(self.values) == 1:
+            return self.single, typical, self.single
+        return number(min(self.values.values())), typical, number(max(self.values.values()))
+
+    def at(self, corner):
+        if corner not in self.values:
+            return self.single
+        return f"{number(self.values[corner])} {self.unit}".strip()
 
 
 def characteristics(report, values, core_values, core_report, specs, core_drawn, freq):
-    lines = []
+    """The rows of the results, in the order of the tables."""
+    rows = []
     by_name = {spec["name"]: spec for spec in specs}
     for name, target in REPEATS.items():
         if name in by_name and target not in by_name:
@@ -253,31 +265,29 @@ def characteristics(report, values, core_values, core_report, specs, core_drawn,
     ordered = [name for name in LABELS if name in by_name] + \
         [spec["name"] for spec in specs if spec["name"] not in LABELS and spec["name"] not in REPEATS]
 
-    def add(label, cells, unit, limit, source, run, status):
-        lines.append(f"| {label} | {' | '.join(cells)} | {unit} | {limit} | {source} | {run} | {status} |")
-
     for name in ordered:
         spec = by_name[name]
         bench = spec["figure"].split(".")[0]
         once = bench in ("qual", "flow")
-        single = "(run once)" if once else "(tt only)"
         row_values = values.get(name)
         if row_values is None:
             raise DatasheetError(f"the report has no value of row {name} ({spec['figure']})")
         missing = set(spec.get("corners", CORNERS)) - set(row_values)
         if missing and not once:
             raise DatasheetError(f"the report has no value of row {name} at {', '.join(sorted(missing))}")
-        cells = spread(row_values, single)
-        add(LABELS.get(name, spec.get("about", name)), cells, spec.get("unit", ""), limit_text(spec),
-            source_of(bench, core_drawn), f"{bench}, {CONFIG}", status_of(report, name, spec.get("stretch")))
+        rows.append(Row(LABELS.get(name, spec.get("about", name)),
+                        {corner: value for corner, (value, _) in row_values.items()},
+                        "(run once)" if once else "(tt only)", spec.get("unit", ""), limit_text(spec),
+                        source_of(bench, core_drawn), f"{bench}, {CONFIG}",
+                        status_of(report, name, spec.get("stretch"))))
 
         # Put the low-range frequency, which no row holds, beside the high-range one
         if name == "f_high":
-            low = {corner: (figures["f_low_khz"], "kHz") for corner, figures in freq.items() if "f_low_khz" in figures}
+            low = {corner: figures["f_low_khz"] for corner, figures in freq.items() if "f_low_khz" in figures}
             if set(low) != set(CORNERS):
                 raise DatasheetError("the freq bench gives no f_low_khz at some corner")
-            add(LABELS["f_low"], spread(low, "(tt only)"), "kHz", "none (17.5 nominal)",
-                source_of("freq", core_drawn), f"freq, {CONFIG}", "no row")
+            rows.append(Row(LABELS["f_low"], low, "(tt only)", "kHz", "none (17.5 nominal)",
+                            source_of("freq", core_drawn), f"freq, {CONFIG}", "no row"))
 
     decision = core_values.get("decision")
     if decision is None or set(decision) != set(CORNERS):
@@ -285,14 +295,25 @@ def characteristics(report, values, core_values, core_report, specs, core_drawn,
     core_spec = next((spec for spec in configuration(CORE_CONFIG)["spec"] if spec["name"] == "decision"), None)
     if core_spec is None:
         raise DatasheetError(f"{CORE_CONFIG} has no decision row")
-    add(LABELS["decision"], spread(decision, "(tt only)"), core_spec.get("unit", "mV"), limit_text(core_spec),
-        "extracted core", f"decision, {CORE_CONFIG}", status_of(core_report, "decision", False))
+    rows.append(Row(LABELS["decision"], {corner: value for corner, (value, _) in decision.items()}, "(tt only)",
+                    core_spec.get("unit", "mV"), limit_text(core_spec), "extracted core", f"decision, {CORE_CONFIG}",
+                    status_of(core_report, "decision", False)))
     area = core_report.get("figures", {}).get("cw_core.area_um2")
     if area is None:
         raise DatasheetError("the drawn core's report has no cw_core.area_um2")
-    add(LABELS["area"], ("(one layout)", number(area), "(one layout)"), "um2", "none", "layout",
-        f"lvs, {CORE_CONFIG}", "no row")
-    return lines
+    rows.append(Row(LABELS["area"], {"tt": area}, "(one layout)", "um2", "none", "layout", f"lvs, {CORE_CONFIG}",
+                    "no row"))
+    return rows
+
+
+def datasheet_lines(rows):
+    return [f"| {row.label} | {' | '.join(row.spread())} | {row.unit} | {row.limit} | {row.source} | {row.run} | "
+            f"{row.status} |" for row in rows]
+
+
+def readme_lines(rows):
+    return [f"| {row.label} | {row.run} | {row.source} | {' | '.join(row.at(corner) for corner in CORNERS)} | "
+            f"{row.limit} | {row.status} |" for row in rows]
 
 
 # ---- standby and jitter ----
@@ -415,6 +436,27 @@ def plot_startup(plt, wave, path):
 
 # ---- document ----
 
+README = "README.md"
+README_START = "<!-- The results table is written by scripts/datasheet.py (make datasheet). Do not edit it by hand. -->"
+README_END = "<!-- End of the results table. -->"
+
+
+def write_readme_table(rows, corners):
+    """Put the results table, one column a corner, between its two markers in the README."""
+    path = os.path.join(ROOT, README)
+    with open(path) as handle:
+        text = handle.read()
+    if text.count(README_START) != 1 or text.count(README_END) != 1 or text.index(README_START) > text.index(README_END):
+        raise DatasheetError(f"{README} needs one pair of results-table markers")
+    heads = " | ".join(f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C)" for corner in corners)
+    table = [f"| figure | run | source | {heads} | limit | status |",
+             "|---|---|---|" + "---|" * len(corners) + "---|---|"] + readme_lines(rows)
+    before = text[:text.index(README_START) + len(README_START)]
+    after = text[text.index(README_END):]
+    with open(path, "w") as handle:
+        handle.write(before + "\n" + "\n".join(table) + "\n" + after)
+
+
 def write_document(path, parts):
     with open(os.path.join(ROOT, path), "w") as handle:
         handle.write(parts)
@@ -468,7 +510,7 @@ def main(argv=None):
         noise = bench_figures(run, "noise")
         changed = sorted(set(stale_inputs(report) + stale_inputs(core_report)))
 
-        table = characteristics(report, values, core_values, core_report, config["spec"], core_drawn, freq)
+        rows = characteristics(report, values, core_values, core_report, config["spec"], core_drawn, freq)
         standby_lines = standby(values, flow, corners)
         jitter_lines = jitter(noise, corners)
 
@@ -482,9 +524,10 @@ def main(argv=None):
         if not os.path.isfile(os.path.join(ROOT, "doc/cw_core_layout.png")):
             raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
 
-        document = render(report, core_report, corners, table, standby_lines, jitter_lines, changed,
+        document = render(report, core_report, corners, datasheet_lines(rows), standby_lines, jitter_lines, changed,
                           qualifier_parameters())
         write_document("doc/datasheet.md", document)
+        write_readme_table(rows, corners)
     except DatasheetError as error:
         print(f"datasheet: ERROR: {error}", file=sys.stderr)
         return 1

@@ -29,29 +29,47 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 
 ## Results
 
-The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`. In every
-bench of the macro's configuration, cw_core is the netlist that Magic extracts from the drawn core (capacitance
-only), built from `layout/cw_core.py` in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists
-with junction areas and estimated wire loads. The source column says "extracted core" for these runs. refstart
-holds no core, so its source is the schematic. No figure comes from the model yet.
+The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
+`make test` on a clean clone, where both gave SIGNOFF PASS. `make datasheet` writes this table and the datasheet
+from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
+cw_core is the netlist that Magic extracts from the drawn core (capacitance only), built from `layout/cw_core.py`
+in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire
+loads. The source column says "extracted core" for these runs. refstart holds no core, so its source is the
+schematic. The model row compares the real-number model with the whole circuit on the extracted core. The
+qualifier's rows come from its RTL around the model in Icarus and from the stock flow's routed netlist, and each
+runs once. The system rows run the whole circuit on the extracted core with the qualifier's RTL in the loop.
 
+<!-- The results table is written by scripts/datasheet.py (make datasheet). Do not edit it by hand. -->
 | figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
 |---|---|---|---|---|---|---|---|
-| start-up to within 5% of settled | startup | extracted core | 7.7 us | 9.1 us | 14.2 us | 200 us | met |
-| clean cycles after start-up | startup | extracted core | 54 | 44 | 66 | at least 16 | met |
-| settled frequency, high range | startup | extracted core | 141.3 kHz | 116.5 kHz | 173.9 kHz | 70 to 280 kHz | met |
-| frequency, high range | freq | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met |
-| range ratio | freq | extracted core | 8.22 | 8.54 | 7.49 | 6.8 to 9.2 | met |
-| supply power, high range | power | extracted core | 0.388 uW | | | 1.0 uW at tt | met |
-| power-down current | powerdown | extracted core | 0.10 nA | 0.08 nA | 0.20 nA | 5 nA | met |
-| drift 0 to 70 C, high range | drift | extracted core | 4.64% | | | 12% at tt | met |
-| drift 0 to 70 C, low range | drift | extracted core | 5.78% | | | 12% at tt | met |
-| supply 1.6 to 2.0 V, high range | supply | extracted core | 0.48% | | | 3% at tt | met |
-| supply 1.6 to 2.0 V, low range | supply | extracted core | 1.31% | | | 3% at tt | met |
-| mismatch sigma/mean, high range (30 samples) | mc | extracted core | 2.49% | | | 5% at tt | met |
-| reference start-up | refstart | schematic | 10.7 us | 11.9 us | 16.3 us | 100 us | met |
-| clean cycles after a 1 ms supply ramp with en high | powerup | extracted core | 42 | 34 | 52 | at least 16 | met |
-| decision Vtrig + dV, high-range slew | decision | extracted core | 495 mV | 540 mV | 422 mV | 390 to 570 mV | met |
+| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 7.694 us | 9.105 us | 14.17 us | at most 200 us | met |
+| clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 54 | 44 | 66 | at least 16 | met |
+| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.5 kHz | 173.9 kHz | 70 to 280 kHz | met |
+| frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met (stretch) |
+| frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.22 kHz | none (17.5 nominal) | no row |
+| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.218 | 8.537 | 7.487 | 6.8 to 9.2 | met |
+| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.3875 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
+| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.1004 nA | 0.07815 nA | 0.2019 nA | at most 5 nA | met |
+| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.635 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.778 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.4812 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.311 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.02488 | (tt only) | (tt only) | at most 0.05 at tt | met |
+| reference start-up | refstart, signoff/cedwake.toml | schematic | 10.7 us | 11.88 us | 16.27 us | at most 100 us | met |
+| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
+| osc edges before settling | startup, signoff/cedwake.toml | extracted core | 0 | 0 | 1 | at most 2 | met |
+| model period error against the transistors | model, signoff/cedwake.toml | model | 1.399 % | 0.9754 % | 2.3 % | at most 3 % | met |
+| failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
+| unknown qualifier outputs after reset | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
+| routing violations of the qualifier | flow, signoff/cedwake.toml | routed qualifier | 0 | (run once) | (run once) | at most 0 | met |
+| qualifier setup slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 1198 ns | (run once) | (run once) | at least 0 ns | met |
+| qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.0927 ns | (run once) | (run once) | at least 0 ns | met |
+| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 22 | 22 | at least 16 | met |
+| bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.07793 | 0.07055 | 0.09199 | at least 0.001 | met |
+| decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.1 mV | 539.6 mV | 421.8 mV | 390 to 570 mV | met |
+| area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
+<!-- End of the results table. -->
 
 The supply current of the power bench at tt (extracted core) splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
 cw_ctl 51 nA. The startup bench (extracted core) counts at most one osc edge before settling, at ff_hot. The refstart bench
@@ -67,13 +85,9 @@ The crossings of process, passives, supply and temperature are run by `make cros
 in `doc/crossings.md`. The high-range frequency leaves the stretch window at the two passive crossings, as expected
 for an untrimmed oscillator.
 
-The model bench (model), the system bench with cedwake_qual in the loop (system), the qualifier's testbench and
-reset test (qual), the stock flow on the qualifier (flow) and the jitter estimate from .noise (noise) are benches of
-`signoff/cedwake.toml`. Their figures are not in the table above yet, because no whole run has been made with them.
-Single-corner runs while they were built gave a model period error of 1.40% (tt), 0.98% (ss_cold) and 2.30%
-(ff_hot) against the extracted core, qualified_cycles of 17 to 22 and no bad clk_out pulse at the three corners,
-no qualifier failure or unknown output, and no routing violation with positive setup and hold slack after the
-stock flow. The datasheet must be regenerated from a whole run, as `signoff/pending` says.
+The datasheet also gives the standby current of the macro and the qualifier side by side, and a period jitter
+estimate from .noise (high range 6.9 to 7.7 ns rms, low range 27 to 32 ns rms over the three corners), which is
+an estimate and not a simulation of the running oscillator.
 
 ## Drawn core
 

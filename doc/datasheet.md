@@ -10,10 +10,8 @@ and settles within tens of microseconds of enable. The macro has no trim, so its
 process corner. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
 until it has settled.
 
-Every figure below comes from `signoff run signoff/cedwake.toml` (verdict OPEN) and
+Every figure below comes from `signoff run signoff/cedwake.toml` (verdict PASS) and
 `signoff run signoff/cw_core.toml` (verdict PASS), signoff 1.6c.
-
-Note that these inputs have changed since that run, so the figures below may not describe them: `tests/faults/switch_gate_on_reset_track.patch`.
 
 ## Pins
 
@@ -85,15 +83,16 @@ or maximum, and the qualifier's rows run once.
 | mismatch sigma over mean, high range, 30 samples | (tt only) | 0.02488 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
 | reference start-up | 10.7 | 10.7 | 16.27 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
 | clean cycles after a 1 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
-| osc edges before settling | 0 | 0 | 1 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | not judged in this run |
-| model period error against the transistors | not in this report | not in this report | not in this report | % | at most 3 % | model | model, signoff/cedwake.toml | open |
-| failed checks of the qualifier bench | not in this report | not in this report | not in this report |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | open |
-| unknown qualifier outputs after reset | not in this report | not in this report | not in this report |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | open |
-| routing violations of the qualifier | not in this report | not in this report | not in this report |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | open |
-| qualifier setup slack, slow and fast corners | not in this report | not in this report | not in this report | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | open |
-| qualifier hold slack, slow and fast corners | not in this report | not in this report | not in this report | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | open |
-| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop, after start-up and after each range change | not in this report | not in this report | not in this report |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | not judged in this run |
-| clk_out pulses or periods outside 5% of settled or shorter than half a period, with cedwake_qual in the loop | not in this report | not in this report | not in this report |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | not judged in this run |
+| osc edges before settling | 0 | 0 | 1 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
+| model period error against the transistors | 0.9754 | 1.399 | 2.3 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
+| failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
+| unknown qualifier outputs after reset | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
+| routing violations of the qualifier | (run once) | 0 | (run once) |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | met |
+| qualifier setup slack, slow and fast corners | (run once) | 1198 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
+| qualifier hold slack, slow and fast corners | (run once) | 0.0927 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
+| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 22 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | 0.07055 | 0.07793 | 0.09199 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | 421.8 | 495.1 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
 
@@ -106,11 +105,9 @@ slow, cold one the ss 100 C file. Both overstate the qualifier's leakage at thos
 
 | corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
 |---|---|---|---|---|
-| tt (1.8 V, 25 C) | 0.1004 | not in this report | tt, 25 C | not in this report |
-| ss_cold (1.6 V, 0 C) | 0.07815 | not in this report | ss, 100 C | not in this report |
-| ff_hot (2.0 V, 70 C) | 0.2019 | not in this report | ff, 100 C | not in this report |
-
-The qualifier's leakage reads "not in this report" because this report holds no run of the flow bench.
+| tt (1.8 V, 25 C) | 0.1004 | 0.215 | tt, 25 C | 0.3154 |
+| ss_cold (1.6 V, 0 C) | 0.07815 | 317.2 | ss, 100 C | 317.3 |
+| ff_hot (2.0 V, 70 C) | 0.2019 | 496.3 | ff, 100 C | 496.5 |
 
 ## Jitter
 
@@ -128,11 +125,9 @@ resistors their thermal noise.
 
 | corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
 |---|---|---|---|---|---|
-| tt | not in this report | not in this report | not in this report | not in this report | not in this report |
-| ss_cold | not in this report | not in this report | not in this report | not in this report | not in this report |
-| ff_hot | not in this report | not in this report | not in this report | not in this report | not in this report |
-
-The figures read "not in this report" because this report holds no run of the noise bench.
+| tt | 6.929 | 978.9 | 29.13 | 500.9 | 7.8% |
+| ss_cold | 6.868 | 799.5 | 32.15 | 438.4 | 7.1% |
+| ff_hot | 7.672 | 1334 | 26.68 | 619.5 | 9.2% |
 
 ## Plots
 
