@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from measure import MeasureError, print_figures, read_wave  # noqa: E402
 import model_fit  # noqa: E402
+from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
 
 # Block-run schedule (s). The bench steers the mirror to vc0 throughout, and pulses the latch inputs d0 and d1
 # of cw_ctl, which drives the resets of the core. vc0 ramps once from en on the starting reference, then once
@@ -29,13 +30,6 @@ MODEL_END = 700e-6
 BLOCK_NODES = " ".join(["v(vdd) v(en) v(range) v(ctl_d0) v(ctl_d1)"] +
                        [f"v(xopen.{net})" for net in ("vc0", "d0", "r0", "r1")])
 WHOLE_NODES = "v(vdd) v(en) v(range) v(osc) v(xdut.xblocks.vc0)"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 def open_loop_blocks():
@@ -217,10 +211,12 @@ def main():
     # Run the blocks at the three points
     with open(os.path.join(folder, "block.sp"), "w") as handle:
         handle.write(block_deck(header, netlist, points))
-    run(["ngspice", "-b", "block.sp"], "block.log", folder)
+    print("model: running the block runs", file=sys.stderr, flush=True)
+    run_ngspice("block.sp", folder, "block.log")
     measured = []
     for index, (point_supply, point_temperature) in enumerate(points):
         wave = read_wave(os.path.join(folder, f"block_{index}.txt"))
+        check_end(wave, BLOCK_END, f"block run {index}")
         wave = {name.replace("xopen.", ""): values for name, values in wave.items()}
         measured.append((point_supply, point_temperature, model_fit.block_parameters(wave, SELECTS)))
         if index == 0:
@@ -250,8 +246,11 @@ def main():
     # Run the whole circuit
     with open(os.path.join(folder, "whole.sp"), "w") as handle:
         handle.write(whole_deck(header, netlist))
-    run(["ngspice", "-b", "whole.sp"], "whole.log", folder)
-    transistor_periods, whole_slopes = model_fit.transistor_run(read_wave(os.path.join(folder, "whole.txt")))
+    print("model: running the whole circuit", file=sys.stderr, flush=True)
+    run_ngspice("whole.sp", folder, "whole.log")
+    whole = read_wave(os.path.join(folder, "whole.txt"))
+    check_end(whole, MODEL_END, "whole circuit")
+    transistor_periods, whole_slopes = model_fit.transistor_run(whole)
 
     errors, worst = model_fit.period_error(model_periods, transistor_periods)
     figures = {"period_err_pct": worst}
@@ -272,6 +271,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except MeasureError as error:
+    except (MeasureError, RunError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

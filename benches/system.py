@@ -7,6 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
+from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "benches", "system_wrapper.sv"), os.path.join(ROOT, "rtl", "cedwake_qual.sv")]
 TOP = "cedwake_qual_cosim"
@@ -26,8 +27,6 @@ RANGE_STOP = 1700
 # Limit the step to 10 ns, against 5 ns in the other benches, to keep the range run at tt within about four
 # minutes. The settled period moves by under 0.2%, and the first period at ff_hot, 5% short, by 0.2 points.
 STEP_NS = 10
-TIMEOUT_FACTOR = 4
-SECONDS_PER_US = 0.1
 
 DECK = """\
 * cedwake with cedwake_qual through d_cosim
@@ -69,23 +68,12 @@ wrdata {wave} v(vdd) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
 """
 
 
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def compile_qualifier(folder):
     print("system: compiling cedwake_qual", flush=True)
     result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", QUALIFIER, *SOURCES],
                             cwd=folder, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(os.path.join(folder, QUALIFIER)):
-        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+        raise RunError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
 
 def write_deck(folder, name, request, stop):
@@ -102,26 +90,10 @@ def write_deck(folder, name, request, stop):
 
 def simulate(folder, name, request, stop):
     deck = write_deck(folder, name, request, stop)
-    log = os.path.join(folder, f"{name}.log")
-    # A missing or stuck Icarus run hangs ngspice, so bound the run at a few times its usual length
-    limit = TIMEOUT_FACTOR * SECONDS_PER_US * stop + 60
     print(f"system: running {name} to {stop} us", flush=True)
-    with open(log, "w") as handle:
-        try:
-            result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    timeout=limit)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name}: ngspice ran past {limit:.0f} s and was stopped") from None
-    with open(log) as handle:
-        text = handle.read()
-    failures = [line for line in text.splitlines()
-                if line.lower().lstrip().startswith("error") or "aborted" in line.lower()
-                or "timestep too small" in line.lower()]
-    if result.returncode != 0 or failures:
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}), see {log}\n" + "\n".join(failures[:5]))
+    run_ngspice(deck, folder, f"{name}.log")
     wave = measure.read_wave(os.path.join(folder, f"{name}.txt"))
-    if wave["time"][-1] < stop * 1e-6 * (1 - 1e-6):
-        raise BenchError(f"{name}: the run ends at {wave['time'][-1] * 1e6:.3f} us of {stop} us")
+    check_end(wave, stop * 1e-6, name)
     return wave
 
 
@@ -140,7 +112,7 @@ def main():
         else:
             wave = simulate(folder, "system_startup", "0", STARTUP_STOP)
             figures = measure.measure_system(wave)
-    except (BenchError, measure.MeasureError) as error:
+    except (RunError, measure.MeasureError) as error:
         print(f"system: {error}", file=sys.stderr)
         return 1
     measure.print_figures(figures)

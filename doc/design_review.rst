@@ -49,7 +49,7 @@ in this project.
      - The qualifier's standby leakage is in no row, and ten flops at ff and 70 C exceed 5 nA on their own.
      - high
      - The powerdown row holds the macro's supply. The datasheet states the qualifier's leakage beside it.
-     - The flow bench prints the qualifier's leakage from three Liberty files, and the datasheet's standby table
+     - The flow bench prints the qualifier's leakage from five Liberty files, and the datasheet's standby table
        sets it beside the macro's power-down current.
    * - 6
      - The period left out about 50 fF of node parasitics, so tt ran at 123 to 134 kHz and ss_cold below the

@@ -65,9 +65,10 @@ for check in setup hold; do
     figures+=$'\n'"${check}_slack_ns = $worst"
 done
 
-# Read leakage at three Liberty files
-# ff_100C_1v95 is the hot fast file, because the macro's 70 C fast corner lies between the -40 C and 100 C files.
-for corner in ss_100C_1v60:ss_100c tt_025C_1v80:tt_25c ff_100C_1v95:ff_100c; do
+# Read leakage at five Liberty files. The kit has no 0 C or 70 C file, so the macro's slow, cold corner and its
+# fast, hot corner are each bracketed by the -40 C and 100 C files at their supply.
+for corner in ss_n40C_1v60:ss_n40c ss_100C_1v60:ss_100c tt_025C_1v80:tt_25c ff_n40C_1v95:ff_n40c \
+        ff_100C_1v95:ff_100c; do
     lib=$lib_dir/sky130_fd_sc_hd__${corner%%:*}.lib
     name=${corner##*:}
     echo "flow: leakage $name" >&2

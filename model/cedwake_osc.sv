@@ -33,7 +33,8 @@ module cedwake_osc #(
     parameter real DELAY_LOW_PER_V = 0.0,
     parameter real DELAY_LOW_PER_C = 0.0,
 
-    // Reference start-up: I(t) = I * (1 - exp(-(t - delay) / tau)) after en, a step where tau is 0 (us)
+    // Reference start-up: I(t) = I * (1 - exp(-(t - delay) / tau)) after en, a step where tau is 0 (us).
+    // A negative delay is a start that has a share of its current at once.
     parameter real REFERENCE_DELAY = 2.0,
     parameter real REFERENCE_TAU = 2.0,
 

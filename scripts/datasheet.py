@@ -319,9 +319,10 @@ def readme_lines(rows):
 # ---- standby and jitter ----
 
 def standby(values, flow, corners):
-    """Macro power-down current at each corner beside the qualifier's leakage from the nearest Liberty file."""
-    liberty = {"tt": ("leakage_tt_25c_na", "tt, 25 C"), "ss_cold": ("leakage_ss_100c_na", "ss, 100 C"),
-               "ff_hot": ("leakage_ff_100c_na", "ff, 100 C")}
+    """Macro power-down current at each corner beside the qualifier's leakage from the Liberty files about it."""
+    liberty = {"tt": (("leakage_tt_25c_na",), "tt, 25 C"),
+               "ss_cold": (("leakage_ss_n40c_na", "leakage_ss_100c_na"), "ss, -40 C to 100 C"),
+               "ff_hot": (("leakage_ff_n40c_na", "leakage_ff_100c_na"), "ff, -40 C to 100 C")}
     powerdown = values.get("powerdown", {})
     figures = next(iter(flow.values()), {}) if flow else {}
     lines = []
@@ -329,10 +330,12 @@ def standby(values, flow, corners):
         if corner["name"] not in powerdown:
             raise DatasheetError(f"the report has no power-down current at {corner['name']}")
         macro = powerdown[corner["name"]][0]
-        name, where = liberty[corner["name"]]
-        if name not in figures:
-            raise DatasheetError(f"the flow bench gives no {name}")
-        leakage, total = number(figures[name]), number(macro + figures[name])
+        names, where = liberty[corner["name"]]
+        for name in names:
+            if name not in figures:
+                raise DatasheetError(f"the flow bench gives no {name}")
+        leakage = " to ".join(number(figures[name]) for name in names)
+        total = " to ".join(number(macro + figures[name]) for name in names)
         condition = f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C)"
         lines.append(f"| {condition} | {number(macro)} | {leakage} | {where} | {total} |")
     return lines
@@ -615,10 +618,11 @@ or maximum, and the qualifier's rows run once.
 
 ## Standby current
 
-With en low, the macro draws the power-down current of its powerdown bench. The qualifier stays powered on the
-always-on rail and adds its own leakage, which the flow bench reads from the sky130hd Liberty files after the
-stock flow. The library has no 70 C file and no 0 C file, so the fast, hot corner uses the ff 100 C file and the
-slow, cold one the ss 100 C file. Both overstate the qualifier's leakage at those corners.
+With en low, the macro draws the power-down current of the powerdown bench of `signoff run {CONFIG}` (extracted
+core). The qualifier stays powered on the always-on rail and adds its own leakage, which the flow bench of the
+same run reads from the sky130hd Liberty files for the stock flow's routed netlist. The library has no 0 C file and no 70 C file, so at the slow, cold corner and the fast, hot corner the
+qualifier's leakage is given between the -40 C and 100 C files at the corner's supply. Leakage rises with temperature, so the two bound it below and
+above.
 
 | corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
 |---|---|---|---|---|
@@ -634,7 +638,8 @@ device and therefore add their slow noise coherently. The thyristor NMOS is bias
 drain falls through mid-supply, and its input-referred noise is averaged over the time in which the ramp rises by
 n·UT. The kT/C noise that each reset leaves on the ramp capacitor is added, because .noise cannot show sampled
 noise. The period, the ramp time and the slope come from a transient of the whole macro in the same bench.
-Noise below 1 Hz is left out. The table gives the rms jitter of one period. Its last column is the share of the
+Noise below 1 Hz is left out. The table gives the rms jitter of one period, from the noise bench of
+`signoff run {CONFIG}`, in which every copy of cw_core is its extracted netlist. Its last column is the share of the
 charge-current noise at 1 kHz that comes from the res_high_po segments, which shows that ngspice gives the
 resistors their thermal noise.
 

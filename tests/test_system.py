@@ -284,5 +284,14 @@ def test_bench_fails_when_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     system.compile_qualifier(str(tmp_path))
-    with pytest.raises(system.BenchError, match="ngspice failed"):
+    with pytest.raises(system.RunError, match="ngspice failed"):
         system.simulate(str(tmp_path), "broken", "0", 10)
+
+
+def test_run_that_stops_short_fails():
+    print("command benches: a waveform that ends before its transient's end must fail")
+    system.check_end({"time": [0.0, 100e-6]}, 100e-6, "full")
+    with pytest.raises(system.RunError, match="ends at 99.000 us of 100.000 us"):
+        system.check_end({"time": [0.0, 99e-6]}, 100e-6, "short")
+    with pytest.raises(system.RunError, match="ends at 0.000 us"):
+        system.check_end({"time": []}, 100e-6, "empty")

@@ -1,0 +1,40 @@
+# Running ngspice from the project's command benches
+import os
+import subprocess
+
+# A transient that stops inside a .control script need not change ngspice's exit status, so the log is read
+# for these marks as well, and check_end compares the waveform's end with the transient's
+FAILURE_MARKS = ("aborted", "timestep too small")
+
+
+class RunError(Exception):
+    pass
+
+
+def environment(name):
+    """A variable that signoff sets for a command bench."""
+    value = os.environ.get(name)
+    if not value:
+        raise RunError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def run_ngspice(deck, folder, log):
+    """Run a deck in batch mode and fail on a non-zero exit or on an error in its log."""
+    path = os.path.join(folder, log)
+    with open(path, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT).returncode
+    with open(path) as handle:
+        failures = [line.strip() for line in handle
+                    if line.lower().lstrip().startswith("error")
+                    or any(mark in line.lower() for mark in FAILURE_MARKS)]
+    if status != 0 or failures:
+        raise RunError(f"{deck}: ngspice failed (exit {status}), see {log}\n" + "\n".join(failures[:5]))
+
+
+def check_end(wave, stop, name):
+    """Fail where a waveform stops short of the end of its transient (s)."""
+    if not wave["time"] or wave["time"][-1] < stop * (1 - 1e-6):
+        end = wave["time"][-1] * 1e6 if wave["time"] else 0.0
+        raise RunError(f"{name}: the run ends at {end:.3f} us of {stop * 1e6:.3f} us")

@@ -71,7 +71,7 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
 
-The supply current of the power bench at tt (extracted core) splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
+The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
 cw_ctl 51 nA. The startup bench (extracted core) counts at most one osc edge before settling, at ff_hot. The refstart bench
 (schematic) also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold
 are 218 mV for M2 and 115 mV for the mirror devices.
@@ -86,8 +86,8 @@ in `doc/crossings.md`. The high-range frequency leaves the stretch window at the
 for an untrimmed oscillator.
 
 The datasheet also gives the standby current of the macro and the qualifier side by side, and a period jitter
-estimate from .noise (high range 6.9 to 7.7 ns rms, low range 27 to 32 ns rms over the three corners), which is
-an estimate and not a simulation of the running oscillator.
+estimate from the noise bench of the same run (extracted core): high range 6.9 to 7.7 ns rms and low range 27 to
+32 ns rms over the three corners. It is an estimate from .noise, not a simulation of the running oscillator.
 
 ## Drawn core
 
@@ -136,7 +136,7 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 |---|---|
 | `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells, and `cedwake.cells.toml`, the cell list that the sign-off and crossing configurations include |
 | `layout/` | the script that draws cw_core, and the one that renders its picture |
-| `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration |
+| `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration, the model and system command benches, and `ngspice_run.py`, which runs their decks and fails on an error in the log or a run that stops short |
 | `model/` | `cedwake_osc.sv`, the real-number model of the macro |
 | `rtl/` | `cedwake_qual.sv`, the clock qualifier |
 | `tb/` | the qualifier's self-checking testbench around the model, its reset test and the script that runs both |

@@ -132,6 +132,11 @@ taken the same way on the block run and on the whole circuit, and the two agree 
 slope allows, so a first-order start could not be fitted. Such a start is now taken as a step after the fitted
 delay.
 
+**The model bench trusted ngspice's exit status.** Its block runs and its whole-circuit run failed only on a
+non-zero exit, while the system bench also read the log for errors and checked that the waveform reached the end
+of the transient. Both benches now run their decks through benches/ngspice_run.py, which does both checks, and
+the system bench's own wall-clock time-out is gone: signoff bounds a bench by its minutes.
+
 ## Qualifier flow (flow/run.sh)
 
 **The stock flow's port and clock buffers leak more than the logic.** By default the flow puts clkdlybuf4s15_1
@@ -141,6 +146,11 @@ cells instead of 68 and more leakage, so it is not used.
 
 **The worst hold check is a removal check.** It runs from the clear synchroniser's output to the asynchronous
 clears of the other flops at the fast corner, and HOLD_SLACK_MARGIN = 0.1 leaves it at about 0.09 ns.
+
+**Leakage at 0 C and 70 C is not in the library.** The sky130hd Liberty files are at -40, 25 and 100 C. The
+100 C files alone gave 317 and 496 nA at the slow and fast corners, three to four decades above the -40 C files (0.035 and
+0.26 nA), so the flow bench now reads both and the datasheet gives the qualifier's leakage at those corners as the
+range between them.
 
 **The clk_out gate is not timed by the flow.** OpenSTA does not check the AND of osc and the gate register,
 because clk_out clocks nothing inside the block. The gate changes 0.33 ns (fast) to 1.01 ns (slow) after the
