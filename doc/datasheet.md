@@ -98,16 +98,17 @@ or maximum, and the qualifier's rows run once.
 
 ## Standby current
 
-With en low, the macro draws the power-down current of its powerdown bench. The qualifier stays powered on the
-always-on rail and adds its own leakage, which the flow bench reads from the sky130hd Liberty files after the
-stock flow. The library has no 70 C file and no 0 C file, so the fast, hot corner uses the ff 100 C file and the
-slow, cold one the ss 100 C file. Both overstate the qualifier's leakage at those corners.
+With en low, the macro draws the power-down current of the powerdown bench of `signoff run signoff/cedwake.toml` (extracted
+core). The qualifier stays powered on the always-on rail and adds its own leakage, which the flow bench of the
+same run reads from the sky130hd Liberty files for the stock flow's routed netlist. The library has no 0 C file and no 70 C file, so at the slow, cold corner and the fast, hot corner the
+qualifier's leakage is given between the -40 C and 100 C files at the corner's supply. Leakage rises with temperature, so the two bound it below and
+above.
 
 | corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
 |---|---|---|---|---|
 | tt (1.8 V, 25 C) | 0.1004 | 0.215 | tt, 25 C | 0.3154 |
-| ss_cold (1.6 V, 0 C) | 0.07815 | 317.2 | ss, 100 C | 317.3 |
-| ff_hot (2.0 V, 70 C) | 0.2019 | 496.3 | ff, 100 C | 496.5 |
+| ss_cold (1.6 V, 0 C) | 0.07815 | 0.035 to 317.2 | ss, -40 C to 100 C | 0.1131 to 317.3 |
+| ff_hot (2.0 V, 70 C) | 0.2019 | 0.261 to 496.3 | ff, -40 C to 100 C | 0.4629 to 496.5 |
 
 ## Jitter
 
@@ -119,7 +120,8 @@ device and therefore add their slow noise coherently. The thyristor NMOS is bias
 drain falls through mid-supply, and its input-referred noise is averaged over the time in which the ramp rises by
 n·UT. The kT/C noise that each reset leaves on the ramp capacitor is added, because .noise cannot show sampled
 noise. The period, the ramp time and the slope come from a transient of the whole macro in the same bench.
-Noise below 1 Hz is left out. The table gives the rms jitter of one period. Its last column is the share of the
+Noise below 1 Hz is left out. The table gives the rms jitter of one period, from the noise bench of
+`signoff run signoff/cedwake.toml`, in which every copy of cw_core is its extracted netlist. Its last column is the share of the
 charge-current noise at 1 kHz that comes from the res_high_po segments, which shows that ngspice gives the
 resistors their thermal noise.
 
