@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed by reading it against the specification before any design work, and the faults below were
 fixed in the plan. A second reading of the plan added three more cases (13 to 15), and a reading of the drawn
-core, the qualifier in the loop and the model added five (16 to 20). Each row names the test or run that covers it
-in this project.
+core, the qualifier in the loop and the model added five (16 to 20). A review of the signed-off design, which read
+its cells and waveforms and simulated cases that the benches did not run, added seven (21 to 26, 30 to 32 in
+part), and a reading of the plan for the parts beyond the specification added the rest (27 to 32). Each row names
+the test or run that covers it in this project; a row marked "not yet built" names the part that will bring its
+fix and test.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +156,85 @@ in this project.
      - The reset test also holds por_n low with en high while osc toggles, at both osc levels.
      - The reset test of the qual bench (row qualifier_reset), and the logic fault gate_register_without_clear,
        which it catches.
+   * - 21
+     - The latch is set by a pulse that the reset it triggers cuts short: r0n fell straight from Q, so the fired
+       thyristor was reset before the NOR latch had regenerated, and in the low range at ff_hot the latch was left
+       half way (Q 0.77 V, QB 0.75 V) with osc stopped.
+     - high
+     - Every reset and delay tap takes one regenerated copy of Q (a Schmitt trigger and an inverter), so d stays
+       asserted until the latch has switched fully; the order of the drivers is kept.
+     - The handover bench (row handover, at least 1 ns from Q crossing 90% of the supply to the peak of the fired
+       d) in both ranges at tt, ss_cold and ff_hot and at the crossings; lowrun and slowramp (rows lowrun and
+       slowramp) at every corner; the circuit fault reset_from_raw_q, which the handover row catches.
+   * - 22
+     - The start-up kick collapses the reference: at ff_hot the charge of pb lifts M1's gate to 0.51 V (final
+       0.362 V), the loop falls back to 12 to 17 nA for several microseconds, and the collapse guard's restart
+       overshoots to several times the final current.
+     - medium
+     - The kick is gone. In power-down pc sits at vss and pb at vdd, so en moves no large gate; a tie from pb
+       through a diode to b starts the loop and stops pulling one threshold above b. The tie and the hold of pc at
+       vss end on the loop's own two branch currents: each holds while a 1/40 copy of the mirror current exceeds
+       a quarter-size replica of M1, and the tie outlasts the release of pc by 24 to 28 us, so it catches the
+       coupling of that release. A 0.6 pF capacitor on b keeps M2's gate from outrunning M1's gate during the
+       regeneration. The peak is 1.30 (tt), 1.34 (ss_cold) and 1.22 (ff_hot), and 1.17 to 1.39 at the crossings;
+       the earlier attempts are kept in doc/attempts.
+     - refstart at every corner (rows refstart and refstart_overshoot, which prints the peak over the final
+       current in both cases) and at the crossings, which now hold ff at 0 C at 1.6 V and 2.0 V.
+   * - 23
+     - Stopping the clock can cut the last clk_out pulse to 1 to 2 ns.
+     - medium
+     - Not yet built: the qualifier's stop, in which cedwake_qual closes its gate on a falling osc edge before it
+       lowers the macro's en.
+     - Not yet built; it comes with the qualifier's stop.
+   * - 24
+     - The qualifier's standby is known only between the -40 C and 100 C Liberty files.
+     - medium
+     - Not yet built: the qualifier's leakage simulated from the routed netlist's transistors at each corner's own
+       supply and temperature.
+     - Not yet built; it comes with the qualifier's stop and standby.
+   * - 25
+     - With a 5 ns step the whole firing at ff_hot falls inside one step, so the hand-over order was not resolved.
+     - medium
+     - The hand-over is measured at a step of 50 ps or less around each transition, and each order margin of the
+       drivers is a figure.
+     - The handover bench (row handover), which prints reset_to_close, close_to_open and open_to_release beside
+       the margin at every corner.
+   * - 26
+     - Sizing comments disagreed with the netlist (the s0n load, the r1n load, the vck reset's node and times).
+     - low
+     - The comments of cw_ctl and cw_core were corrected, with the figures of the handover bench.
+     - Reading the cells.
+   * - 27
+     - A header switched by en cannot turn back on, and on restart nothing clears the qualifier's flops.
+     - high
+     - Not yet built: the header of the qualifier's rail, switched by en_req OR en on the always-on rail, with the
+       clear held by the rail's power-good ANDed with por_n.
+     - Not yet built; it comes with the header and the drawn top cell.
+   * - 28
+     - Plain binary groups of small trim units fail at the carries.
+     - high
+     - Not yet built: larger units and redundant groups in the trim mirror.
+     - Not yet built; it comes with the trim mirror and its mismatch gap bench.
+   * - 29
+     - Drawing the top cell takes the wiring between blocks out of the model's block runs, and leaves no schematic
+       cell for circuit faults.
+     - medium
+     - Not yet built: the drawn top cell.
+     - Not yet built; it comes with cw_iref, cw_mirror, cw_ctl and the top cell drawn.
+   * - 30
+     - A hand-over margin taken at d's half-supply crossing has no value in the low range, where d never reaches
+       half the supply at ff_hot.
+     - medium
+     - The margin runs from Q crossing 90% (10% falling) to the peak of the fired d, where its reset turns it
+       down, and d's peak is printed beside it.
+     - The handover row in both ranges at every corner; d's peak in the low range at ff_hot is printed.
+   * - 31
+     - A stop can wait for ever when osc has stopped with the gate open.
+     - medium
+     - Not yet built: while osc is low the gate may close without an edge.
+     - Not yet built; it comes with the qualifier's stop.
+   * - 32
+     - A part trimmed to 140 kHz at 25 C misses the high range's +-4% at the corners' own conditions.
+     - medium
+     - Not yet built: a trim target that centres the spread, and a budget of its own for the low range.
+     - Not yet built; it comes with the trim mirror and its search bench.

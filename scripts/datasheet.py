@@ -38,8 +38,12 @@ LABELS = {
     "supply_low": "change from 1.6 to 2.0 V, low range",
     "mismatch": "mismatch sigma over mean, high range, 30 samples",
     "refstart": "reference start-up",
+    "refstart_overshoot": "peak of the reference current at start-up, over its final value",
     "powerup": "clean cycles after a 1 ms supply ramp with en tied high",
     "settle_edges": "osc edges before settling",
+    "handover": "hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges",
+    "lowrun": "clean cycles in a 2 ms low-range run from enable",
+    "slowramp": "clean cycles after a 3 ms supply ramp with en tied high",
     "decision": "decision level Vtrig + dV of the drawn core, high-range slew",
     "area": "area of the drawn core",
     "model": "model period error against the transistors",
@@ -343,19 +347,26 @@ def standby(values, flow, corners):
 
 def jitter(noise, corners):
     names = ("jitter_high_ns", "jitter_high_ppm", "jitter_low_ns", "jitter_low_ppm", "current_noise_share_resistors")
+    return figure_lines(noise, "noise", names, corners, percent=("current_noise_share_resistors",))
+
+
+def figure_lines(figures, bench, names, corners, percent=()):
+    """One table line a corner with the named figures of a bench, failing where one is missing."""
     lines = []
     for corner in corners:
-        figures = noise.get(corner["name"], {})
+        found = figures.get(corner["name"], {})
         cells = []
         for name in names:
-            if name not in figures:
-                raise DatasheetError(f"the noise bench gives no {name} at {corner['name']}")
-            if name.endswith("resistors"):
-                cells.append(f"{100 * figures[name]:.1f}%")
-            else:
-                cells.append(number(figures[name]))
+            if name not in found:
+                raise DatasheetError(f"the {bench} bench gives no {name} at {corner['name']}")
+            cells.append(f"{100 * found[name]:.1f}%" if name in percent else number(found[name]))
         lines.append(f"| {corner['name']} | {' | '.join(cells)} |")
     return lines
+
+
+HANDOVER_FIGURES = ("margin_high_ns", "margin_low_ns", "d_peak_high_share", "d_peak_low_share",
+                    "reset_to_close_ns", "close_to_open_ns", "open_to_release_ns")
+REFSTART_FIGURES = ("en_us", "ramp_us", "overshoot_en", "overshoot_ramp")
 
 
 # ---- plots ----
@@ -516,6 +527,8 @@ def main(argv=None):
         rows = characteristics(report, values, core_values, core_report, config["spec"], core_drawn, freq)
         standby_lines = standby(values, flow, corners)
         jitter_lines = jitter(noise, corners)
+        handover_lines = figure_lines(bench_figures(run, "handover"), "handover", HANDOVER_FIGURES, corners)
+        refstart_lines = figure_lines(bench_figures(run, "refstart"), "refstart", REFSTART_FIGURES, corners)
 
         progress("drawing the plots")
         plot_startup(plt, startup_wave(arguments.startup, not arguments.no_startup_sim, arguments.signoff),
@@ -528,7 +541,7 @@ def main(argv=None):
             raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
 
         document = render(report, core_report, corners, datasheet_lines(rows), standby_lines, jitter_lines, changed,
-                          qualifier_parameters())
+                          qualifier_parameters(), handover_lines, refstart_lines)
         write_document("doc/datasheet.md", document)
         write_readme_table(rows, corners)
     except DatasheetError as error:
@@ -537,7 +550,8 @@ def main(argv=None):
     return 0
 
 
-def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, qualifier):
+def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, qualifier, handover_lines,
+           refstart_lines):
     discard, count = qualifier
     corner_rows = "\n".join(
         f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | {corner['vdd']} V | "
@@ -615,6 +629,28 @@ or maximum, and the qualifier's rows run once.
 | figure | min | typical | max | unit | limit | source | run | status |
 |---|---|---|---|---|---|---|---|---|
 {chr(10).join(table)}
+
+## Hand-over and start
+
+When a thyristor fires, the latch switches and its regenerated copy resets the fired phase. The handover bench
+of `signoff run {CONFIG}` (extracted core) resolves the first six hand-overs in the high range and four in the
+low range at a step of 50 ps or less. The margin is the least time from Q crossing 90% of the supply (10% for a
+falling Q) to the peak of the fired d, where its reset turns it down; d's peak is given as a share of the supply.
+Beside it stand the least order margins of the drivers: from the reset's edge to the closing switch, from the
+closing to the opening switch, and from the opening switch to the release of the other phase's reset.
+
+| corner | margin, high range (ns) | margin, low range (ns) | d peak, high range | d peak, low range | reset to close (ns) | close to open (ns) | open to release (ns) |
+|---|---|---|---|---|---|---|---|
+{chr(10).join(handover_lines)}
+
+The refstart bench of the same run (schematic of cw_iref and cw_mirror) starts the reference once from en and
+once from a 1 ms supply ramp with en high, and gives each case's settling time and the peak of the reference's
+output current over its final value. The row of that peak in the table above judges the larger of the two
+cases.
+
+| corner | from en (us) | after the ramp (us) | peak over final, en | peak over final, ramp |
+|---|---|---|---|---|
+{chr(10).join(refstart_lines)}
 
 ## Standby current
 

@@ -304,12 +304,25 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
         raise MeasureError("the supply ramp leaves the reference at another current")
     en_time = reference_settle(en_wave, start_en, final, signal)
     ramp_time = reference_settle(ramp_wave, start_ramp, final_ramp, signal)
+    # Peak of the current over its final value: after en in the first case, over the whole run in the second
+    overshoot_en = peak_after(en_wave, signal, start_en) / final
+    overshoot_ramp = peak_after(ramp_wave, signal, 0.0) / final_ramp
     return {
         "en_us": en_time * 1e6,
         "ramp_us": ramp_time * 1e6,
         "t_us": max(en_time, ramp_time) * 1e6,
         "i_na": final * 1e9,
+        "overshoot_en": overshoot_en,
+        "overshoot_ramp": overshoot_ramp,
+        "overshoot": max(overshoot_en, overshoot_ramp),
     }
+
+
+def peak_after(wave, signal, start):
+    values = [value for moment, value in zip(wave["time"], column(wave, signal)) if moment >= start]
+    if not values:
+        raise MeasureError(f"{signal} has no samples after {start:g} s")
+    return max(values)
 
 
 def value_at(time, values, at):

@@ -8,7 +8,8 @@ Xmn0 x0 vc0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps
 Xmp0 vc0 x0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Phase 0 resets
-* W/L 1/0.5: clears 2.8 pF to 50 mV in about 16 ns, L 0.5 keeps its leakage out of the ramp
+* W/L 1/0.5: clears the low-range node of about 3.4 pF in about 15 ns at ff_hot and 26 ns at ss_cold, and L 0.5
+* keeps its leakage out of the ramp
 Xreset_vc0 vc0 r0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * W/L 0.42/0.5: restores x0 within about 2.5 ns of the reset edge against Mn0
 Xreset_x0 x0 r0n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -207,6 +207,29 @@ def test_refstart_worst_in_both_orders(tmp_path):
     assert measure.measure_refstart(en_fast, ramp_slow)["t_us"] == pytest.approx(80 * 0.95 / 0.96, rel=1e-3)
 
 
+def test_refstart_overshoot_is_the_larger_peak(tmp_path):
+    print("refstart: overshoot is the larger of the two peaks over the final current")
+    final = 50e-9
+    en_points = [(0.0, 0.0), (10e-6, 0.0), (12e-6, 1.8 * final), (20e-6, final)]
+    en_wave = measure.read_wave(write(tmp_path / "en.txt", 220e-6, {"v(vdd)": constant(VDD), "v(en)": step(10e-6),
+                                                                   "i(vout)": en_points}))
+    ramp_points = [(0.0, 0.0), (0.7e-3, 1.3 * final), (0.9e-3, final)]
+    ramp_supply = [(0.0, 0.0), (1e-3, VDD)]
+    ramp_wave = measure.read_wave(write(tmp_path / "ramp.txt", 1.3e-3, {"v(vdd)": ramp_supply, "v(en)": ramp_supply,
+                                                                       "i(vout)": ramp_points}))
+    figures = measure.measure_refstart(en_wave, ramp_wave)
+    assert figures["overshoot_en"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["overshoot_ramp"] == pytest.approx(1.3, rel=1e-3)
+    assert figures["overshoot"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_refstart_without_overshoot_gives_one(tmp_path):
+    print("refstart: a current that rises straight to its final value gives 1")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    assert measure.measure_refstart(en_wave, ramp_wave)["overshoot"] == pytest.approx(1.0, rel=1e-3)
+
+
 def test_refstart_clips_at_zero(tmp_path):
     print("refstart: a reference that settles during the ramp gives zero")
     en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))

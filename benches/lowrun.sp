@@ -1,0 +1,24 @@
+* cedwake in the low range from enable, 2 ms
+
+* The latch race stalled the low range at ff_hot after 19 cycles (904 us). 2 ms holds 27 to 46 low-range
+* periods over the corners, 1.4 to 2.4 times the cycles that the race needed, at the 5 ns step of the other benches.
+.include ../spice/cedwake.spice
+
+vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
+ren en_drive en 10k
+* Range high before en selects the low range from the first ramp
+vrange range_drive 0 {vdd}
+rrange range_drive range 10k
+
+xdut vdd 0 en range osc cedwake
+cload osc 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(osc)
+tran 5n 2.005m
+wrdata lowrun.txt v(vdd) v(en) v(osc)
+.endc
+.end

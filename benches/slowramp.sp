@@ -1,0 +1,24 @@
+* cedwake start-up from a 3 ms supply ramp with en tied high
+
+* The latch race stalled the oscillator during a 3 ms ramp at ff_hot (vdd near 1.8 V). Over a slower ramp the
+* loop runs about 200 high-range periods with a supply still rising, each a hand-over at a new supply. 300 us
+* after the ramp holds over 30 settled periods at the slowest corner.
+.include ../spice/cedwake.spice
+
+* Every node starts at 0 V, x0 and x1 included, so no reset has armed either thyristor
+vdd vdd 0 pwl(0 0 3m {vdd})
+ren vdd en 10k
+vrange range_drive 0 0
+rrange range_drive range 10k
+
+xdut vdd 0 en range osc cedwake
+cload osc 0 20f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(en) v(osc)
+tran 5n 3.3m uic
+wrdata slowramp.txt v(vdd) v(en) v(osc)
+.endc
+.end

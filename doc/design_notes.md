@@ -32,6 +32,48 @@ decision bench fell from 0.134 to 0.122 V/us) and the decision rose by about 5% 
 layout adds about 27 fF on vck and 4 fF on x. The resistor segments were shortened to 916 um (about 9.2 Mohm),
 which puts the high range at 141.3 kHz at tt on the extracted core and 116 and 174 kHz at the two extreme corners.
 
+**The kick's charge on pb lifted M1's gate, and the loop fell back at ff_hot.** When the kick lifts b, the charge
+that pb's three large gates give up passes through M2 into a, which reached 0.52 V against a final 0.362 V at
+ff_hot. M1 then held b low while a decayed through R, the mirror current fell below half its final value, and the
+collapse guard restarted the loop several microseconds later at 3.8 times the final current (16.3 us to settle).
+A tie from pb through a diode to b is now held from en until a 1/250 copy of the mirror current has charged K.
+It keeps b up while a decays, and its diode stops it pulling pb once pb is within a threshold of b, so it cannot
+drive the mirror past its final current. At ff_hot a now stays between 0.33 and 0.39 V after the kick and the
+current settles in 10 us; the peak of 3.3 is the kick's own charge, before the tie matters. The tie stays in the
+design; the kick and K were later replaced (below).
+
+**Ending the kick itself on the loop's current surged or stalled the start.** Four designs were tried and
+simulated at tt, ss_cold, ff_hot and ff at 0 C (each has its record in doc/attempts): a copy of the mirror
+current charging the node that empties S (the kick then lasts 100 to 200 ns, and the pb-to-b pull overrides M1,
+so the loop regenerates to 20 to 300 times its final current); a current-limited pull of pb to vss (the peak
+follows the pull current, microamps from any device without the reference); a capacitor on b (M1's gate no
+longer overshoots, but pb shares its charge with b and lands below its final level); and a held diode tie in
+place of the kick (1.2 to 1.3 times in the en case, but after a slow supply ramp the copy ends it below 1 V of
+supply, and the loop stays with pc about 0.6 V below vdd, the cascodes starved and under 5 nA flowing). With the
+kick kept and ended on M1's gate, the peak stayed at 2.2 at ss_cold and 3.3 at ff_hot, and up to 4.7 at the
+crossings.
+
+**A start with no kick: pc held at vss, and the tie and the hold ended by the loop's two branch currents.** Three
+causes of the peak were found by writing pb, pc, a, b and the control nodes beside the output current. First,
+the kick pulled pc from vdd to vss within 20 ns when en rose, and the cascodes' gate capacitance dragged pb down
+with it. Second, an integrating copy (K) cannot tell a start from a starved cascode after a slow ramp, so it ends
+its hold too early there. Third, once the loop regenerates, M2's gate b outruns its source a, which carries M1's
+gate and the resistor, so the current runs ahead until a catches up. The fix, one piece for each: in power-down
+pc now sits at vss (with the bias diodes cut) and pb at vdd, so en moves no large gate; J1 holds pc at vss and J
+holds the diode tie while a 1/40 copy of the mirror current exceeds a quarter-size replica of M1 on a, a static
+comparison that falls only when M1 sinks a tenth of what the mirror delivers and stays at its preset while both
+currents are zero; J falls 24 to 28 us after J1, so the tie still holds b when the release of pc couples into pb;
+and a 0.6 pF MIM capacitor on b slows M2's gate to the pace of a. Without the capacitor the peak was 2.5 to 3.6,
+with 0.3 pF 1.4 to 2.0, and with 0.6 pF 1.22 (ff_hot) to 1.34 (ss_cold), 1.17 to 1.39 at the crossings. On the way, three
+steps failed: a single comparison node that released pc and the tie together let pc's release couple pb up and
+the loop fell back at ff_hot, since the replica on a decays slowly and held the node low; a PMOS from pc to pb
+stopped one threshold above vss and left the cascodes starved at ss_cold; and a W/L 1/20 pull on pc, slower,
+raised the peak to 3.7 to 5.1 and left J1 too low to pull pc after the 1 ms ramp. The
+reference settles in 14 to 35 us (10 to 12 us before, with the kick), well inside the refstart limit of 100 us.
+
+**The kit's nfet_01v8 has no usable model at W 0.42 with L 20 at ss, nor at L 50 or 100.** ngspice gives NaN at the
+operating point or finds no model. Long start-up devices are built from W 1, L 20 pieces.
+
 ## Thyristor core (cw_core)
 
 **The output inverter draws shunt current while x falls.** An inverter NMOS of 0.42/0.5 drew 0.5 to 1 uA while x0
@@ -109,6 +151,31 @@ the half-taps, and each tap's length was trimmed. The control now draws about 50
 
 **One edge of the order was short at ff.** After the s0n change, its two-high pull-up left 1.76 ns from s0n to r1
 at ff_hot. That pull-up is 0.84 wide and the last pull-up L 3.2, which gives 2.13 ns.
+
+**The fired thyristor was reset before the latch had switched.** r0n and r1 followed Q straight from the NOR
+latch, so the reset that a firing triggers removed d while Q was still moving. With the transitions resolved at
+a 50 ps step, Q crossed 90% of the supply 1.23 ns after the fired d had peaked at tt, a negative margin, and in
+the low range at ff_hot the latch could be left half way. Every reset and delay tap now takes qr, a copy of Q
+regenerated by a Schmitt trigger and an inverter, and the NOR3's pull-up is W 1 so that Q completes its edge
+before qr moves. The margin from Q's 90% crossing to the peak of d is now 3.2 ns at tt, 5.4 ns at ss_cold and
+2.2 ns at ff_hot, with each order margin of the drivers at 2 ns or more.
+
+**Long runs of the old control did not stall in these benches.** The lowrun deck (2 ms in the low range from
+enable) and the slowramp deck (3 ms supply ramp, en through 10 kohm) ran 45 and 52 clean cycles on the old
+control at ff_hot, with signoff's settings, so the stall at 904 us of the design review's finding 21 was not
+reproduced here. A stall in ngspice needs the latch to land on its metastable point, which these runs did not
+reach; the handover bench shows the same race as a negative margin, and its row catches the old reset (fault
+reset_from_raw_q).
+
+**The hand-over bench's fine windows missed the edges after the reference's new start.** The fine run holds a 50
+ps step in windows placed on the coarse run's Q swings. Its first window covers en and the first 150 ns of the
+reference's start, and stepping the start finely moved every later hand-over by about 115 ns at ff with 1.6 V,
+outside its window ("a driver edge lies outside a resolved window"). The fine run with its windows centred on
+the previous fine run's swings lands within a nanosecond of it, and so does a run with windows 300 ns wide, so
+the move comes from the coarse step through the start, not from a race. The bench now centres the windows again
+on the fine run's own swings and repeats it, at most three runs in all, and fails if they still move more than
+20 ns. The slower start at ss_cold (the reference delivers its current about 30 us after en) also left only five
+Q swings in the 45 us coarse run of the high range; it now runs 70 us.
 
 ## Model (model/cedwake_osc.sv, benches/model.py)
 
