@@ -30,7 +30,8 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone, where both gave SIGNOFF PASS. `make datasheet` writes this table and the datasheet
+`make test` on a clean clone, where both gave SIGNOFF PASS: every row is met at every corner, and signoff/pending
+is empty. `make datasheet` writes this table and the datasheet
 from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
 cw_core is the netlist that Magic extracts from the drawn core (capacitance only), built from `layout/cw_core.py`
 in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire
@@ -42,37 +43,42 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 <!-- The results table is written by scripts/datasheet.py (make datasheet). Do not edit it by hand. -->
 | figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
 |---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 7.694 us | 9.105 us | 14.17 us | at most 200 us | met |
-| clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 54 | 44 | 66 | at least 16 | met |
-| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.5 kHz | 173.9 kHz | 70 to 280 kHz | met |
-| frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met (stretch) |
-| frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.22 kHz | none (17.5 nominal) | no row |
-| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.218 | 8.537 | 7.487 | 6.8 to 9.2 | met |
-| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.3875 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
-| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.1004 nA | 0.07815 nA | 0.2019 nA | at most 5 nA | met |
-| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.635 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.778 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.4812 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.311 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.02488 | (tt only) | (tt only) | at most 0.05 at tt | met |
-| reference start-up | refstart, signoff/cedwake.toml | schematic | 10.7 us | 11.88 us | 16.27 us | at most 100 us | met |
-| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
-| osc edges before settling | startup, signoff/cedwake.toml | extracted core | 0 | 0 | 1 | at most 2 | met |
-| model period error against the transistors | model, signoff/cedwake.toml | model | 1.399 % | 0.9754 % | 2.3 % | at most 3 % | met |
+| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 14.01 us | 29.71 us | 12.02 us | at most 200 us | met |
+| clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 53 | 42 | 66 | at least 16 | met |
+| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.2 kHz | 116.4 kHz | 173.9 kHz | 70 to 280 kHz | met |
+| frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.2 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met (stretch) |
+| frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.24 kHz | none (17.5 nominal) | no row |
+| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.216 | 8.536 | 7.481 | 6.8 to 9.2 | met |
+| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.4213 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
+| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.1369 nA | 0.1143 nA | 0.2411 nA | at most 5 nA | met |
+| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.671 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.762 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.4337 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.32 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.02164 | (tt only) | (tt only) | at most 0.05 at tt | met |
+| reference start-up | refstart, signoff/cedwake.toml | schematic | 20.29 us | 34.8 us | 13.59 us | at most 100 us | met |
+| peak of the reference current at start-up, over its final value | refstart, signoff/cedwake.toml | schematic | 1.299 | 1.338 | 1.223 | at most 2 | met |
+| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 41 | 34 | 51 | at least 16 | met |
+| osc edges before settling | startup, signoff/cedwake.toml | extracted core | 1 | 1 | 2 | at most 2 | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.22 ns | 5.352 ns | 2.21 ns | at least 1 ns | met |
+| clean cycles in a 2 ms low-range run from enable | lowrun, signoff/cedwake.toml | extracted core | 33 | 26 | 46 | at least 16 | met |
+| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
+| model period error against the transistors | model, signoff/cedwake.toml | model | 1.384 % | 0.994 % | 2.22 % | at most 3 % | met |
 | failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | unknown qualifier outputs after reset | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | routing violations of the qualifier | flow, signoff/cedwake.toml | routed qualifier | 0 | (run once) | (run once) | at most 0 | met |
 | qualifier setup slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 1198 ns | (run once) | (run once) | at least 0 ns | met |
 | qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.0927 ns | (run once) | (run once) | at least 0 ns | met |
-| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 22 | 22 | at least 16 | met |
+| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 21 | 20 | at least 16 | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
-| share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.07793 | 0.07055 | 0.09199 | at least 0.001 | met |
-| decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.1 mV | 539.6 mV | 421.8 mV | 390 to 570 mV | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.07792 | 0.07055 | 0.09198 | at least 0.001 | met |
+| decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.2 mV | 539.6 mV | 422.7 mV | 390 to 570 mV | met |
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
 
-The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 100 nA, cw_mirror 47 nA, cw_core 17 nA and
-cw_ctl 51 nA. The startup bench (extracted core) counts at most one osc edge before settling, at ff_hot. The refstart bench
+The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 112 nA, cw_mirror 47 nA, cw_core 18 nA and
+cw_ctl 57 nA. The startup bench (extracted core) counts one osc edge before settling at tt and ss_cold and two, the
+row's limit, at ff_hot: the first periods run while the reference makes its final approach. The refstart bench
 (schematic) also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold
 are 218 mV for M2 and 115 mV for the mirror devices.
 
@@ -81,9 +87,17 @@ The drawn core passes the kit's KLayout deck and Magic's full rules with no erro
 (`signoff extract signoff/cw_core.toml cw_core`) adds about 27 fF on vc0 and vc1, 5.5 fF on x0 and x1,
 and about 150 fF on each range plate, of which 61 fF is between the two plates.
 
-The crossings of process, passives, supply and temperature are run by `make crossings`, outside CI, and recorded
-in `doc/crossings.md`. The high-range frequency leaves the stretch window at the two passive crossings, as expected
-for an untrimmed oscillator.
+The crossings of process, passives, supply and temperature, ff at 0 C at 1.6 V and 2.0 V among them, are run by
+`make crossings`, outside CI, and recorded in `doc/crossings.md` (schematic for refstart, extracted core for the
+rest). The high-range frequency leaves the stretch window at the two passive crossings, as expected for an
+untrimmed oscillator. The hand-over margin is at least 1.99 ns (ff at 0 C and 2.0 V), the reference's start-up
+overshoot is 1.17 to 1.39, and every row holds at every crossing.
+
+The reference starts without a kick. In power-down its cascode gate sits at vss and its mirror gate at vdd, so
+en moves no large gate; a diode tie into b starts the loop, and both the tie and the hold of the cascode gate end
+on the loop's own branch currents, with a 0.6 pF capacitor on b pacing the regeneration. The reference's output
+current peaks at 1.30 (tt), 1.34 (ss_cold) and 1.22 (ff_hot) times its final value, against a limit of 2, and
+settles within 14 to 35 us (the refstart bench, schematic).
 
 The datasheet also gives the standby current of the macro and the qualifier side by side, and a period jitter
 estimate from the noise bench of the same run (extracted core): high range 6.9 to 7.7 ns rms and low range 27 to
@@ -107,7 +121,8 @@ Every port is labelled on metal in the top cell. `layout/plot_layout.py` renders
 ## Getting started
 
 The machine must have `signoff`, ngspice, Magic, netgen, KLayout with its Python module (`$PYTHON_EXE`), Icarus
-Verilog (iverilog and vvp), Yosys, OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130
+Verilog 13 (iverilog and vvp; ngspice's d_cosim loads Icarus 13's runtime, and `.ci/run` puts the first Icarus 13
+on PATH first and stops if there is none), Yosys, OpenROAD with the stock OpenROAD-flow-scripts in `$FLOW_HOME`, and the SKY130
 kit under `$PDK_ROOT`. `signoff` is the project's sign-off tool and a tool the project needs. Its last line
 is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the
 pending list.
@@ -126,7 +141,7 @@ make test
 ```
 
 While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws
-build/gds/cw_core.gds. `make crossings` runs the crossing table, which takes about ten minutes on 8 cores.
+build/gds/cw_core.gds. `make crossings` runs the crossing table, which took about half an hour on 8 cores.
 `make datasheet` writes `doc/datasheet.md` and its plots from the reports that `make test` leaves in
 build/signoff/, and runs the start-up simulation that its first plot needs.
 
@@ -160,13 +175,16 @@ reads the waveforms that the bench writes and prints `name = number`.
 |---|---|---|
 | startup | whole circuit from en, high range, 400 us | t_settle_us, clean_cycles, f_khz, settle_edges |
 | powerup | supply ramped over 1 ms with en tied high and every node from 0 V, then 300 us | the same, timed from the end of the ramp |
+| lowrun | whole circuit from en in the low range for 2 ms, 27 to 46 periods, 1.4 to 2.4 times the 19 cycles before the stall of the design review's finding 21 | the same as startup |
+| slowramp | supply ramped over 3 ms with en tied high through 10 kohm and every node from 0 V, then 300 us, so that about 200 high-range hand-overs happen at a rising supply | the same as powerup |
+| handover | whole circuit in each range at a 5 ns step, then a rerun with a step of 50 ps or less around the first six high-range and four low-range crossings of Q, centred again on the rerun's own crossings (at most three reruns) when they move more than 20 ns | margin_ns (Q past 90% of the supply, 10% falling, to the peak of the fired d), d's peak, and the order margins of the drivers |
 | power | whole circuit, supply split by block, mean over the last ten periods | p_uw and each block's current |
 | powerdown | whole circuit running, then en low, mean of the supply current from 60 to 100 us later | i_na |
 | freq | high range to 150 us, then low range | f_high_khz, f_low_khz, ratio |
 | drift | freq at 0, 14, 25, 42, 56 and 70 C | high_pct, low_pct |
 | supply | freq at 1.6, 1.7, 1.8, 1.9 and 2.0 V | high_pct, low_pct |
 | mc | high range, one mismatch sample a run | f_high_khz |
-| refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us and saturation margins |
+| refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value) and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
 | model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points, the model in Icarus and the whole circuit, in both ranges | period_err_pct, the model's and the transistors' periods, slopes, decision levels and delays |
 | system | whole circuit with cedwake_qual in the loop through d_cosim, from en, and at tt one range change each way | qualified_cycles, bad_pulses |

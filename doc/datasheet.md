@@ -68,33 +68,63 @@ or maximum, and the qualifier's rows run once.
 
 | figure | min | typical | max | unit | limit | source | run | status |
 |---|---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | 7.694 | 7.694 | 14.17 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
-| clean cycles after start-up | 44 | 54 | 66 |  | at least 16 | extracted core | startup, signoff/cedwake.toml | met |
-| settled frequency after start-up, high range | 116.5 | 141.3 | 173.9 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
-| frequency, high range | 116.4 | 141.3 | 173.9 | kHz | 110 to 180 kHz (stretch) | extracted core | freq, signoff/cedwake.toml | met (stretch) |
-| frequency, low range | 13.64 | 17.19 | 23.22 | kHz | none (17.5 nominal) | extracted core | freq, signoff/cedwake.toml | no row |
-| range ratio, high over low frequency | 7.487 | 8.218 | 8.537 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
-| supply power, high range | (tt only) | 0.3875 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
-| power-down current, en low | 0.07815 | 0.1004 | 0.2019 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, high range | (tt only) | 4.635 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, low range | (tt only) | 5.778 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, high range | (tt only) | 0.4812 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, low range | (tt only) | 1.311 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.02488 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
-| reference start-up | 10.7 | 10.7 | 16.27 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
-| clean cycles after a 1 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
-| osc edges before settling | 0 | 0 | 1 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
-| model period error against the transistors | 0.9754 | 1.399 | 2.3 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
+| start-up, enable to within 5% of settled, high range | 12.02 | 14.01 | 29.71 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
+| clean cycles after start-up | 42 | 53 | 66 |  | at least 16 | extracted core | startup, signoff/cedwake.toml | met |
+| settled frequency after start-up, high range | 116.4 | 141.2 | 173.9 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
+| frequency, high range | 116.4 | 141.2 | 173.9 | kHz | 110 to 180 kHz (stretch) | extracted core | freq, signoff/cedwake.toml | met (stretch) |
+| frequency, low range | 13.64 | 17.19 | 23.24 | kHz | none (17.5 nominal) | extracted core | freq, signoff/cedwake.toml | no row |
+| range ratio, high over low frequency | 7.481 | 8.216 | 8.536 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
+| supply power, high range | (tt only) | 0.4213 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
+| power-down current, en low | 0.1143 | 0.1369 | 0.2411 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, high range | (tt only) | 4.671 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, low range | (tt only) | 5.762 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, high range | (tt only) | 0.4337 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, low range | (tt only) | 1.32 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.02164 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
+| reference start-up | 13.59 | 20.29 | 34.8 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
+| peak of the reference current at start-up, over its final value | 1.223 | 1.299 | 1.338 |  | at most 2 | schematic | refstart, signoff/cedwake.toml | met |
+| clean cycles after a 1 ms supply ramp with en tied high | 34 | 41 | 51 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
+| osc edges before settling | 1 | 1 | 2 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.21 | 3.22 | 5.352 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
+| clean cycles in a 2 ms low-range run from enable | 26 | 33 | 46 |  | at least 16 | extracted core | lowrun, signoff/cedwake.toml | met |
+| clean cycles after a 3 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
+| model period error against the transistors | 0.994 | 1.384 | 2.22 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
 | failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | unknown qualifier outputs after reset | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | routing violations of the qualifier | (run once) | 0 | (run once) |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | met |
 | qualifier setup slack, slow and fast corners | (run once) | 1198 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
 | qualifier hold slack, slow and fast corners | (run once) | 0.0927 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
-| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 22 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 21 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
-| share of the charge-current noise from the poly resistors, at 1 kHz | 0.07055 | 0.07793 | 0.09199 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
-| decision level Vtrig + dV of the drawn core, high-range slew | 421.8 | 495.1 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | 0.07055 | 0.07792 | 0.09198 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
+| decision level Vtrig + dV of the drawn core, high-range slew | 422.7 | 495.2 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
+
+## Hand-over and start
+
+When a thyristor fires, the latch switches and its regenerated copy resets the fired phase. The handover bench
+of `signoff run signoff/cedwake.toml` (extracted core) resolves the first six hand-overs in the high range and four in the
+low range at a step of 50 ps or less. The margin is the least time from Q crossing 90% of the supply (10% for a
+falling Q) to the peak of the fired d, where its reset turns it down; d's peak is given as a share of the supply.
+Beside it stand the least order margins of the drivers: from the reset's edge to the closing switch, from the
+closing to the opening switch, and from the opening switch to the release of the other phase's reset.
+
+| corner | margin, high range (ns) | margin, low range (ns) | d peak, high range | d peak, low range | reset to close (ns) | close to open (ns) | open to release (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.265 | 3.22 | 0.6942 | 0.4587 | 3.507 | 3.598 | 2.633 |
+| ss_cold | 5.556 | 5.352 | 0.6779 | 0.4785 | 5.469 | 6.126 | 4.334 |
+| ff_hot | 2.292 | 2.21 | 0.9386 | 0.4973 | 2.585 | 2.401 | 1.883 |
+
+The refstart bench of the same run (schematic of cw_iref and cw_mirror) starts the reference once from en and
+once from a 1 ms supply ramp with en high, and gives each case's settling time and the peak of the reference's
+output current over its final value. The row of that peak in the table above judges the larger of the two
+cases.
+
+| corner | from en (us) | after the ramp (us) | peak over final, en | peak over final, ramp |
+|---|---|---|---|---|
+| tt | 20.29 | 0 | 1.299 | 1.292 |
+| ss_cold | 34.8 | 0 | 1.338 | 1.326 |
+| ff_hot | 13.59 | 0 | 1.223 | 1.074 |
 
 ## Standby current
 
@@ -106,9 +136,9 @@ above.
 
 | corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
 |---|---|---|---|---|
-| tt (1.8 V, 25 C) | 0.1004 | 0.215 | tt, 25 C | 0.3154 |
-| ss_cold (1.6 V, 0 C) | 0.07815 | 0.035 to 317.2 | ss, -40 C to 100 C | 0.1131 to 317.3 |
-| ff_hot (2.0 V, 70 C) | 0.2019 | 0.261 to 496.3 | ff, -40 C to 100 C | 0.4629 to 496.5 |
+| tt (1.8 V, 25 C) | 0.1369 | 0.215 | tt, 25 C | 0.3519 |
+| ss_cold (1.6 V, 0 C) | 0.1143 | 0.035 to 317.2 | ss, -40 C to 100 C | 0.1493 to 317.3 |
+| ff_hot (2.0 V, 70 C) | 0.2411 | 0.261 to 496.3 | ff, -40 C to 100 C | 0.5021 to 496.5 |
 
 ## Jitter
 
@@ -127,9 +157,9 @@ resistors their thermal noise.
 
 | corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
 |---|---|---|---|---|---|
-| tt | 6.929 | 978.9 | 29.13 | 500.9 | 7.8% |
-| ss_cold | 6.868 | 799.5 | 32.15 | 438.4 | 7.1% |
-| ff_hot | 7.672 | 1334 | 26.68 | 619.5 | 9.2% |
+| tt | 6.622 | 937.4 | 29.06 | 499.6 | 7.8% |
+| ss_cold | 6.68 | 778.1 | 32.1 | 437.6 | 7.1% |
+| ff_hot | 7.15 | 1243 | 26.49 | 615.5 | 9.2% |
 
 ## Plots
 
