@@ -5,7 +5,7 @@ import bisect
 import os
 import sys
 
-from measure import MeasureError, column, first_crossing, level_crossings, print_figures, read_wave
+from measure import MeasureError, column, first_crossing, level_crossings, peak, print_figures, read_wave
 
 # Longest sample interval that counts as resolved around an edge or a peak (s)
 RESOLUTION = 50e-12
@@ -36,19 +36,6 @@ def edge(wave, signal, falling, after):
     except MeasureError:
         way = "fall" if falling else "rise"
         raise MeasureError(f"{signal} does not {way} after the hand-over at {after * 1e6:.4f} us") from None
-
-
-def peak(wave, signal, start, end):
-    """Time and value of the largest sample of a signal in [start, end]."""
-    time = wave["time"]
-    values = column(wave, signal)
-    best = None
-    for index in range(len(time)):
-        if start <= time[index] <= end and (best is None or values[index] > values[best]):
-            best = index
-    if best is None:
-        raise MeasureError(f"{signal} has no sample between {start * 1e6:.4f} and {end * 1e6:.4f} us")
-    return time[best], values[best]
 
 
 def window(wave, start, end):

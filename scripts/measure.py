@@ -305,8 +305,8 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
     en_time = reference_settle(en_wave, start_en, final, signal)
     ramp_time = reference_settle(ramp_wave, start_ramp, final_ramp, signal)
     # Peak of the current over its final value: after en in the first case, over the whole run in the second
-    overshoot_en = peak_after(en_wave, signal, start_en) / final
-    overshoot_ramp = peak_after(ramp_wave, signal, 0.0) / final_ramp
+    overshoot_en = peak(en_wave, signal, start_en)[1] / final
+    overshoot_ramp = peak(ramp_wave, signal, 0.0)[1] / final_ramp
     return {
         "en_us": en_time * 1e6,
         "ramp_us": ramp_time * 1e6,
@@ -318,11 +318,13 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
     }
 
 
-def peak_after(wave, signal, start):
-    values = [value for moment, value in zip(wave["time"], column(wave, signal)) if moment >= start]
-    if not values:
-        raise MeasureError(f"{signal} has no samples after {start:g} s")
-    return max(values)
+def peak(wave, signal, start, end=float("inf")):
+    """Time and value of the largest sample of a signal in [start, end]."""
+    samples = [(moment, value) for moment, value in zip(wave["time"], column(wave, signal)) if start <= moment <= end]
+    if not samples:
+        raise MeasureError(f"{signal} has no samples between {start:g} and {end:g} s")
+    # The earliest of equal samples
+    return max(samples, key=lambda sample: sample[1])
 
 
 def value_at(time, values, at):
