@@ -20,10 +20,16 @@ QUALIFIER = "qual.vvp"
 # want of low-range pulses.
 EN_AT = 5
 POR_AT = 2
-STARTUP_STOP = 300
+STARTUP_ARM = 300
 REQUEST_RISE = 250
 REQUEST_FALL = 1345
-RANGE_STOP = 1700
+RANGE_ARM = 1700
+
+# Stop each run through the qualifier. en_req falls STOP_DELAY_NS after the first osc rise past the arm time,
+# early in the high phase (2.6 to 4.3 us), where a stop that lowered en at once would cut clk_out the most.
+# The run goes on AFTER_STOP us past the arm time, more than a high-range period.
+STOP_DELAY_NS = 300
+AFTER_STOP = 30
 # Limit the step to 10 ns, against 5 ns in the other benches, to keep the range run at tt within about four
 # minutes. The settled period moves by under 0.2%, and the first period at ff_hot, 5% short, by 0.2 points.
 STEP_NS = 10
@@ -36,8 +42,6 @@ DECK = """\
 .include {top}
 
 vdd vdd 0 {{vdd}}
-ven en_drive 0 pwl(0 0 {en}u 0 {en_edge}u {{vdd}})
-ren en_drive en 10k
 vpor por_drive 0 pwl(0 0 {por}u 0 {por_edge}u {{vdd}})
 rpor por_drive por_n 10k
 vrequest request_drive 0 {request}
@@ -46,10 +50,24 @@ rrequest request_drive range_req 10k
 xdut vdd 0 en range osc cedwake
 cload osc 0 20f
 
+* Stop request, raised at enable and lowered a set delay after the first osc rise past the arm time
+vstart start_drive 0 pwl(0 0 {en}u 0 {en_edge}u {{vdd}})
+varm arm_drive 0 pwl(0 0 {arm}u 0 {arm_edge}u {{vdd}})
+abench [start_drive arm_drive] [start_d arm_d] to_digital
+astop arm_d osc_d NULL NULL stop_d NULL stop_flop
+adelay stop_d stop_late stop_delay
+arequest [start_d ~stop_late] en_request_d request_gate
+aenable [en_request_d] [en_req_drive] to_analog
+renable en_req_drive en_req 10k
+.model stop_flop d_dff
+.model stop_delay d_buffer(rise_delay={stop_delay}n fall_delay=1n)
+.model request_gate d_and
+
 * Qualifier, with one vector each way, most significant bit first
-ain [range_req por_n en osc] [request_d por_d en_d osc_d] to_digital
-aqual [request_d por_d en_d osc_d] [range_d ready_d clk_d] qualifier
-aout [range_d ready_d clk_d] [range_drive ready clk_out] to_analog
+ain [range_req por_n en_req osc] [range_request_d por_d en_req_d osc_d] to_digital
+aqual [range_request_d por_d en_req_d osc_d] [en_d range_d ready_d clk_d] qualifier
+aout [en_d range_d ready_d clk_d] [en_drive range_drive ready clk_out] to_analog
+ren en_drive en 10k
 rrange range_drive range 10k
 
 .model qualifier d_cosim simulation="ivlng" sim_args=["{qualifier}"]
@@ -60,9 +78,9 @@ rrange range_drive range 10k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
+save v(vdd) v(en_req) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
 tran {step}n {stop}u
-wrdata {wave} v(vdd) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
+wrdata {wave} v(vdd) v(en_req) v(en) v(por_n) v(osc) v(clk_out) v(ready) v(range)
 .endc
 .end
 """
@@ -76,7 +94,7 @@ def compile_qualifier(folder):
         raise RunError(f"iverilog failed:\n{result.stdout}{result.stderr}")
 
 
-def write_deck(folder, name, request, stop):
+def write_deck(folder, name, request, arm):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(DECK.format(
@@ -84,12 +102,14 @@ def write_deck(folder, name, request, stop):
             netlist=os.path.abspath(environment("SIGNOFF_NETLIST")),
             top=os.path.join(ROOT, "spice", "cedwake.spice"),
             en=EN_AT, en_edge=EN_AT + 0.01, por=POR_AT, por_edge=POR_AT + 0.01,
-            request=request, qualifier=QUALIFIER, step=STEP_NS, stop=stop, wave=f"{name}.txt"))
+            arm=arm, arm_edge=arm + 0.01, stop_delay=STOP_DELAY_NS,
+            request=request, qualifier=QUALIFIER, step=STEP_NS, stop=arm + AFTER_STOP, wave=f"{name}.txt"))
     return path
 
 
-def simulate(folder, name, request, stop):
-    deck = write_deck(folder, name, request, stop)
+def simulate(folder, name, request, arm):
+    stop = arm + AFTER_STOP
+    deck = write_deck(folder, name, request, arm)
     print(f"system: running {name} to {stop} us", flush=True)
     run_ngspice(deck, folder, f"{name}.log")
     wave = measure.read_wave(os.path.join(folder, f"{name}.txt"))
@@ -103,15 +123,15 @@ def main():
         corner = environment("SIGNOFF_CORNER")
         compile_qualifier(folder)
 
-        # Start-up at every corner, and at tt one range change each way in the same run
+        # Start-up and a stop at every corner, and at tt one range change each way in the same run
         if corner == "tt":
             request = (f"pwl(0 0 {REQUEST_RISE}u 0 {REQUEST_RISE + 0.01}u {{vdd}} "
                        f"{REQUEST_FALL}u {{vdd}} {REQUEST_FALL + 0.01}u 0)")
-            wave = simulate(folder, "system_range", request, RANGE_STOP)
-            figures = measure.measure_system(wave, changes=2)
+            wave = simulate(folder, "system_range", request, RANGE_ARM)
+            figures = measure.measure_system(wave, changes=2, stop=True)
         else:
-            wave = simulate(folder, "system_startup", "0", STARTUP_STOP)
-            figures = measure.measure_system(wave)
+            wave = simulate(folder, "system_startup", "0", STARTUP_ARM)
+            figures = measure.measure_system(wave, stop=True)
     except (RunError, measure.MeasureError) as error:
         print(f"system: {error}", file=sys.stderr)
         return 1

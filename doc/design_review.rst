@@ -183,15 +183,25 @@ fix and test.
    * - 23
      - Stopping the clock can cut the last clk_out pulse to 1 to 2 ns.
      - medium
-     - Not yet built: the qualifier's stop, in which cedwake_qual closes its gate on a falling osc edge before it
-       lowers the macro's en.
-     - Not yet built; it comes with the qualifier's stop.
+     - cedwake_qual takes the system's request en_req and drives the macro's en as en_req OR gate. A request
+       while osc is high leaves the gate open until osc falls, so the gate closes on that edge and en falls
+       after it; a request while the gate is closed lowers en at once.
+     - The system bench stops the clock 300 ns after an osc rise at every corner (rows system_pulses, 0 bad
+       pulses, and system_stop, en falling 0.45 to 0.46 periods after the request). The qualifier bench stops
+       it while osc is high, while it is low, during start-up, during a range change, with the request taken
+       back and with por_n falling, at its three corners (row qualifier_bench). The planted fault
+       en_straight_from_request, which lowers en straight from the request, is caught by qualifier_bench; run
+       by hand at tt, the system bench gives it one bad pulse as well.
    * - 24
      - The qualifier's standby is known only between the -40 C and 100 C Liberty files.
      - medium
-     - Not yet built: the qualifier's leakage simulated from the routed netlist's transistors at each corner's own
-       supply and temperature.
-     - Not yet built; it comes with the qualifier's stop and standby.
+     - The flow bench writes the routed block with OpenROAD's write_cdl and simulates its supply current in
+       ngspice with the kit's sky130_fd_sc_hd cell netlists at each corner's own process, supply and temperature,
+       with en_req low. The datasheet's standby table gives the macro, the qualifier and their total. The total
+       at ff_hot (about 26 nA) is over the macro's 5 nA power-down limit, as the datasheet says; switching the
+       qualifier's rail off comes with the header.
+     - The flow bench's figures standby_ss_cold_na, standby_tt_na and standby_ff_hot_na (0.029, 0.180 and
+       25.8 nA), and the datasheet's standby table.
    * - 25
      - With a 5 ns step the whole firing at ff_hot falls inside one step, so the hand-over order was not resolved.
      - medium
@@ -231,8 +241,12 @@ fix and test.
    * - 31
      - A stop can wait for ever when osc has stopped with the gate open.
      - medium
-     - Not yet built: while osc is low the gate may close without an edge.
-     - Not yet built; it comes with the qualifier's stop.
+     - The gate's asynchronous clear is asserted while en_req and osc are both low, so with osc stopped low the
+       gate closes and en falls at once. With osc stuck high the qualifier cannot time the pulse and waits for
+       its falling edge or for por_n.
+     - The qualifier bench holds osc low with the gate open for one period and then requests a stop: en falls
+       at once at every corner. It also holds osc high: en stays high past one period there, which the bench
+       prints apart as late_stops_osc_held_high (3, one a corner) and signoff/pending lists as not met.
    * - 32
      - A part trimmed to 140 kHz at 25 C misses the high range's +-4% at the corners' own conditions.
      - medium

@@ -21,14 +21,15 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Bound the asynchronous inputs
-# en, por_n and range_req are synchronised by osc flops in the RTL, so they keep a
+# en_req, por_n and range_req are synchronised by osc flops in the RTL, so they keep a
 # one-period bound for setup and recovery and have no hold or removal check.
-set async_inputs [get_ports {en por_n range_req}]
+set async_inputs [get_ports {en_req por_n range_req}]
 set_input_delay 0.0 -clock osc $async_inputs
 set_max_delay $period -from $async_inputs
 set_false_path -hold -from $async_inputs
 
-# Budget the registered outputs
-set registered_outputs [get_ports {range ready}]
-set_output_delay -max [expr {0.2 * $period}] -clock osc $registered_outputs
-set_output_delay -min 0.0 -clock osc $registered_outputs
+# Budget the outputs
+# en is combinational (en_req or the gate register) and takes the same budget as range and ready.
+set budgeted_outputs [get_ports {en range ready}]
+set_output_delay -max [expr {0.2 * $period}] -clock osc $budgeted_outputs
+set_output_delay -min 0.0 -clock osc $budgeted_outputs

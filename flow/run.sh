@@ -65,21 +65,26 @@ for check in setup hold; do
     figures+=$'\n'"${check}_slack_ns = $worst"
 done
 
-# Read leakage at five Liberty files. The kit has no 0 C or 70 C file, so the macro's slow, cold corner and its
-# fast, hot corner are each bracketed by the -40 C and 100 C files at their supply.
-for corner in ss_n40C_1v60:ss_n40c ss_100C_1v60:ss_100c tt_025C_1v80:tt_25c ff_n40C_1v95:ff_n40c \
-        ff_100C_1v95:ff_100c; do
-    lib=$lib_dir/sky130_fd_sc_hd__${corner%%:*}.lib
-    name=${corner##*:}
-    echo "flow: leakage $name" >&2
-    LEAKAGE_LIB=$lib RESULTS_DIR=$results sta -no_init -exit "$flow_dir/leakage.tcl" > "$work/leakage_$name.log" 2>&1 \
-        || fail "leakage at $name failed, see $work/leakage_$name.log"
-    supply=$(sed -n 's/^ *voltage_map *( *"VPWR" *, *\([0-9.]*\) *) *;.*/\1/p' "$lib" | head -n 1)
-    leakage=$(awk '$1 == "Total" && NF >= 5 { print $4 }' "$work/leakage_$name.log")
-    cells=$(awk '$1 == "cells" && $2 == "=" { print $3 }' "$work/leakage_$name.log")
-    [ -n "$supply" ] && [ -n "$leakage" ] && [ -n "$cells" ] || fail "cannot read leakage at $name"
-    figures+=$'\n'"leakage_${name}_na = $(awk -v watts="$leakage" -v volts="$supply" 'BEGIN { printf "%.3f", watts / volts * 1e9 }')"
+# Write the routed block as CDL
+echo "flow: netlist" >&2
+cell_spice=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+models=$PDK_ROOT/sky130A/libs.tech/ngspice/sky130.lib.spice
+cdl=$results/6_final.cdl
+for file in "$results/6_final.odb" "$cell_spice" "$models"; do
+    [ -f "$file" ] || fail "missing $file"
 done
+RESULTS_DIR=$results CELL_SPICE=$cell_spice CDL_FILE=$cdl openroad -no_init -exit "$flow_dir/netlist.tcl" \
+    > "$work/netlist.log" 2>&1 || fail "writing the CDL failed, see $work/netlist.log"
+[ -s "$cdl" ] || fail "no CDL in $cdl"
+cells=$(awk '$1 == "cells" && $2 == "=" { print $3 }' "$work/netlist.log")
+[ -n "$cells" ] || fail "cannot read the cell count from $work/netlist.log"
+
+# Simulate the standby current, each corner at its own supply and temperature
+standby=$(python3 "$flow_dir/standby.py" --netlist "$cdl" --cells "$cell_spice" --models "$models" \
+    --folder "$work/standby" --corner ss_cold ss 1.6 0 --corner tt tt 1.8 25 --corner ff_hot ff 2.0 70) \
+    || fail "standby simulation failed, see $work/standby"
+[ "$(echo "$standby" | grep -c '^standby_[a-z_]*_na = [0-9]')" -eq 3 ] || fail "cannot read three standby currents"
+figures+=$'\n'"$standby"
 figures+=$'\n'"cells = $cells"$'\n'"$area"
 
 echo "$figures"

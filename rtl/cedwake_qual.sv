@@ -6,9 +6,10 @@ module cedwake_qual #(
     parameter int COUNT_CYCLES = 16
 ) (
     input  logic osc,
-    input  logic en,
+    input  logic en_req,
     input  logic por_n,
     input  logic range_req,
+    output logic en,
     output logic range,
     output logic clk_out,
     output logic ready
@@ -26,6 +27,7 @@ module cedwake_qual #(
     logic [COUNT_BITS-1:0] count;
     logic qualified;
     logic gate;
+    logic gate_clear_n;
 
     // Clear while the oscillator is stopped or the rails are not valid
     assign clear_n = en & por_n;
@@ -66,10 +68,18 @@ module cedwake_qual #(
             if (count == COUNT_BITS'(COUNT_CYCLES - 1)) qualified <= 1'b1;
         end
 
+    // Close the gate at once on a stop request while osc is low. A request while osc is high therefore
+    // waits for the falling edge, so the last clk_out pulse is whole, and a request with osc stopped low
+    // still gets through. The clear leaves out run_n, which follows en, to keep en out of its own clear.
+    assign gate_clear_n = por_n & (en_req | osc);
+
     // Open and close the gate only while osc is low
-    always_ff @(negedge osc or negedge run_n)
-        if (!run_n) gate <= 1'b0;
+    always_ff @(negedge osc or negedge gate_clear_n)
+        if (!gate_clear_n) gate <= 1'b0;
         else gate <= qualified & !pending;
+
+    // Hold the macro on until the gate has closed
+    assign en = en_req | gate;
 
     assign clk_out = osc & gate;
     assign ready = gate;

@@ -54,6 +54,7 @@ LABELS = {
     "qualifier_hold": "qualifier hold slack, slow and fast corners",
     "system_qualified": "settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop",
     "system_pulses": "bad clk_out pulses or periods, with cedwake_qual in the loop",
+    "system_stop": "stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop",
     "jitter_resistors": "share of the charge-current noise from the poly resistors, at 1 kHz",
 }
 # Rows that repeat another row's figure at typical alone
@@ -323,26 +324,35 @@ def readme_lines(rows):
 # ---- standby and jitter ----
 
 def standby(values, flow, corners):
-    """Macro power-down current at each corner beside the qualifier's leakage from the Liberty files about it."""
-    liberty = {"tt": (("leakage_tt_25c_na",), "tt, 25 C"),
-               "ss_cold": (("leakage_ss_n40c_na", "leakage_ss_100c_na"), "ss, -40 C to 100 C"),
-               "ff_hot": (("leakage_ff_n40c_na", "leakage_ff_100c_na"), "ff, -40 C to 100 C")}
+    """Macro power-down current and the qualifier's simulated leakage at each corner, with their total."""
     powerdown = values.get("powerdown", {})
     figures = next(iter(flow.values()), {}) if flow else {}
     lines = []
+    totals = {}
     for corner in corners:
-        if corner["name"] not in powerdown:
-            raise DatasheetError(f"the report has no power-down current at {corner['name']}")
-        macro = powerdown[corner["name"]][0]
-        names, where = liberty[corner["name"]]
-        for name in names:
-            if name not in figures:
-                raise DatasheetError(f"the flow bench gives no {name}")
-        leakage = " to ".join(number(figures[name]) for name in names)
-        total = " to ".join(number(macro + figures[name]) for name in names)
-        condition = f"{corner['name']} ({corner['vdd']} V, {corner['temp']} C)"
-        lines.append(f"| {condition} | {number(macro)} | {leakage} | {where} | {total} |")
-    return lines
+        name = corner["name"]
+        if name not in powerdown:
+            raise DatasheetError(f"the report has no power-down current at {name}")
+        key = f"standby_{name}_na"
+        if key not in figures:
+            raise DatasheetError(f"the flow bench gives no {key}")
+        macro = powerdown[name][0]
+        totals[name] = macro + figures[key]
+        condition = f"{name} ({corner['vdd']} V, {corner['temp']} C)"
+        lines.append(f"| {condition} | {number(macro)} | {number(figures[key])} | {number(totals[name])} |")
+    return lines, totals
+
+
+def standby_verdict(totals, specs):
+    """One sentence on the total standby at ff_hot against the macro's power-down limit."""
+    limit = next((spec.get("max") for spec in specs if spec["name"] == "powerdown"), None)
+    if limit is None:
+        raise DatasheetError("the configuration has no powerdown row with a maximum")
+    total = totals["ff_hot"]
+    if total > limit:
+        return (f"At ff_hot the total is {number(total)} nA, over the macro's own power-down limit of "
+                f"{number(limit)} nA. The qualifier's leakage dominates it, and its rail is not switched off yet.")
+    return f"At ff_hot the total is {number(total)} nA, within the macro's own power-down limit of {number(limit)} nA."
 
 
 def jitter(noise, corners):
@@ -525,7 +535,9 @@ def main(argv=None):
         changed = sorted(set(stale_inputs(report) + stale_inputs(core_report)))
 
         rows = characteristics(report, values, core_values, core_report, config["spec"], core_drawn, freq)
-        standby_lines = standby(values, flow, corners)
+        standby_lines, totals = standby(values, flow, corners)
+        standby_lines.append("")
+        standby_lines.append(standby_verdict(totals, config["spec"]))
         jitter_lines = jitter(noise, corners)
         handover_lines = figure_lines(bench_figures(run, "handover"), "handover", HANDOVER_FIGURES, corners)
         refstart_lines = figure_lines(bench_figures(run, "refstart"), "refstart", REFSTART_FIGURES, corners)
@@ -581,16 +593,17 @@ Every figure below comes from `signoff run {CONFIG}` (verdict {report.get('verdi
 |---|---|---|
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | |
-| en | input | high runs the oscillator, low powers it down and holds osc low |
+| en | input | high runs the oscillator, low powers it down and holds osc low; driven by cedwake_qual |
 | range | input | low selects the high range, high selects the low range |
 | osc | output | rail-to-rail clock, characterised into 20 fF |
 
 | pin of cedwake_qual | direction | function |
 |---|---|---|
 | osc | input | the macro's osc |
-| en | input | the macro's enable; low clears the qualifier |
+| en_req | input | the system's request to run the clock; low asks for a stop |
 | por_n | input | power-on reset of the always-on domain, low until both rails are valid; low clears the qualifier |
 | range_req | input | requested range, synchronised to osc (low for the high range) |
+| en | output | to the macro's en pin; en_req, held high until the gate has closed |
 | range | output | range to the macro's range pin, changed only while clk_out is gated |
 | clk_out | output | osc once qualified, low otherwise |
 | ready | output | high while clk_out follows osc |
@@ -606,17 +619,24 @@ process, passives, supply and temperature.
 
 ## Using the clock
 
-Drive en high to start the oscillator. The reference starts within a few tens of microseconds and osc settles
-within 5% of its final period soon after. Drive en low to stop it. osc is then held low and the macro draws only
-leakage.
+Connect the macro's osc to cedwake_qual, and the qualifier's en and range outputs to the macro's en and range
+pins. You start and stop the clock on en_req and request a range on range_req, never on the macro directly.
+en_req high raises en at once. The reference starts within a few tens of microseconds and osc settles within 5%
+of its final period soon after. While en or por_n is low the qualifier is cleared and clk_out and ready are low.
+Once both are high, two osc edges release the clear, the qualifier discards {discard} more edges and counts
+{count} cycles, and then asserts ready on a low phase of osc, after which clk_out follows osc. When range_req
+changes, the qualifier closes the gate on a low phase of osc, moves range, discards one cycle and counts {count}
+cycles again before ready returns. Use clk_out only while ready is high.
 
-Feed osc, en and the always-on domain's power-on reset into cedwake_qual and connect its range output to the
-macro's range pin. You request a range on range_req, never on the macro directly. While en or por_n is low the
-qualifier is cleared and clk_out and ready are low. Once both are high, two osc edges release the clear, the
-qualifier discards {discard} more edges and counts {count} cycles, and then asserts ready on a low phase of osc,
-after which clk_out follows osc. When range_req changes, the qualifier closes the gate on a low phase of osc,
-moves range, discards one cycle and counts {count} cycles again before ready returns. Use clk_out only while
-ready is high.
+To stop the clock, drive en_req low. While osc is high the qualifier keeps en high until osc falls, closes the
+gate on that edge and then lowers en, so the last clk_out pulse is whole. While osc is low, or while the gate is
+closed during start-up or a range change, en falls at once. en therefore falls within one period of the request
+while osc runs, and at once if osc has stopped low. If osc were stuck high with the gate open, the qualifier
+could not time the pulse, and en would stay high until osc fell or por_n went low. A request taken back before
+the gate closes leaves the clock running. With en low the macro holds osc low and draws only leakage. Note that
+a request can still race a rising osc edge that comes within about a nanosecond of it, the delay from en_req to
+the gate, and then clip that clk_out pulse. A falling por_n clears the qualifier at once, which can also cut a
+pulse, and leaves en following en_req.
 
 ## Characteristics
 
@@ -655,13 +675,13 @@ cases.
 ## Standby current
 
 With en low, the macro draws the power-down current of the powerdown bench of `signoff run {CONFIG}` (extracted
-core). The qualifier stays powered on the always-on rail and adds its own leakage, which the flow bench of the
-same run reads from the sky130hd Liberty files for the stock flow's routed netlist. The library has no 0 C file and no 70 C file, so at the slow, cold corner and the fast, hot corner the
-qualifier's leakage is given between the -40 C and 100 C files at the corner's supply. Leakage rises with temperature, so the two bound it below and
-above.
+core). The qualifier stays powered on the always-on rail and adds its own leakage. The flow bench of the same
+run writes the stock flow's routed netlist with OpenROAD's write_cdl and simulates its supply current in
+ngspice with the kit's sky130_fd_sc_hd cell netlists, at each corner's own process, supply and temperature,
+with en_req, osc and range_req low and por_n high.
 
-| corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
-|---|---|---|---|---|
+| corner | macro, en low (nA) | qualifier, en_req low (nA) | total (nA) |
+|---|---|---|---|
 {chr(10).join(standby_lines)}
 
 ## Jitter

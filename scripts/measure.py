@@ -449,23 +449,39 @@ def qualified_cycles(periods, first_pulse, settled):
     return count
 
 
-def measure_system(wave, changes=0):
+def stop_times(wave, start):
+    """Time of the stop request (en_req falling) and of the macro's en falling after it."""
+    request = first_crossing(wave, "v(en_req)", 0.5, falling=True, after=start)
+    osc = column(wave, "v(osc)")
+    supply = column(wave, "v(vdd)")
+    index = next(index for index in range(1, len(wave["time"])) if wave["time"][index] >= request)
+    if interpolate(wave["time"], osc, index, request) < 0.5 * interpolate(wave["time"], supply, index, request):
+        raise MeasureError("the stop request falls while osc is low, not under a pulse")
+    return request, first_crossing(wave, "v(en)", 0.5, falling=True, after=request)
+
+
+def measure_system(wave, changes=0, stop=False):
     """Qualified cycles before clk_out opens, bad clk_out pulses and the timing of range changes.
 
     The run is split at every range change, and each part is judged against its own settled
-    osc period and high time (the means of its last five).
+    osc period and high time (the means of its last five). With stop, the run ends in a stop
+    request under an osc pulse: the judged run ends where en falls, and every clk_out pulse
+    after that is bad.
     """
     time = wave["time"]
     supply = column(wave, "v(vdd)")
     for name in ("v(en)", "v(por_n)", "v(osc)", "v(clk_out)", "v(ready)", "v(range)"):
         column(wave, name)
 
-    # Find the release of the clear and the range changes
+    # Find the release of the clear, the stop and the range changes
     start = max(first_crossing(wave, "v(en)", 0.5), first_crossing(wave, "v(por_n)", 0.5))
-    moves = [(at, rising) for at, rising in level_crossings(wave, "v(range)") if at > start]
+    end = time[-1]
+    if stop:
+        request, end = stop_times(wave, start)
+    moves = [(at, rising) for at, rising in level_crossings(wave, "v(range)") if start < at <= end]
     if len(moves) != changes:
         raise MeasureError(f"range changes {len(moves)} times after the clear is released, {changes} expected")
-    bounds = [start] + [at for at, _ in moves] + [time[-1]]
+    bounds = [start] + [at for at, _ in moves] + [end]
     names = ["startup"] + [segment_name(rising) for _, rising in moves]
 
     # Split osc and clk_out into the parts
@@ -516,6 +532,9 @@ def measure_system(wave, changes=0):
         if index is None:
             raise MeasureError("clk_out rises before the clear is released")
         part = parts[index]
+        if pulse["start"] > end:
+            part["bad"] += 1
+            continue
         if not pulse["closed"]:
             continue
         if not pulse["full"] or pulse["rise"] is None or pulse["fall"] is None:
@@ -525,6 +544,8 @@ def measure_system(wave, changes=0):
 
     # Judge every clk_out period, skipping the gaps while the gate is closed
     for earlier, later in zip(clock_rising, clock_rising[1:]):
+        if later > end:
+            continue
         part = parts[part_of(later)]
         length = later - earlier
         if length < 0.5 * part["period"]:
@@ -540,6 +561,8 @@ def measure_system(wave, changes=0):
         "clk_pulses": min(part["pulses"] for part in parts),
         "f_khz": 1e-3 / parts[0]["period"],
     }
+    if stop:
+        figures["stop_periods"] = (end - request) / parts[-1]["period"]
     if changes:
         clock_values = column(wave, "v(clk_out)")
         while_high = 0
@@ -577,6 +600,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--reference", type=float, help="sweep point that the spread is taken of")
     parser.add_argument("--changes", type=int, default=0, help="range changes that a system run holds")
+    parser.add_argument("--stop", action="store_true", help="the system run ends in a stop request")
     arguments = parser.parse_args(argv)
     paths = [os.path.join(arguments.dir, wave) for wave in arguments.waves]
     try:
@@ -601,7 +625,7 @@ def main(argv=None):
         elif arguments.kind == "powerdown":
             figures = measure_powerdown(read_wave(paths[0]))
         elif arguments.kind == "system":
-            figures = measure_system(read_wave(paths[0]), arguments.changes)
+            figures = measure_system(read_wave(paths[0]), arguments.changes, arguments.stop)
         elif arguments.kind == "decision":
             if len(paths) != 2:
                 raise MeasureError("decision needs the high-range waveform and the low-range waveform")

@@ -5,14 +5,15 @@
 module cedwake_qual_reset_tb;
 
     // Every case has its own qualifier, so that each one starts unassigned at time zero
-    localparam int CASES = 8;
+    localparam int CASES = 10;
     localparam int JUDGED = 6;
     localparam real HALF = 25.0;
 
     logic [CASES-1:0] osc;
-    logic [CASES-1:0] en;
+    logic [CASES-1:0] en_req;
     logic [CASES-1:0] por_n;
     logic [CASES-1:0] range_req;
+    wire [CASES-1:0] en;
     wire [CASES-1:0] range;
     wire [CASES-1:0] clk_out;
     wire [CASES-1:0] ready;
@@ -23,9 +24,10 @@ module cedwake_qual_reset_tb;
     for (genvar index = 0; index < CASES; index++) begin : cases
         cedwake_qual qualifier (
             .osc(osc[index]),
-            .en(en[index]),
+            .en_req(en_req[index]),
             .por_n(por_n[index]),
             .range_req(range_req[index]),
+            .en(en[index]),
             .range(range[index]),
             .clk_out(clk_out[index]),
             .ready(ready[index])
@@ -43,6 +45,7 @@ module cedwake_qual_reset_tb;
         if (!known(clk_out[index])) report(index, where, level, "clk_out", clk_out[index]);
         if (!known(ready[index])) report(index, where, level, "ready", ready[index]);
         if (!known(range[index])) report(index, where, level, "range", range[index]);
+        if (!known(en[index])) report(index, where, level, "en", en[index]);
     endtask
 
     task automatic report(input int index, input string where, input string level, input string name, input logic value);
@@ -60,37 +63,56 @@ module cedwake_qual_reset_tb;
         end
     endtask
 
-    // Case (a): osc stopped with en low, then with por_n low too
+    // Case (a): osc stopped with en_req low under the power-on reset, then with por_n released
     for (genvar level = 0; level < 2; level++) begin : stopped
         initial begin
             unknowns[level] = 0;
             osc[level] = level;
-            en[level] = 1'b0;
-            por_n[level] = 1'b1;
+            en_req[level] = 1'b0;
+            por_n[level] = 1'b0;
             range_req[level] = 1'b0;
             #HALF;
-            check(level, "(a) en low");
-            por_n[level] = 1'b0;
+            check(level, "(a) en_req and por_n low");
+            por_n[level] = 1'b1;
             #HALF;
-            check(level, "(a) en and por_n low");
+            check(level, "(a) en_req low, por_n released");
             done[level] = 1;
         end
     end
 
-    // Case (b): en high from time zero under the power-on reset, osc stopped and then toggling
+    // Outside the interface: en_req low and por_n high from time zero, then por_n low. A stop request leaves
+    // the gate alone while osc is high, so with osc held high the gate and en stay unknown until por_n falls.
+    // In silicon a gate that wakes open raises en, and the next falling osc edge closes it.
+    for (genvar level = 0; level < 2; level++) begin : unreset_stopped
+        initial begin
+            unknowns[8 + level] = 0;
+            osc[8 + level] = level;
+            en_req[8 + level] = 1'b0;
+            por_n[8 + level] = 1'b1;
+            range_req[8 + level] = 1'b0;
+            #HALF;
+            check(8 + level, "(e) en_req low, por_n high from time zero");
+            por_n[8 + level] = 1'b0;
+            #HALF;
+            check(8 + level, "(e) en_req and por_n low");
+            done[8 + level] = 1;
+        end
+    end
+
+    // Case (b): en_req high from time zero under the power-on reset, osc stopped and then toggling
     for (genvar level = 0; level < 2; level++) begin : enabled
         initial begin
             unknowns[2 + level] = 0;
             osc[2 + level] = level;
-            en[2 + level] = 1'b1;
+            en_req[2 + level] = 1'b1;
             por_n[2 + level] = 1'b0;
             range_req[2 + level] = 1'b0;
             #HALF;
-            check(2 + level, "(b) en high from time zero, por_n low, osc stopped");
+            check(2 + level, "(b) en_req high from time zero, por_n low, osc stopped");
             por_n[2 + level] = 1'b1;
             #HALF;
-            check(2 + level, "(b) en high from time zero, por_n released, osc stopped");
-            toggle(2 + level, 8, "(b) en high from time zero, osc toggling");
+            check(2 + level, "(b) en_req high from time zero, por_n released, osc stopped");
+            toggle(2 + level, 8, "(b) en_req high from time zero, osc toggling");
             done[2 + level] = 1;
         end
     end
@@ -101,7 +123,7 @@ module cedwake_qual_reset_tb;
         initial begin
             unknowns[6 + level] = 0;
             osc[6 + level] = level;
-            en[6 + level] = 1'b1;
+            en_req[6 + level] = 1'b1;
             por_n[6 + level] = 1'b1;
             range_req[6 + level] = 1'b0;
             #HALF;
@@ -111,12 +133,12 @@ module cedwake_qual_reset_tb;
         end
     end
 
-    // Case (c): por_n low with en high while osc toggles, then por_n released
+    // Case (c): por_n low with en_req high while osc toggles, then por_n released
     for (genvar level = 0; level < 2; level++) begin : powering
         initial begin
             unknowns[4 + level] = 0;
             osc[4 + level] = level;
-            en[4 + level] = 1'b1;
+            en_req[4 + level] = 1'b1;
             por_n[4 + level] = 1'b0;
             range_req[4 + level] = 1'b0;
             #(HALF / 2.0);
@@ -138,7 +160,7 @@ module cedwake_qual_reset_tb;
         total = 0;
         outside = 0;
         for (int index = 0; index < CASES; index++) begin
-            name = index < 2 ? "(a)" : index < 4 ? "(b)" : index < 6 ? "(c)" : "(d)";
+            name = index < 2 ? "(a)" : index < 4 ? "(b)" : index < 6 ? "(c)" : index < 8 ? "(d)" : "(e)";
             start = index % 2 ? "high" : "low";
             $display("case %s, osc starting %s: %0d unknown outputs", name, start, unknowns[index]);
             if (index < JUDGED) total = total + unknowns[index];

@@ -32,6 +32,7 @@ module cedwake_qual_corner #(
     parameter real REFERENCE_TAU = 2.0
 ) (
     output int failures,
+    output int late_held_high,
     output logic done
 );
 
@@ -41,12 +42,16 @@ module cedwake_qual_corner #(
     // Allow 1 ns below half a period for the rounding of the model's delays
     localparam real PULSE_SLACK = 1.0;
 
+    logic en_req;
     logic en;
     logic por_n;
     logic range_req;
     real supply;
     real temperature;
     logic osc;
+    logic osc_seen;
+    logic holding;
+    logic held_level;
     logic range;
     logic clk_out;
     logic ready;
@@ -82,11 +87,15 @@ module cedwake_qual_corner #(
         .osc(osc)
     );
 
+    // Let the bench hold the qualifier's osc still, as a stopped oscillator would
+    assign osc_seen = holding ? held_level : osc;
+
     cedwake_qual qualifier (
-        .osc(osc),
-        .en(en),
+        .osc(osc_seen),
+        .en_req(en_req),
         .por_n(por_n),
         .range_req(range_req),
+        .en(en),
         .range(range),
         .clk_out(clk_out),
         .ready(ready)
@@ -181,11 +190,11 @@ module cedwake_qual_corner #(
             fail($sformatf("unknown output, clk_out %b, ready %b, range %b", clk_out, ready, range));
 
     // Check that clk_out follows osc exactly while ready
-    always @(osc, clk_out, ready) begin
+    always @(osc_seen, clk_out, ready) begin
         #0;
-        if (!unknown({osc, clk_out, ready})) begin
-            if (ready && clk_out !== osc)
-                fail($sformatf("ready is high but clk_out is %b with osc %b", clk_out, osc));
+        if (!unknown({osc_seen, clk_out, ready})) begin
+            if (ready && clk_out !== osc_seen)
+                fail($sformatf("ready is high but clk_out is %b with osc %b", clk_out, osc_seen));
             if (!ready && clk_out !== 1'b0)
                 fail("clk_out is high while ready is low");
         end
@@ -211,8 +220,9 @@ module cedwake_qual_corner #(
         high_timed = 1;
     end
 
+    // A falling por_n clears the gate at once and may cut a pulse
     always @(negedge clk_out) begin
-        if (high_timed && $realtime - rise_time < settled(range) / 2.0 - PULSE_SLACK)
+        if (high_timed && por_n === 1'b1 && $realtime - rise_time < settled(range) / 2.0 - PULSE_SLACK)
             fail($sformatf("clk_out high for %0.1f ns, half a period is %0.1f ns",
                            $realtime - rise_time, settled(range) / 2.0));
         high_timed = 0;
@@ -222,6 +232,13 @@ module cedwake_qual_corner #(
 
     always @(ready)
         if (ready !== 1'b1) low_timed = 0;
+
+    // Check that en never falls under a clk_out pulse, which the macro would cut
+    always @(negedge en) begin
+        #0;
+        if (clk_out !== 1'b0)
+            fail($sformatf("en fell while clk_out is %b", clk_out));
+    end
 
     // Scenario steps
     task automatic expect_running(input int limit, input string what);
@@ -248,6 +265,35 @@ module cedwake_qual_corner #(
     task automatic pause_after_pulse();
         @(negedge clk_out);
         #(settled(range) / 8.0);
+    endtask
+
+    // Wait up to one settled period for en to fall, and report the delay
+    task automatic wait_stop(input string what, output bit stopped);
+        real asked;
+        real limit;
+        asked = $realtime;
+        limit = settled(range);
+        while (en !== 1'b0 && $realtime - asked < limit) #1.0;
+        stopped = en === 1'b0;
+        if (stopped)
+            $display("%s: %s, en fell %0.3f us after the request", CORNER, what, ($realtime - asked) / 1000.0);
+    endtask
+
+    // Request a stop and check that it gets through
+    task automatic stop(input string what);
+        bit stopped;
+        en_req = 1'b0;
+        wait_stop(what, stopped);
+        if (!stopped) fail($sformatf("%s, en still high one period after the request", what));
+        else if (clk_out !== 1'b0 || ready !== 1'b0)
+            fail($sformatf("%s, clk_out %b and ready %b after en fell", what, clk_out, ready));
+    endtask
+
+    // Start again after a stop
+    task automatic restart(input string what);
+        #(settled(1'b0));
+        en_req = 1'b1;
+        expect_running(40, what);
     endtask
 
     task automatic wait_edges(input int count);
@@ -280,8 +326,12 @@ module cedwake_qual_corner #(
     endtask
 
     initial begin
+        bit stopped;
         done = 0;
-        en = 1'b1;
+        late_held_high = 0;
+        holding = 1'b0;
+        held_level = 1'b0;
+        en_req = 1'b1;
         por_n = 1'b0;
         range_req = 1'b0;
         supply = 0.0;
@@ -302,22 +352,22 @@ module cedwake_qual_corner #(
 
         // Start from en with por_n high
         pause_after_pulse();
-        en = 1'b0;
+        en_req = 1'b0;
         #50000.0;
-        en = 1'b1;
-        expect_running(40, "start-up from en");
+        en_req = 1'b1;
+        expect_running(40, "start-up from en_req");
 
         // Drop en in the middle of the count
         pause_after_pulse();
-        en = 1'b0;
+        en_req = 1'b0;
         #20000.0;
-        en = 1'b1;
+        en_req = 1'b1;
         wait_edges(14);
         #(settled(1'b0) / 3.0);
-        en = 1'b0;
+        en_req = 1'b0;
         #30000.0;
-        en = 1'b1;
-        expect_running(40, "en dropped mid-count and raised again");
+        en_req = 1'b1;
+        expect_running(40, "en_req dropped mid-count and raised again");
 
         // Change to the low range
         pause_after_pulse();
@@ -391,6 +441,103 @@ module cedwake_qual_corner #(
         wait_edges(4);
         expect_running(40, "second change during the count, 0 to 1 to 0");
 
+        // Stop while osc is high, just after a rising edge
+        @(posedge clk_out);
+        #(settled(range) / 20.0);
+        stop("stop while osc is high");
+        restart("start after a stop while osc was high");
+
+        // Stop while osc is low
+        pause_after_pulse();
+        stop("stop while osc is low");
+        restart("start after a stop while osc was low");
+
+        // Take a stop back before the gate closes
+        begin : taken_back
+            bit dropped;
+            dropped = 0;
+            @(posedge clk_out);
+            #(settled(range) / 20.0);
+            en_req = 1'b0;
+            #(settled(range) / 8.0);
+            en_req = 1'b1;
+            repeat (8) begin
+                @(posedge osc);
+                if (ready !== 1'b1 || en !== 1'b1) dropped = 1;
+            end
+            if (dropped) fail("a stop taken back before the gate closed stopped the clock");
+            else $display("%s: stop taken back before the gate closed ignored", CORNER);
+        end
+
+        // Stop during start-up and during a range change, both with the gate closed
+        pause_after_pulse();
+        en_req = 1'b0;
+        #20000.0;
+        en_req = 1'b1;
+        wait_edges(5);
+        stop("stop during start-up");
+        restart("start after a stop during start-up");
+        pause_after_pulse();
+        range_req = 1'b1;
+        wait (ready === 1'b0);
+        #(settled(1'b0) / 4.0);
+        stop("stop during a range change");
+        restart("start with a range change pending after a stop");
+        pause_after_pulse();
+        range_req = 1'b0;
+        wait_edges(4);
+        expect_running(40, "range change 1 to 0 after the restart");
+
+        // Stop with osc held low while the gate is open
+        pause_after_pulse();
+        held_level = 1'b0;
+        holding = 1'b1;
+        #(settled(range));
+        stop("stop with osc held low");
+        holding = 1'b0;
+        restart("start after a stop with osc held low");
+
+        // Stop with osc held high while the gate is open. Nothing in the qualifier can time a pulse, so en
+        // waits for the falling edge, and a late en is counted apart from the failures.
+        @(posedge clk_out);
+        held_level = 1'b1;
+        holding = 1'b1;
+        #(settled(range));
+        en_req = 1'b0;
+        wait_stop("stop with osc held high", stopped);
+        if (!stopped) begin
+            late_held_high = late_held_high + 1;
+            $display("MISS %s at %s: stop with osc held high, en still high one period after the request",
+                     CORNER, at_time());
+        end
+        holding = 1'b0;
+        wait_stop("stop with osc released after the hold", stopped);
+        if (!stopped)
+            fail("stop with osc released after the hold, en still high one period after the release");
+        #(2.0 * settled(range));
+        restart("start after a stop with osc held high");
+
+        // Drop por_n while running, and while a stop waits for the falling edge
+        pause_after_pulse();
+        por_n = 1'b0;
+        #1.0;
+        if (clk_out !== 1'b0 || ready !== 1'b0 || en !== 1'b1)
+            fail($sformatf("por_n low while running, clk_out %b, ready %b, en %b", clk_out, ready, en));
+        #20000.0;
+        por_n = 1'b1;
+        expect_running(40, "start after por_n low while running");
+        @(posedge clk_out);
+        #(settled(range) / 20.0);
+        en_req = 1'b0;
+        #(settled(range) / 20.0);
+        por_n = 1'b0;
+        #1.0;
+        if (clk_out !== 1'b0 || ready !== 1'b0 || en !== 1'b0)
+            fail($sformatf("por_n low during a stop, clk_out %b, ready %b, en %b", clk_out, ready, en));
+        #20000.0;
+        por_n = 1'b1;
+        restart("start after por_n low during a stop");
+
         $display("%s: finished with %0d failed checks", CORNER, failures);
         done = 1;
     end
@@ -402,6 +549,9 @@ module cedwake_qual_tb;
     int failures_tt;
     int failures_ss_cold;
     int failures_ff_hot;
+    int late_tt;
+    int late_ss_cold;
+    int late_ff_hot;
     logic done_tt;
     logic done_ss_cold;
     logic done_ff_hot;
@@ -421,7 +571,7 @@ module cedwake_qual_tb;
         .DECISION_LOW_PER_V(0.00999417894), .DECISION_LOW_PER_C(-0.00416198627),
         .DELAY_HIGH_PER_V(-1.3099274), .DELAY_HIGH_PER_C(0.000647342315),
         .DELAY_LOW_PER_V(-1.31149165), .DELAY_LOW_PER_C(0.000493709913)
-    ) tt (.failures(failures_tt), .done(done_tt));
+    ) tt (.failures(failures_tt), .late_held_high(late_tt), .done(done_tt));
 
     // ss_cold: model_parameters.txt of the model bench at ss_cold (signoff sim signoff/cedwake.toml model --corner ss_cold,
     // extracted core, 1.6 V, 0 C)
@@ -438,7 +588,7 @@ module cedwake_qual_tb;
         .DECISION_LOW_PER_V(0.0208394858), .DECISION_LOW_PER_C(-0.00365979533),
         .DELAY_HIGH_PER_V(-1.25990644), .DELAY_HIGH_PER_C(-3.09541567e-05),
         .DELAY_LOW_PER_V(-1.25447979), .DELAY_LOW_PER_C(-4.97455437e-05)
-    ) ss_cold (.failures(failures_ss_cold), .done(done_ss_cold));
+    ) ss_cold (.failures(failures_ss_cold), .late_held_high(late_ss_cold), .done(done_ss_cold));
 
     // ff_hot: model_parameters.txt of the model bench at ff_hot (signoff sim signoff/cedwake.toml model --corner ff_hot,
     // extracted core, 2.0 V, 70 C)
@@ -455,12 +605,13 @@ module cedwake_qual_tb;
         .DECISION_LOW_PER_V(0.00966260681), .DECISION_LOW_PER_C(-0.00520215805),
         .DELAY_HIGH_PER_V(-2.01757379), .DELAY_HIGH_PER_C(0.00114300771),
         .DELAY_LOW_PER_V(-2.02764871), .DELAY_LOW_PER_C(0.0011362722)
-    ) ff_hot (.failures(failures_ff_hot), .done(done_ff_hot));
+    ) ff_hot (.failures(failures_ff_hot), .late_held_high(late_ff_hot), .done(done_ff_hot));
 
     // Report once every corner has finished
     initial begin
         wait (done_tt === 1'b1 && done_ss_cold === 1'b1 && done_ff_hot === 1'b1);
         $display("failures = %0d", failures_tt + failures_ss_cold + failures_ff_hot);
+        $display("late_stops_osc_held_high = %0d", late_tt + late_ss_cold + late_ff_hot);
         $finish;
     end
 
@@ -470,6 +621,7 @@ module cedwake_qual_tb;
         $display("FAIL bench stopped at %0.3f us, finished: tt %b, ss_cold %b, ff_hot %b",
                  $realtime / 1000.0, done_tt, done_ss_cold, done_ff_hot);
         $display("failures = %0d", failures_tt + failures_ss_cold + failures_ff_hot + 1);
+        $display("late_stops_osc_held_high = %0d", late_tt + late_ss_cold + late_ff_hot);
         $finish;
     end
 

@@ -48,9 +48,13 @@ run() {
 failures=$(run cedwake_qual_tb failures) || exit 1
 unknowns=$(run cedwake_qual_reset_tb unknown_outputs) || exit 1
 
-# Report the case outside the interface, which no row judges
+# Report the cases that no row judges: outputs without a power-on reset, and stops with osc held high
 outside=$(grep -E "^unknown_outputs_without_reset = [0-9]+$" "$out/cedwake_qual_reset_tb.log") || {
     echo "qual: the reset test printed no unknown_outputs_without_reset line" >&2
     exit 1
 }
-printf '%s\n%s\n%s\n' "$failures" "$unknowns" "$outside"
+late=$(grep -E "^late_stops_osc_held_high = [0-9]+$" "$out/cedwake_qual_tb.log") || {
+    echo "qual: the model bench printed no late_stops_osc_held_high line" >&2
+    exit 1
+}
+printf '%s\n%s\n%s\n%s\n' "$failures" "$unknowns" "$outside" "$late"

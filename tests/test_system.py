@@ -45,6 +45,7 @@ class Run:
         self.moves = list(moves)
         self.extra = []
         self.high_times = {}
+        self.stop = None
 
     def clock_spans(self):
         spans = []
@@ -77,9 +78,18 @@ class Run:
 
     def write(self, path, drop=None):
         osc = pulse_points([(edge, fall, VDD) for edge, fall in zip(self.edges, self.falls)])
+        end = self.edges[-1] + 0.5 * self.periods[-1] + 1e-6
+        enable = step(5e-6)
+        request = step(5e-6)
+        if self.stop:
+            asked, off = self.stop
+            request += [(asked, VDD), (asked + EDGE, 0.0)]
+            enable += [(off, VDD), (off + EDGE, 0.0)]
+            end = max(end, off + 20e-6)
         signals = {
             "v(vdd)": [(0.0, VDD)],
-            "v(en)": step(5e-6),
+            "v(en_req)": request,
+            "v(en)": enable,
             "v(por_n)": step(2e-6),
             "v(osc)": osc,
             "v(clk_out)": pulse_points(self.clock_spans()),
@@ -88,7 +98,7 @@ class Run:
         }
         if drop:
             del signals[drop]
-        return write(path, self.edges[-1] + 0.5 * self.periods[-1] + 1e-6, signals)
+        return write(path, end, signals)
 
 
 def startup_run(first=(12e-6, 9e-6, 7.5e-6), cycles=40):
@@ -105,8 +115,17 @@ def range_run(startup=(12e-6, 9e-6, 7.5e-6), to_low=(50e-6,), to_high=(6.5e-6,))
     return Run(periods, opened, moves=(35, 56))
 
 
+def stop_run(request_delay=0.3e-6, off_delay=DELAY + 5e-9):
+    """Start-up run whose last clk_out pulse (edge 39) takes the stop request, after which osc stays low."""
+    run = startup_run()
+    run.edges, run.falls, run.periods = run.edges[:40], run.falls[:40], run.periods[:40]
+    run.stop = (run.edges[39] + request_delay, run.falls[39] + off_delay)
+    return run
+
+
 def measure_run(tmp_path, run, changes=0, name="system.txt"):
-    return measure.measure_system(measure.read_wave(run.write(tmp_path / name)), changes)
+    wave = measure.read_wave(run.write(tmp_path / name))
+    return measure.measure_system(wave, changes, stop=run.stop is not None)
 
 
 # ---- start-up ----
@@ -220,6 +239,55 @@ def test_range_moving_under_a_pulse(tmp_path):
     assert figures["range_edges_clk_high"] == 1
     assert figures["range_changes_clean"] == 0
     assert figures["bad_pulses"] > 0
+
+
+# ---- stop ----
+
+def test_stop_known_answer(tmp_path):
+    print("system: stop asked 0.3 us into the pulse of edge 39, en falls 7 ns after osc")
+    figures = measure_run(tmp_path, stop_run())
+    assert figures["bad_pulses"] == 0
+    assert figures["qualified_cycles"] == 19
+    assert figures["clk_pulses"] == 18
+    assert figures["stop_periods"] == pytest.approx((3.5e-6 - 0.3e-6 + 7e-9) / HIGH, rel=1e-6)
+
+
+def test_stop_that_cuts_the_pulse(tmp_path):
+    print("system: en falls 20 ns after the request and cuts the last clk_out pulse to 0.32 us")
+    run = stop_run(off_delay=0.32e-6 - 3.5e-6)
+    run.high_times[39] = 0.32e-6
+    figures = measure_run(tmp_path, run)
+    assert figures["bad_pulses"] == 1
+    assert figures["stop_periods"] < 0.01
+
+
+def test_pulse_after_stop_is_bad(tmp_path):
+    print("system: clk_out pulses once more after en has fallen")
+    run = stop_run()
+    later = run.falls[39] + 5e-6
+    run.extra.append((later, later + 3.5e-6, VDD))
+    assert measure_run(tmp_path, run)["bad_pulses"] == 1
+
+
+def test_late_stop(tmp_path):
+    print("system: en falls one and a half periods after the request")
+    run = stop_run(off_delay=7e-6 + DELAY)
+    assert measure_run(tmp_path, run)["stop_periods"] == pytest.approx((10.5e-6 - 0.3e-6 + DELAY) / HIGH, rel=1e-6)
+
+
+def test_stop_request_while_osc_low(tmp_path):
+    run = stop_run(request_delay=4e-6, off_delay=4e-6 + 2e-9)
+    with pytest.raises(measure.MeasureError, match="while osc is low"):
+        measure_run(tmp_path, run)
+
+
+def test_stop_that_never_lowers_en(tmp_path):
+    run = stop_run()
+    path = run.write(tmp_path / "stuck.txt")
+    wave = measure.read_wave(path)
+    wave["v(en)"] = [VDD if time > 5.1e-6 else value for time, value in zip(wave["time"], wave["v(en)"])]
+    with pytest.raises(measure.MeasureError, match="v\\(en\\) never falls"):
+        measure.measure_system(wave, stop=True)
 
 
 # ---- inputs that must fail ----

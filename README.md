@@ -8,7 +8,8 @@ other phase. The clock has two ranges, 140 kHz and 17.5 kHz, draws under 1 uW fr
 and settles within 200 us of enable. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po, and the core (thyristors, resets and capacitor array) is also drawn, by a
 klayout.db script, and simulated from its extraction. A SystemVerilog qualifier, cedwake_qual, holds the clock
-output low until 16 clean cycles have passed and changes range only while the output is gated, and a real-number
+output low until 16 clean cycles have passed, changes range only while the output is gated and drives the
+macro's en from the system's request, so that a stop waits for the gate to close on a falling osc edge, and a real-number
 SystemVerilog model of the macro stands in for the transistors in logic simulation. The datasheet is
 [doc/datasheet.md](doc/datasheet.md).
 
@@ -23,15 +24,17 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
  │                         └──────────── cw_ctl ────────────┘                   │
  │                        NOR latch, phase drivers, output buffer ──────────────┼── osc
  └──────────────────────────────────────────────────────────────────────────────┘
- osc, en, por_n ──► cedwake_qual (SystemVerilog on sky130hd cells) ──► clk_out, ready
- range_req ──► cedwake_qual ──► range
+ osc, en_req, por_n ──► cedwake_qual (SystemVerilog on sky130hd cells) ──► clk_out, ready
+ range_req ──► cedwake_qual ──► en, range (to the macro)
 ```
 
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone, where both gave SIGNOFF PASS: every row is met at every corner, and signoff/pending
-is empty. `make datasheet` writes this table and the datasheet
+`make test` on a clean clone, where both gave SIGNOFF PASS: every row is met at every corner. signoff/pending
+lists two items that no row judges and that are not met: a stop with osc held high in the qualifier's own
+testbench, where en waits for osc to fall, and the IP's total standby at ff_hot, which is over 5 nA until the
+qualifier's rail is switched off. `make datasheet` writes this table and the datasheet
 from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
 cw_core is the netlist that Magic extracts from the drawn core (capacitance only), built from `layout/cw_core.py`
 in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire
@@ -99,7 +102,9 @@ on the loop's own branch currents, with a 0.6 pF capacitor on b pacing the regen
 current peaks at 1.30 (tt), 1.34 (ss_cold) and 1.22 (ff_hot) times its final value, against a limit of 2, and
 settles within 14 to 35 us (the refstart bench, schematic).
 
-The datasheet also gives the standby current of the macro and the qualifier side by side, and a period jitter
+The datasheet also gives the standby current of the macro and the qualifier side by side, the qualifier's from
+its routed netlist in ngspice at each corner's own supply and temperature (flow bench). At ff_hot the
+qualifier draws about 26 nA, so the IP's total there is over the macro's own 5 nA power-down limit. It also gives a period jitter
 estimate from the noise bench of the same run (extracted core): high range 6.9 to 7.7 ns rms and low range 27 to
 32 ns rms over the three corners. It is an estimate from .noise, not a simulation of the running oscillator.
 
@@ -155,7 +160,7 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 | `model/` | `cedwake_osc.sv`, the real-number model of the macro |
 | `rtl/` | `cedwake_qual.sv`, the clock qualifier |
 | `tb/` | the qualifier's self-checking testbench around the model, its reset test and the script that runs both |
-| `flow/` | the stock OpenROAD flow on cedwake_qual: its script, configuration, constraints and the timing and leakage reports |
+| `flow/` | the stock OpenROAD flow on cedwake_qual: its script, configuration, constraints, the timing report and the standby simulation |
 | `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up, the core's decision and the system bench's clk_out checks from wrdata waveforms |
 | `scripts/model_fit.py` | the model's parameters from the block runs, and the comparison of model and transistor periods |
 | `scripts/jitter.py` | the period jitter estimate from the noise bench's spectra |
@@ -187,9 +192,9 @@ reads the waveforms that the bench writes and prints `name = number`.
 | refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value) and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
 | model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points, the model in Icarus and the whole circuit, in both ranges | period_err_pct, the model's and the transistors' periods, slopes, decision levels and delays |
-| system | whole circuit with cedwake_qual in the loop through d_cosim, from en, and at tt one range change each way | qualified_cycles, bad_pulses |
-| qual | the qualifier's testbench around the model at three typed parameter sets, and its reset test, in Icarus | failures, unknown_outputs |
-| flow | the stock OpenROAD flow on cedwake_qual at the slow and fast corners with a 5% derate | violations, setup_slack_ns, hold_slack_ns, leakage |
+| system | whole circuit with cedwake_qual in the loop through d_cosim, from en_req, ending in a stop request 300 ns after an osc rise, and at tt one range change each way | qualified_cycles, bad_pulses, stop_periods |
+| qual | the qualifier's testbench around the model at three typed parameter sets, with start, range and stop cases, and its reset test, in Icarus | failures, unknown_outputs, and apart late_stops_osc_held_high and unknown_outputs_without_reset |
+| flow | the stock OpenROAD flow on cedwake_qual at the slow and fast corners with a 5% derate, and the routed netlist's standby current in ngspice at each corner's own supply and temperature | violations, setup_slack_ns, hold_slack_ns, standby_CORNER_na |
 | noise | .noise of the charge current and of the thyristor's NMOS at its trigger, with the settled ramp timing | jitter estimates of each range |
 
 The settling time runs from the 50% crossing of en to the start of the first period after which every period lies

@@ -212,12 +212,28 @@ delay buffers on every port and builds the clock tree from clkbuf_8. buf_1 on th
 cells instead of 68 and more leakage, so it is not used.
 
 **The worst hold check is a removal check.** It runs from the clear synchroniser's output to the asynchronous
-clears of the other flops at the fast corner, and HOLD_SLACK_MARGIN = 0.1 leaves it at about 0.09 ns.
+clears of the other flops at the fast corner, and HOLD_SLACK_MARGIN = 0.1 leaves it at about 0.18 ns with the
+stop logic (78 cells).
 
-**Leakage at 0 C and 70 C is not in the library.** The sky130hd Liberty files are at -40, 25 and 100 C. The
-100 C files alone gave 317 and 496 nA at the slow and fast corners, three to four decades above the -40 C files (0.035 and
-0.26 nA), so the flow bench now reads both and the datasheet gives the qualifier's leakage at those corners as the
-range between them.
+**Leakage at 0 C and 70 C is not in the library.** The sky130hd Liberty files are at -40, 25 and 100 C, and the
+-40 C and 100 C files bracketed the fast corner between 0.26 and 496 nA. The flow bench now writes the routed
+block with write_cdl (fill and tap cells included) and simulates its supply current in ngspice with the kit's
+cell netlists at each corner's own process, supply and temperature, with en_req, osc and range_req low. At tt the
+simulation gives 0.180 nA against 0.209 nA from the 25 C Liberty file for the same netlist.
+
+**ngspice's default gmin swamps the block's leakage.** The 1 pS that ngspice puts across every junction added
+about 0.67 nA at tt, more than the whole block draws (0.85 nA instead of 0.18 nA). The standby decks set gmin to
+1e-18 S, at which the ss_cold figure moves by under 0.01 pA.
+
+**The standby transient is slow to start and one node never settles.** With por_n high from the start, or with
+a longer maximum step, ngspice crawled at 1 to 35 ns steps, and a tighter reltol aborted the run. The deck
+releases por_n at 1 us and runs 2 ms at a 1 us step. The por_n edge lifts one node inside the and2 that por_n
+drives by about 1 mV, which does not recover within 10 ms, so the transient reads about 0.5 pA off the operating
+point. The script accepts 2% or 2 pA between them and fails beyond it.
+
+**The old constraints left the new ports untimed without an error.** With en still listed among the inputs,
+OpenSTA warned that an input delay is not allowed on the output en (STA-0440), and en_req and en had no delay
+at all. en_req joined the asynchronous inputs and en the budgeted outputs.
 
 **The clk_out gate is not timed by the flow.** OpenSTA does not check the AND of osc and the gate register,
 because clk_out clocks nothing inside the block. The gate changes 0.33 ns (fast) to 1.01 ns (slow) after the
@@ -231,7 +247,39 @@ start, the clear never has an edge, so no flop is ever cleared and range, ready 
 design whose only clear is asynchronous behaves so. por_n is the always-on domain's power-on reset and is low
 until both rails are valid, so the reset test holds it low from time zero in its en-high case. The case with
 por_n high from time zero stays in the test, outside the interface, and its count is printed apart as
-unknown_outputs_without_reset (85).
+unknown_outputs_without_reset (89 with case (e) below).
+
+**Dropping the macro's en under a running clk_out cut the last pulse.** With en an input of both the macro and
+the qualifier, en falling just after a rising osc edge cleared the gate at once and the macro forced osc low,
+leaving a clk_out pulse of 1 to 2 ns. The system bench never stopped the clock, so no row saw it. The qualifier
+now takes the request en_req and drives en as en_req OR gate. The gate's clear is asserted while por_n is low or
+while en_req and osc are both low, so a request under a pulse waits for osc to fall and the gate closes on that
+edge. The planted fault en_straight_from_request restores the old path and the qualifier bench catches it
+(clk_out high for 288 to 429 ns against half periods of 2.9 to 4.3 us).
+
+**Closing the gate at once on the request cut the pulse as well.** A clear of por_n AND en_req gets through with
+osc stuck high, but cut every stop under a pulse to a tenth of its width and stopped the clock on a request
+taken back before the edge. With osc stuck high the qualifier cannot tell a stopped oscillator from a long high
+phase, so that case waits for the falling edge or por_n. The bench prints it apart and signoff/pending lists it.
+
+**A request that races a rising osc edge can still clip one pulse.** If en_req falls less than the clear's delay
+before osc rises (under 1 ns, like the 0.33 to 1.01 ns from osc to the gate's change in the routed design), the
+gate falls after clk_out has risen. The zero-delay testbench and the system bench cannot show it. A clean cure
+needs a delay on osc ahead of the AND that the flow keeps, which is not built.
+
+**The clear of the gate leaves out run_n.** run_n follows en through the clear synchroniser, and en is
+en_req OR gate, so a gate cleared by run_n would clear itself through its own output. The gate is cleared by
+por_n and by the stop condition alone, and every path that lowers run_n passes through one of them first.
+
+**en_req low alone no longer clears the qualifier while osc is high.** The old reset test held en low with
+por_n high from time zero, and en cleared every flop. With en_req low and osc held high the stop waits for an
+edge, so without a power-on reset the gate and en stay unknown (4 outputs). That case stays in the test, outside
+the interface, as case (e) counted in unknown_outputs_without_reset, and case (a) now starts under por_n low
+with en_req low, as the always-on domain does.
+
+**The first stop check flagged correct stops.** A check that en never falls while osc is high fired on stops
+during start-up, where the gate is closed and osc is free to be cut. The check now fails where en falls with
+clk_out still high.
 
 **Icarus 13 gets $isunknown of a concatenation wrong.** It returns 1 for {a, b} with both bits known. The
 testbenches use an XOR reduction instead.
