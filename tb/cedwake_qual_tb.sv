@@ -289,6 +289,16 @@ module cedwake_qual_corner #(
             fail($sformatf("%s, clk_out %b and ready %b after en fell", what, clk_out, ready));
     endtask
 
+    // Pulse por_n low and check that the qualifier clears at once, with en following en_req
+    task automatic reset_pulse(input string what);
+        por_n = 1'b0;
+        #1.0;
+        if (clk_out !== 1'b0 || ready !== 1'b0 || en !== en_req)
+            fail($sformatf("%s, clk_out %b, ready %b, en %b with en_req %b", what, clk_out, ready, en, en_req));
+        #20000.0;
+        por_n = 1'b1;
+    endtask
+
     // Start again after a stop
     task automatic restart(input string what);
         #(settled(1'b0));
@@ -519,23 +529,13 @@ module cedwake_qual_corner #(
 
         // Drop por_n while running, and while a stop waits for the falling edge
         pause_after_pulse();
-        por_n = 1'b0;
-        #1.0;
-        if (clk_out !== 1'b0 || ready !== 1'b0 || en !== 1'b1)
-            fail($sformatf("por_n low while running, clk_out %b, ready %b, en %b", clk_out, ready, en));
-        #20000.0;
-        por_n = 1'b1;
+        reset_pulse("por_n low while running");
         expect_running(40, "start after por_n low while running");
         @(posedge clk_out);
         #(settled(range) / 20.0);
         en_req = 1'b0;
         #(settled(range) / 20.0);
-        por_n = 1'b0;
-        #1.0;
-        if (clk_out !== 1'b0 || ready !== 1'b0 || en !== 1'b0)
-            fail($sformatf("por_n low during a stop, clk_out %b, ready %b, en %b", clk_out, ready, en));
-        #20000.0;
-        por_n = 1'b1;
+        reset_pulse("por_n low during a stop");
         restart("start after por_n low during a stop");
 
         $display("%s: finished with %0d failed checks", CORNER, failures);
