@@ -70,10 +70,11 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | unknown qualifier outputs after reset | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | routing violations of the qualifier | flow, signoff/cedwake.toml | routed qualifier | 0 | (run once) | (run once) | at most 0 | met |
-| qualifier setup slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 1198 ns | (run once) | (run once) | at least 0 ns | met |
-| qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.0927 ns | (run once) | (run once) | at least 0 ns | met |
+| qualifier setup slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 1197 ns | (run once) | (run once) | at least 0 ns | met |
+| qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.1751 ns | (run once) | (run once) | at least 0 ns | met |
 | settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 21 | 20 | at least 16 | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4633 | 0.4453 | at most 1 | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.07792 | 0.07055 | 0.09198 | at least 0.001 | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.2 mV | 539.6 mV | 422.7 mV | 390 to 570 mV | met |
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |

@@ -19,16 +19,17 @@ Every figure below comes from `signoff run signoff/cedwake.toml` (verdict PASS) 
 |---|---|---|
 | vdd | supply | 1.6 to 2.0 V |
 | vss | ground | |
-| en | input | high runs the oscillator, low powers it down and holds osc low |
+| en | input | high runs the oscillator, low powers it down and holds osc low; driven by cedwake_qual |
 | range | input | low selects the high range, high selects the low range |
 | osc | output | rail-to-rail clock, characterised into 20 fF |
 
 | pin of cedwake_qual | direction | function |
 |---|---|---|
 | osc | input | the macro's osc |
-| en | input | the macro's enable; low clears the qualifier |
+| en_req | input | the system's request to run the clock; low asks for a stop |
 | por_n | input | power-on reset of the always-on domain, low until both rails are valid; low clears the qualifier |
 | range_req | input | requested range, synchronised to osc (low for the high range) |
+| en | output | to the macro's en pin; en_req, held high until the gate has closed |
 | range | output | range to the macro's range pin, changed only while clk_out is gated |
 | clk_out | output | osc once qualified, low otherwise |
 | ready | output | high while clk_out follows osc |
@@ -46,17 +47,24 @@ process, passives, supply and temperature.
 
 ## Using the clock
 
-Drive en high to start the oscillator. The reference starts within a few tens of microseconds and osc settles
-within 5% of its final period soon after. Drive en low to stop it. osc is then held low and the macro draws only
-leakage.
+Connect the macro's osc to cedwake_qual, and the qualifier's en and range outputs to the macro's en and range
+pins. You start and stop the clock on en_req and request a range on range_req, never on the macro directly.
+en_req high raises en at once. The reference starts within a few tens of microseconds and osc settles within 5%
+of its final period soon after. While en or por_n is low the qualifier is cleared and clk_out and ready are low.
+Once both are high, two osc edges release the clear, the qualifier discards 4 more edges and counts
+16 cycles, and then asserts ready on a low phase of osc, after which clk_out follows osc. When range_req
+changes, the qualifier closes the gate on a low phase of osc, moves range, discards one cycle and counts 16
+cycles again before ready returns. Use clk_out only while ready is high.
 
-Feed osc, en and the always-on domain's power-on reset into cedwake_qual and connect its range output to the
-macro's range pin. You request a range on range_req, never on the macro directly. While en or por_n is low the
-qualifier is cleared and clk_out and ready are low. Once both are high, two osc edges release the clear, the
-qualifier discards 4 more edges and counts 16 cycles, and then asserts ready on a low phase of osc,
-after which clk_out follows osc. When range_req changes, the qualifier closes the gate on a low phase of osc,
-moves range, discards one cycle and counts 16 cycles again before ready returns. Use clk_out only while
-ready is high.
+To stop the clock, drive en_req low. While osc is high the qualifier keeps en high until osc falls, closes the
+gate on that edge and then lowers en, so the last clk_out pulse is whole. While osc is low, or while the gate is
+closed during start-up or a range change, en falls at once. en therefore falls within one period of the request
+while osc runs, and at once if osc has stopped low. If osc were stuck high with the gate open, the qualifier
+could not time the pulse, and en would stay high until osc fell or por_n went low. A request taken back before
+the gate closes leaves the clock running. With en low the macro holds osc low and draws only leakage. Note that
+a request can still race a rising osc edge that comes within about a nanosecond of it, the delay from en_req to
+the gate, and then clip that clk_out pulse. A falling por_n clears the qualifier at once, which can also cut a
+pulse, and leaves en following en_req.
 
 ## Characteristics
 
@@ -92,10 +100,11 @@ or maximum, and the qualifier's rows run once.
 | failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | unknown qualifier outputs after reset | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | routing violations of the qualifier | (run once) | 0 | (run once) |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | met |
-| qualifier setup slack, slow and fast corners | (run once) | 1198 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
-| qualifier hold slack, slow and fast corners | (run once) | 0.0927 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
+| qualifier setup slack, slow and fast corners | (run once) | 1197 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
+| qualifier hold slack, slow and fast corners | (run once) | 0.1751 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
 | settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 21 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4453 | 0.4562 | 0.4633 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | 0.07055 | 0.07792 | 0.09198 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | 422.7 | 495.2 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
@@ -129,16 +138,18 @@ cases.
 ## Standby current
 
 With en low, the macro draws the power-down current of the powerdown bench of `signoff run signoff/cedwake.toml` (extracted
-core). The qualifier stays powered on the always-on rail and adds its own leakage, which the flow bench of the
-same run reads from the sky130hd Liberty files for the stock flow's routed netlist. The library has no 0 C file and no 70 C file, so at the slow, cold corner and the fast, hot corner the
-qualifier's leakage is given between the -40 C and 100 C files at the corner's supply. Leakage rises with temperature, so the two bound it below and
-above.
+core). The qualifier stays powered on the always-on rail and adds its own leakage. The flow bench of the same
+run writes the stock flow's routed netlist with OpenROAD's write_cdl and simulates its supply current in
+ngspice with the kit's sky130_fd_sc_hd cell netlists, at each corner's own process, supply and temperature,
+with en_req, osc and range_req low and por_n high.
 
-| corner | macro, en low (nA) | qualifier (nA) | Liberty file of the qualifier | total (nA) |
-|---|---|---|---|---|
-| tt (1.8 V, 25 C) | 0.1369 | 0.215 | tt, 25 C | 0.3519 |
-| ss_cold (1.6 V, 0 C) | 0.1143 | 0.035 to 317.2 | ss, -40 C to 100 C | 0.1493 to 317.3 |
-| ff_hot (2.0 V, 70 C) | 0.2411 | 0.261 to 496.3 | ff, -40 C to 100 C | 0.5021 to 496.5 |
+| corner | macro, en low (nA) | qualifier, en_req low (nA) | total (nA) |
+|---|---|---|---|
+| tt (1.8 V, 25 C) | 0.1369 | 0.18 | 0.3169 |
+| ss_cold (1.6 V, 0 C) | 0.1143 | 0.029 | 0.1433 |
+| ff_hot (2.0 V, 70 C) | 0.2411 | 25.8 | 26.04 |
+
+At ff_hot the total is 26.04 nA, over the macro's own power-down limit of 5 nA. The qualifier's leakage dominates it, and its rail is not switched off yet.
 
 ## Jitter
 
