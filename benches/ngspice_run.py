@@ -19,12 +19,17 @@ def environment(name):
     return value
 
 
-def run_ngspice(deck, folder, log):
-    """Run a deck in batch mode and fail on a non-zero exit or on an error in its log."""
+def run_ngspice(deck, folder, log, timeout=None):
+    """Run a deck in batch mode and fail on a non-zero exit, an error in its log or a run past timeout (s)."""
     path = os.path.join(folder, log)
     with open(path, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT).returncode
+        try:
+            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL, timeout=timeout).returncode
+        except FileNotFoundError:
+            raise RunError("ngspice is not on PATH") from None
+        except subprocess.TimeoutExpired:
+            raise RunError(f"{deck}: ngspice ran past {timeout} s, see {log}") from None
     with open(path) as handle:
         failures = [line.strip() for line in handle
                     if line.lower().lstrip().startswith("error")

@@ -5,9 +5,11 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import time
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+from ngspice_run import RunError, run_ngspice  # noqa: E402
 
 TOP = "cedwake_qual"
 INPUTS = ("osc", "en_req", "por_n", "range_req")
@@ -255,17 +257,11 @@ def run_corner(corner, folder, text):
         handle.write(text)
     progress(name)
     start = time.monotonic()
-    with open(log, "w") as handle:
-        try:
-            status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                    stdin=subprocess.DEVNULL, timeout=TIMEOUT).returncode
-        except FileNotFoundError:
-            raise StandbyError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise StandbyError(f"{deck}: ngspice ran past {TIMEOUT} s, see {log}") from None
+    try:
+        run_ngspice(deck, folder, os.path.basename(log), timeout=TIMEOUT)
+    except RunError as error:
+        raise StandbyError(str(error)) from None
     seconds = time.monotonic() - start
-    if status != 0:
-        raise StandbyError(f"{deck}: ngspice exited with {status}, see {log}")
     return (*read_log(log), seconds)
 
 

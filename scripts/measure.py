@@ -452,10 +452,8 @@ def qualified_cycles(periods, first_pulse, settled):
 def stop_times(wave, start):
     """Time of the stop request (en_req falling) and of the macro's en falling after it."""
     request = first_crossing(wave, "v(en_req)", 0.5, falling=True, after=start)
-    osc = column(wave, "v(osc)")
-    supply = column(wave, "v(vdd)")
-    index = next(index for index in range(1, len(wave["time"])) if wave["time"][index] >= request)
-    if interpolate(wave["time"], osc, index, request) < 0.5 * interpolate(wave["time"], supply, index, request):
+    time = wave["time"]
+    if value_at(time, column(wave, "v(osc)"), request) < 0.5 * value_at(time, column(wave, "v(vdd)"), request):
         raise MeasureError("the stop request falls while osc is low, not under a pulse")
     return request, first_crossing(wave, "v(en)", 0.5, falling=True, after=request)
 

@@ -77,30 +77,16 @@ def test_netlist_size_counts_every_instance(tmp_path):
     assert standby.netlist_size(top, cells) == (4, 7)
 
 
-def test_netlist_with_unknown_master_fails(tmp_path):
-    print("standby: an instance of a cell that the cell netlist lacks")
+@pytest.mark.parametrize("line, message", [
+    ("X_1_ a VSS VSS VDD VDD y sky130_fd_sc_hd__nand2_1", "no cell sky130_fd_sc_hd__nand2_1"),
+    ("X_1_ a VSS VSS VDD y sky130_fd_sc_hd__inv_1", "5 nodes for the 6 pins"),
+    ("X_1_ a VSS _unconnected_0 VDD VDD y sky130_fd_sc_hd__inv_1", "VNB is on _unconnected_0, not VSS"),
+])
+def test_bad_instance_fails(tmp_path, line, message):
+    print(f"standby: an instance that must fail with '{message}'")
     cells = standby.read_subckts(write(tmp_path, "cells.spice", CELLS))
-    top = standby.read_subckts(write(tmp_path, "block.cdl",
-                                     netlist("X_1_ a VSS VSS VDD VDD y sky130_fd_sc_hd__nand2_1\n")))
-    with pytest.raises(standby.StandbyError, match="no cell sky130_fd_sc_hd__nand2_1"):
-        standby.netlist_size(top, cells)
-
-
-def test_netlist_with_wrong_pin_count_fails(tmp_path):
-    print("standby: an inverter instance with one node missing")
-    cells = standby.read_subckts(write(tmp_path, "cells.spice", CELLS))
-    top = standby.read_subckts(write(tmp_path, "block.cdl",
-                                     netlist("X_1_ a VSS VSS VDD y sky130_fd_sc_hd__inv_1\n")))
-    with pytest.raises(standby.StandbyError, match="5 nodes for the 6 pins"):
-        standby.netlist_size(top, cells)
-
-
-def test_body_pin_off_the_rails_fails(tmp_path):
-    print("standby: an inverter whose VNB is left on its own net")
-    cells = standby.read_subckts(write(tmp_path, "cells.spice", CELLS))
-    top = standby.read_subckts(write(tmp_path, "block.cdl",
-                                     netlist("X_1_ a VSS _unconnected_0 VDD VDD y sky130_fd_sc_hd__inv_1\n")))
-    with pytest.raises(standby.StandbyError, match="VNB is on _unconnected_0, not VSS"):
+    top = standby.read_subckts(write(tmp_path, "block.cdl", netlist(line + "\n")))
+    with pytest.raises(standby.StandbyError, match=message):
         standby.netlist_size(top, cells)
 
 
