@@ -31,7 +31,8 @@ vrange range_drive 0 pwl(0 0 20u 0 20.01u {range_high*vdd})
 rrange range_drive range 10k
 
 xiref vdd 0 en pb pc cw_iref
-xmirror vdd 0 pb pc s0n s1n vc0 vc1 cw_mirror
+.include trim_nominal.inc
+xmirror vdd 0 pb pc s0n s1n vc0 vc1 trim0 trim1 trim2 trim3 trim4 trim5 cw_mirror
 xcore vdd 0 vc0 vc1 r0 r0n r1 r1n range d0 d1 cw_core
 
 * Wiring estimates of the top level

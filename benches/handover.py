@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from handover_margin import RESOLUTION, measure_handover  # noqa: E402
 from measure import MeasureError, level_crossings, print_figures, read_wave  # noqa: E402
 from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
+import trim_code  # noqa: E402
 
 # Runs from en at 5 us (s), with the range level and the hand-overs resolved in each. The first hand-overs
 # run on the starting reference, and the coarse runs are long enough for them at ss_cold, where the reference
@@ -43,7 +44,8 @@ def stimulus(range_level):
         "ren en_drive en 10k",
         f"vrange range_drive 0 {range_level}",
         "rrange range_drive range 10k",
-        "xdut vdd 0 en range osc cedwake",
+        f".include {trim_code.NOMINAL_INCLUDE}",
+        f"xdut vdd 0 en range osc {trim_code.NETS} cedwake",
         "cload osc 0 20f",
     ])
 

@@ -9,16 +9,18 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from measure import MeasureError, print_figures, read_wave  # noqa: E402
 import model_fit  # noqa: E402
 from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
+import trim_code  # noqa: E402
 
 # Block-run schedule (s). The bench steers the mirror to vc0 throughout, and pulses the latch inputs d0 and d1
 # of cw_ctl, which drives the resets of the core. vc0 ramps once from en on the starting reference, then once
 # in each range. Each ramp starts 30 us after the last reset, because a thyristor left fired pulls the
-# mirror out of saturation and its bias takes that long to recover.
+# mirror out of saturation and its bias takes that long to recover. The first reset waits 59 us after en, because
+# the first ramp gives the reference's start-up fit and at tt it had not yet risen 15 us after en.
 ENABLE = 1e-6
-SELECTS = {"high": (55e-6, 45e-6), "low": (130e-6, 86e-6)}
-RESET_FIRST = 15e-6
-RANGE_LOW = 56e-6
-BLOCK_END = 132e-6
+SELECTS = {"high": (100e-6, 90e-6), "low": (175e-6, 131e-6)}
+RESET_FIRST = 60e-6
+RANGE_LOW = 101e-6
+BLOCK_END = 177e-6
 PULSE = 300e-9
 EDGE = 10e-9
 
@@ -27,9 +29,15 @@ MODEL_ENABLE = 5e-6
 MODEL_CHANGE = 150e-6
 MODEL_END = 700e-6
 
+# End codes of the trim, compared beside the nominal
+LOWEST_CODE = 0
+HIGHEST_CODE = trim_code.CODES - 1
+END_CODES = (LOWEST_CODE, HIGHEST_CODE)
+
+TRIM_NODES = " ".join(f"v({net})" for net in trim_code.NETS.split())
 BLOCK_NODES = " ".join(["v(vdd) v(en) v(range) v(ctl_d0) v(ctl_d1)"] +
-                       [f"v(xopen.{net})" for net in ("vc0", "d0", "r0", "r1")])
-WHOLE_NODES = "v(vdd) v(en) v(range) v(osc) v(xdut.xblocks.vc0)"
+                       [f"v(xopen.{net})" for net in ("vc0", "d0", "r0", "r1")] + [TRIM_NODES])
+WHOLE_NODES = f"v(vdd) v(en) v(range) v(osc) v(xdut.xblocks.vc0) {TRIM_NODES}"
 
 
 def open_loop_blocks():
@@ -50,6 +58,9 @@ def open_loop_blocks():
         raise MeasureError(f"{path}: no cedwake_blocks subcircuit") from None
     header = lines[begin].split()
     supplies = header[2:6]
+    trims = header[10:]
+    if trims != trim_code.NETS.split():
+        raise MeasureError(f"{path}: cedwake_blocks must end its ports with {trim_code.NETS}")
     body = []
     control = None
     for line in lines[begin + 1:end]:
@@ -68,7 +79,7 @@ def open_loop_blocks():
     own = {"d0": "ctl_d0", "d1": "ctl_d1", "s0n": "ctl_s0n", "s1n": "ctl_s1n"}
     body.append(" ".join(control[:4] + [own.get(net, net) for net in switched] + [control[12], "cw_ctl"]))
     body.append(f"xload_mirror {control[1]} {control[2]} {control[1]} {control[1]} ctl_s0n ctl_s1n "
-                "load_vc0 load_vc1 cw_mirror")
+                f"load_vc0 load_vc1 {' '.join([control[2]] * len(trims))} cw_mirror")
     body.append(f"xload_ctl {' '.join(control[1:4])} d0 d1 " +
                 " ".join(f"load_{net}" for net in switched[2:]) + f" {control[12]}_load cw_ctl")
     for line in list(body):
@@ -78,7 +89,7 @@ def open_loop_blocks():
     body.append("cw_load_vc0 load_vc0 vss 10f")
     body.append("cw_load_vc1 load_vc1 vss 10f")
 
-    ports = " ".join(supplies + ["vss", "en", "range", "s0n", "s1n", "ctl_d0", "ctl_d1"])
+    ports = " ".join(supplies + ["vss", "en", "range", "s0n", "s1n", "ctl_d0", "ctl_d1"] + trims)
     return "\n".join([f".subckt cedwake_open {ports}"] + body + [".ends cedwake_open"])
 
 
@@ -102,11 +113,17 @@ def steps(start, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def block_deck(header, netlist, points):
-    runs = []
-    for index, (supply, temperature) in enumerate(points):
-        runs += [f"alterparam vdd={supply:g}", "reset", f"option temp={temperature:g}", f"save {BLOCK_NODES}",
-                 f"tran 5n {BLOCK_END:.9g}", f"wrdata block_{index}.txt {BLOCK_NODES}", "destroy all"]
+def block_deck(header, netlist, runs):
+    """Block runs at each (supply, temperature, trim code).
+
+    Each trim input is driven from its own parameter through 10 kohm, so that alterparam sets the code of a run.
+    """
+    bits = range(trim_code.BITS)
+    commands = []
+    for index, (supply, temperature, code) in enumerate(runs):
+        commands += [f"alterparam vdd={supply:g}"] + [f"alterparam trim{bit}={code >> bit & 1}" for bit in bits]
+        commands += ["reset", f"option temp={temperature:g}", f"save {BLOCK_NODES}", f"tran 5n {BLOCK_END:.9g}",
+                     f"wrdata block_{index}.txt {BLOCK_NODES}", "destroy all"]
     drivers = [
         ("en", steps(0, [ENABLE])),
         ("range", steps(0, [RANGE_LOW])),
@@ -114,7 +131,7 @@ def block_deck(header, netlist, points):
         ("s1n", "{vdd}"),
         ("ctl_d0", pulses([RESET_FIRST, SELECTS["high"][0], SELECTS["low"][0]])),
         ("ctl_d1", pulses([SELECTS["high"][1], SELECTS["low"][1]])),
-    ]
+    ] + [(f"trim{bit}", f"{{trim{bit}*vdd}}") for bit in bits]
     sources = []
     for net, value in drivers:
         sources += [f"v{net} {net}_drive 0 {value}", f"r{net} {net}_drive {net} 10k"]
@@ -126,20 +143,28 @@ def block_deck(header, netlist, points):
         open_loop_blocks(),
         "",
         "vdd vdd 0 {vdd}",
+        ".param " + " ".join(f"trim{bit}={trim_code.NOMINAL >> bit & 1}" for bit in bits),
     ] + sources + [
         ".options method=gear",
-        "xopen vdd vdd vdd vdd 0 en range s0n s1n ctl_d0 ctl_d1 cedwake_open",
+        f"xopen vdd vdd vdd vdd 0 en range s0n s1n ctl_d0 ctl_d1 {trim_code.NETS} cedwake_open",
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-    ] + runs + [".endc", ".end", ""])
+    ] + commands + [".endc", ".end", ""])
 
 
-def whole_deck(header, netlist):
-    with open(os.path.join(ROOT, "benches", "both_ranges.inc")) as handle:
-        stimulus = handle.read().replace("../spice/", os.path.join(ROOT, "spice") + "/")
+def whole_deck(header, netlist, code, end, output):
+    """The both-range stimulus with the trim inputs tied to a code, run to end (s) into output."""
+    path = os.path.join(ROOT, "benches", "both_ranges.inc")
+    with open(path) as handle:
+        stimulus = handle.read()
+    nominal = ".include trim_nominal.inc"
+    if stimulus.count(nominal) != 1:
+        raise MeasureError(f"{path}: expected one line '{nominal}' to replace with the code's ties")
+    stimulus = stimulus.replace("../spice/", os.path.join(ROOT, "spice") + "/").replace(
+        nominal, "\n".join(trim_code.ties(code)))
     return "\n".join([
         "* cedwake whole circuit for the model comparison",
         f".include {header}",
@@ -151,35 +176,36 @@ def whole_deck(header, netlist):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {WHOLE_NODES}",
-        f"tran 5n {MODEL_END:.9g}",
-        f"wrdata whole.txt {WHOLE_NODES}",
+        f"tran 5n {end:.9g}",
+        f"wrdata {output} {WHOLE_NODES}",
         ".endc",
         ".end",
         "",
     ])
 
 
-def model_testbench(parameters, supply, temperature):
+def model_testbench(parameters, supply, temperature, code, end):
     overrides = ",\n        ".join(f".{name.upper()}({value:.9g})" for name, value in sorted(parameters.items()))
     return f"""`timescale 1ns / 1ps
 
 module model_top;
     logic en = 1'b0;
     logic range = 1'b0;
+    logic [5:0] trim = 6'd{code};
     real supply = {supply:.6g};
     real temperature = {temperature:.6g};
     logic osc;
 
     cedwake_osc #(
         {overrides}
-    ) dut (.en(en), .range(range), .supply(supply), .temperature(temperature), .osc(osc));
+    ) dut (.en(en), .range(range), .trim(trim), .supply(supply), .temperature(temperature), .osc(osc));
 
     always @(posedge osc) $display("edge %.3f", $realtime);
 
     initial begin
         #({MODEL_ENABLE * 1e9:.0f}) en = 1'b1;
         #({(MODEL_CHANGE - MODEL_ENABLE) * 1e9:.0f}) range = 1'b1;
-        #({(MODEL_END - MODEL_CHANGE) * 1e9:.0f}) $finish;
+        #({(end - MODEL_CHANGE) * 1e9:.0f}) $finish;
     end
 endmodule
 """
@@ -200,6 +226,33 @@ def operating_points(supply, temperature):
     return [(supply, temperature), (other_supply, temperature), (supply, other_temperature)]
 
 
+def model_run(folder, parameters, supply, temperature, code, end):
+    """Settled periods (s) of the model at a trim code."""
+    name = f"model_code_{code:02d}"
+    with open(os.path.join(folder, f"{name}.sv"), "w") as handle:
+        handle.write(model_testbench(parameters, supply, temperature, code, end))
+    run(["iverilog", "-g2012", "-o", f"{name}.vvp", os.path.join(ROOT, "model", "cedwake_osc.sv"), f"{name}.sv"],
+        f"{name}_iverilog.log", folder)
+    run(["vvp", "-n", f"{name}.vvp"], f"{name}_edges.txt", folder)
+    edges = model_fit.read_edges(os.path.join(folder, f"{name}_edges.txt"))
+    return model_fit.range_periods(edges, MODEL_ENABLE, MODEL_CHANGE, end)
+
+
+def whole_run(folder, header, netlist, code, end):
+    """Settled periods (s) and slopes (V/us) of the whole circuit at a trim code."""
+    name = f"whole_code_{code:02d}"
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(whole_deck(header, netlist, code, end, f"{name}.txt"))
+    print(f"model: running the whole circuit at code {code}", file=sys.stderr, flush=True)
+    run_ngspice(f"{name}.sp", folder, f"{name}.log")
+    wave = read_wave(os.path.join(folder, f"{name}.txt"))
+    check_end(wave, end, f"whole circuit at code {code}")
+    held = model_fit.held_code(wave, trim_code.BITS)
+    if held != code:
+        raise MeasureError(f"whole circuit at code {code}: the trim inputs held code {held}")
+    return model_fit.transistor_run(wave)
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     header = environment("SIGNOFF_HEADER")
@@ -207,51 +260,60 @@ def main():
     supply = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
     points = operating_points(supply, temperature)
+    runs = [(point_supply, point_temperature, trim_code.NOMINAL) for point_supply, point_temperature in points]
+    runs += [(supply, temperature, code) for code in END_CODES]
 
-    # Run the blocks at the three points
+    # Run the blocks at the three points, then at the end codes
     with open(os.path.join(folder, "block.sp"), "w") as handle:
-        handle.write(block_deck(header, netlist, points))
+        handle.write(block_deck(header, netlist, runs))
     print("model: running the block runs", file=sys.stderr, flush=True)
     run_ngspice("block.sp", folder, "block.log")
     measured = []
-    for index, (point_supply, point_temperature) in enumerate(points):
+    end_runs = {}
+    for index, (run_supply, run_temperature, code) in enumerate(runs):
         wave = read_wave(os.path.join(folder, f"block_{index}.txt"))
         check_end(wave, BLOCK_END, f"block run {index}")
+        held = model_fit.held_code(wave, trim_code.BITS)
+        if held != code:
+            raise MeasureError(f"block run {index} at code {code}: the trim inputs held code {held}")
         wave = {name.replace("xopen.", ""): values for name, values in wave.items()}
-        measured.append((point_supply, point_temperature, model_fit.block_parameters(wave, SELECTS)))
+
+        # Measure only the high range at the end codes, because at ss_cold the lowest code's low-range ramp
+        # has not fired by the select at 130 us
+        if code != trim_code.NOMINAL:
+            end_runs[code] = model_fit.block_parameters(wave, SELECTS, ranges=("high",))["high"]
+            continue
+        measured.append((run_supply, run_temperature, model_fit.block_parameters(wave, SELECTS)))
         if index == 0:
-            start = model_fit.reference_start(wave, measured[0][2]["high"]["slope"])
+            start = model_fit.reference_start(wave, measured[0][2]["high"]["slope"], RESET_FIRST)
 
     # Write the model's parameters
     base = measured[0][2]
+    ratios = model_fit.trim_ratios(base["high"], end_runs[LOWEST_CODE], end_runs[HIGHEST_CODE])
     parameters = {"supply_ref": supply, "temp_ref": temperature}
     for name in model_fit.RANGES:
         for quantity in model_fit.QUANTITIES:
             parameters[f"{quantity}_{name}"] = base[name][quantity]
     parameters.update(model_fit.coefficients(measured))
     parameters.update(start)
+    parameters.update(ratios)
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
         for name, value in sorted(parameters.items()):
             handle.write(f"{name.upper()} = {value:.9g}\n")
 
-    # Run the model in Icarus
-    with open(os.path.join(folder, "model_top.sv"), "w") as handle:
-        handle.write(model_testbench(parameters, supply, temperature))
-    run(["iverilog", "-g2012", "-o", "model.vvp", os.path.join(ROOT, "model", "cedwake_osc.sv"), "model_top.sv"],
-        "iverilog.log", folder)
-    run(["vvp", "-n", "model.vvp"], "model_edges.txt", folder)
-    model_periods = model_fit.range_periods(model_fit.read_edges(os.path.join(folder, "model_edges.txt")),
-                                            MODEL_ENABLE, MODEL_CHANGE, MODEL_END)
+    # Run the model and the whole circuit at each code. The lowest code's low range runs longer by its copy
+    # ratio, because at ss_cold 550 us holds only four of its periods and the settled period takes five.
+    compared = {}
+    for code in (trim_code.NOMINAL,) + END_CODES:
+        end = MODEL_END
+        if code == LOWEST_CODE:
+            end = MODEL_CHANGE + (MODEL_END - MODEL_CHANGE) / ratios["trim_ratio_min"]
+        model_periods = model_run(folder, parameters, supply, temperature, code, end)
+        transistor_periods, whole_slopes = whole_run(folder, header, netlist, code, end)
+        compared[code] = (model_periods, transistor_periods, whole_slopes)
 
-    # Run the whole circuit
-    with open(os.path.join(folder, "whole.sp"), "w") as handle:
-        handle.write(whole_deck(header, netlist))
-    print("model: running the whole circuit", file=sys.stderr, flush=True)
-    run_ngspice("whole.sp", folder, "whole.log")
-    whole = read_wave(os.path.join(folder, "whole.txt"))
-    check_end(whole, MODEL_END, "whole circuit")
-    transistor_periods, whole_slopes = model_fit.transistor_run(whole)
-
+    # Report the nominal code, then the end codes
+    model_periods, transistor_periods, whole_slopes = compared[trim_code.NOMINAL]
     errors, worst = model_fit.period_error(model_periods, transistor_periods)
     figures = {"period_err_pct": worst}
     for name in model_fit.RANGES:
@@ -264,6 +326,13 @@ def main():
         figures[f"delay_{name}_ns"] = base[name]["delay"]
     figures["reference_delay_us"] = start["reference_delay"]
     figures["reference_tau_us"] = start["reference_tau"]
+    figures.update(ratios)
+    for code in END_CODES:
+        model_periods, transistor_periods, _ = compared[code]
+        errors, worst = model_fit.period_error(model_periods, transistor_periods)
+        figures[f"period_err_code_{code:02d}_pct"] = worst
+        for name in model_fit.RANGES:
+            figures[f"err_{name}_code_{code:02d}_pct"] = errors[name]
     print_figures(figures)
     return 0
 

@@ -19,7 +19,7 @@ rrange_q 0 range_q 10k
 vhold hold_q 0 dc 0.25 ac 1
 vcharge vc0_q hold_q 0
 xiref_q vdd 0 en_q pb_q pc_q cw_iref
-xmirror_q vdd 0 pb_q pc_q s0n_q s1n_q vc0_q vc1_q cw_mirror
+xmirror_q vdd 0 pb_q pc_q s0n_q s1n_q vc0_q vc1_q trim0 trim1 trim2 trim3 trim4 trim5 cw_mirror
 xcore_q vdd 0 vc0_q vc1_q r0_q r0n_q r1_q r1n_q range_q d0_q d1_q cw_core
 cw_pb_q pb_q 0 5f
 cw_pc_q pc_q 0 5f
@@ -49,7 +49,8 @@ ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
 ren en_drive en 10k
 vrange range_drive 0 {range_high*vdd}
 rrange range_drive range 10k
-xdut vdd 0 en range osc cedwake
+.include trim_nominal.inc
+xdut vdd 0 en range osc trim0 trim1 trim2 trim3 trim4 trim5 cedwake
 cload osc 0 20f
 
 * Keep the Sparse solver, because KLU gives wrong .noise results

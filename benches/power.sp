@@ -15,7 +15,8 @@ ren en_drive en 10k
 vrange range_drive 0 0
 rrange range_drive range 10k
 
-xdut vdd_iref vdd_mirror vdd_core vdd_ctl 0 en range osc cedwake_blocks
+.include trim_nominal.inc
+xdut vdd_iref vdd_mirror vdd_core vdd_ctl 0 en range osc trim0 trim1 trim2 trim3 trim4 trim5 cedwake_blocks
 cload osc 0 20f
 
 .control

@@ -9,7 +9,8 @@ ren en_drive en 10k
 vrange range_drive 0 0
 rrange range_drive range 10k
 
-xdut vdd 0 en range osc cedwake
+.include trim_nominal.inc
+xdut vdd 0 en range osc trim0 trim1 trim2 trim3 trim4 trim5 cedwake
 cload osc 0 20f
 
 .control

@@ -16,7 +16,8 @@ vout vc0 0 0.3
 vout1 vc1 0 0.3
 
 xiref vdd 0 en pb pc cw_iref
-xmirror vdd 0 pb pc s0n s1n vc0 vc1 cw_mirror
+.include trim_nominal.inc
+xmirror vdd 0 pb pc s0n s1n vc0 vc1 trim0 trim1 trim2 trim3 trim4 trim5 cw_mirror
 cw_en en 0 5f
 cw_pb pb 0 5f
 cw_pc pc 0 5f

@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
 from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
+import trim_code  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "benches", "system_wrapper.sv"), os.path.join(ROOT, "rtl", "cedwake_qual.sv")]
 TOP = "cedwake_qual_cosim"
@@ -47,7 +48,8 @@ rpor por_drive por_n 10k
 vrequest request_drive 0 {request}
 rrequest request_drive range_req 10k
 
-xdut vdd 0 en range osc cedwake
+.include {trims}
+xdut vdd 0 en range osc {trim_nets} cedwake
 cload osc 0 20f
 
 * Stop request, raised at enable and lowered a set delay after the first osc rise past the arm time
@@ -101,6 +103,7 @@ def write_deck(folder, name, request, arm):
             header=os.path.abspath(environment("SIGNOFF_HEADER")),
             netlist=os.path.abspath(environment("SIGNOFF_NETLIST")),
             top=os.path.join(ROOT, "spice", "cedwake.spice"),
+            trims=trim_code.NOMINAL_INCLUDE, trim_nets=trim_code.NETS,
             en=EN_AT, en_edge=EN_AT + 0.01, por=POR_AT, por_edge=POR_AT + 0.01,
             arm=arm, arm_edge=arm + 0.01, stop_delay=STOP_DELAY_NS,
             request=request, qualifier=QUALIFIER, step=STEP_NS, stop=arm + AFTER_STOP, wave=f"{name}.txt"))

@@ -223,8 +223,13 @@ fix and test.
    * - 28
      - Plain binary groups of small trim units fail at the carries.
      - high
-     - Not yet built: larger units and redundant groups in the trim mirror.
-     - Not yet built; it comes with the trim mirror and its mismatch gap bench.
+     - The copy and the reference diodes are built of one unit of W/L 1/2.4 (2.4 um2, about 7.5% current sigma
+       in the kit's mismatch model), 64 units to a reference diode, so one unit is a step of 1.56%. A base of 45
+       units is always on and six groups of 1, 2, 3, 6, 11 and 21 units carry weights below binary, so that at
+       every carry the next group's step over all the groups below it (1 to -2 units) plus three sigma of its
+       error stays below 1.5 units, the 2.4% budget.
+     - The trimgap bench (rows trim_gap and trim_step): the copy ratio of every code at DC over 30 fixed-seed
+       mismatch samples at tt. The planted fault trim_switches_swapped is caught by trim_step.
    * - 29
      - Drawing the top cell takes the wiring between blocks out of the model's block runs, and leaves no schematic
        cell for circuit faults.
@@ -250,5 +255,8 @@ fix and test.
    * - 32
      - A part trimmed to 140 kHz at 25 C misses the high range's +-4% at the corners' own conditions.
      - medium
-     - Not yet built: a trim target that centres the spread, and a budget of its own for the low range.
-     - Not yet built; it comes with the trim mirror and its search bench.
+     - The trim target is 140.7 kHz at 25 C and 1.8 V, which centres the factors that the trim bench measured
+       from the trim point to ff_hot's and ss_cold's own conditions (0.974 and 1.017). The low range has its own
+       budget of +-7%.
+     - The trim bench at every corner (rows trim_point, trim_corner and trim_corner_low), and the same bench and
+       rows at the crossings of `make crossings`.

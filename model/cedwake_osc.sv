@@ -38,6 +38,13 @@ module cedwake_osc #(
     parameter real REFERENCE_DELAY = 2.0,
     parameter real REFERENCE_TAU = 2.0,
 
+    // Copy ratio of the charge-current mirror at trim code 0 and at code 63, measured against code 26, and the
+    // decision level at those codes over its own at code 26, which rises with the slew
+    parameter real TRIM_RATIO_MIN = 0.703,
+    parameter real TRIM_RATIO_MAX = 1.391,
+    parameter real TRIM_DECISION_MIN = 1.0,
+    parameter real TRIM_DECISION_MAX = 1.0,
+
     // The model holds osc low below the operating range (V)
     parameter real SUPPLY_MIN = 1.6,
 
@@ -46,10 +53,23 @@ module cedwake_osc #(
 ) (
     input logic en,
     input logic range,
+    input logic [5:0] trim,
     input real supply,
     input real temperature,
     output logic osc
 );
+
+    // Unit PMOS of cw_mirror. The base always conducts and group k conducts while trim[k] is high.
+    localparam int UNITS_BASE = 45;
+    localparam int UNITS_REFERENCE = 64;
+    localparam int UNITS_GROUP0 = 1;
+    localparam int UNITS_GROUP1 = 2;
+    localparam int UNITS_GROUP2 = 3;
+    localparam int UNITS_GROUP3 = 6;
+    localparam int UNITS_GROUP4 = 11;
+    localparam int UNITS_GROUP5 = 21;
+    localparam int UNITS_ALL = UNITS_BASE + UNITS_GROUP0 + UNITS_GROUP1 + UNITS_GROUP2 + UNITS_GROUP3 +
+                               UNITS_GROUP4 + UNITS_GROUP5;
 
     real start;
     real level;
@@ -60,14 +80,34 @@ module cedwake_osc #(
         return value * (1.0 + per_volt * (supply - SUPPLY_REF) + per_degree * (temperature - TEMP_REF));
     endfunction
 
+    function automatic int conducting_units(input logic [5:0] code);
+        return UNITS_BASE + UNITS_GROUP0 * code[0] + UNITS_GROUP1 * code[1] + UNITS_GROUP2 * code[2] +
+               UNITS_GROUP3 * code[3] + UNITS_GROUP4 * code[4] + UNITS_GROUP5 * code[5];
+    endfunction
+
+    // Scale of a quantity at a code, linear in the units from the base (at_base) to the reference (1.0) and
+    // from the reference to all units (at_all)
+    function automatic real trim_scale(input logic [5:0] code, input real at_base, input real at_all);
+        real units;
+        units = conducting_units(code);
+        if (units <= UNITS_REFERENCE)
+            return at_base + (1.0 - at_base) * (units - UNITS_BASE) / (UNITS_REFERENCE - UNITS_BASE);
+        return 1.0 + (at_all - 1.0) * (units - UNITS_REFERENCE) / (UNITS_ALL - UNITS_REFERENCE);
+    endfunction
+
+    function automatic real copy_ratio(input logic [5:0] code);
+        return trim_scale(code, TRIM_RATIO_MIN, TRIM_RATIO_MAX);
+    endfunction
+
     function automatic real ramp_slope(input logic low);
-        return low ? at_point(SLOPE_LOW, SLOPE_LOW_PER_V, SLOPE_LOW_PER_C)
-                   : at_point(SLOPE_HIGH, SLOPE_HIGH_PER_V, SLOPE_HIGH_PER_C);
+        return copy_ratio(trim) * (low ? at_point(SLOPE_LOW, SLOPE_LOW_PER_V, SLOPE_LOW_PER_C)
+                                       : at_point(SLOPE_HIGH, SLOPE_HIGH_PER_V, SLOPE_HIGH_PER_C));
     endfunction
 
     function automatic real decision(input logic low);
-        return low ? at_point(DECISION_LOW, DECISION_LOW_PER_V, DECISION_LOW_PER_C)
-                   : at_point(DECISION_HIGH, DECISION_HIGH_PER_V, DECISION_HIGH_PER_C);
+        return trim_scale(trim, TRIM_DECISION_MIN, TRIM_DECISION_MAX) *
+               (low ? at_point(DECISION_LOW, DECISION_LOW_PER_V, DECISION_LOW_PER_C)
+                    : at_point(DECISION_HIGH, DECISION_HIGH_PER_V, DECISION_HIGH_PER_C));
     endfunction
 
     function automatic real control_delay(input logic low);
@@ -87,8 +127,9 @@ module cedwake_osc #(
     initial osc = 1'b0;
 
     always begin
+        // Hold osc low until every trim bit is known, because an unknown bit leaves the unit count undefined
         osc = 1'b0;
-        wait (en === 1'b1 && supply >= SUPPLY_MIN);
+        wait (en === 1'b1 && supply >= SUPPLY_MIN && !$isunknown(trim));
         start = $realtime;
 
         // Alternate the phases while enabled, phase 0 first with osc low

@@ -100,8 +100,10 @@ which `make crossings` starts. Do not edit it by hand.
 
 Each block's shortest bench runs once at the crossings of process, passives, supply and temperature that the
 specification's ranges allow: refstart for cw_iref and cw_mirror, startup, freq and handover for cw_core and
-cw_ctl, and powerup, lowrun and slowramp for the whole macro. The rows and limits are those of the sign-off configuration, and signoff judges them
-over all crossings. The run's verdict was SIGNOFF {report['verdict']}.
+cw_ctl, and powerup, lowrun and slowramp for the whole macro. The trim search runs there too: it picks the code
+at 25 C and 1.8 V with the crossing's process and passives, and then runs both ranges with that code at the
+crossing's own supply and temperature. The rows and limits are those of the sign-off configuration, and signoff
+judges them over all crossings. The run's verdict was SIGNOFF {report['verdict']}.
 
 ## Crossings
 

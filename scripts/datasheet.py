@@ -46,6 +46,11 @@ LABELS = {
     "slowramp": "clean cycles after a 3 ms supply ramp with en tied high",
     "decision": "decision level Vtrig + dV of the drawn core, high-range slew",
     "area": "area of the drawn core",
+    "trim_point": "trimmed error from the target at 25 C and 1.8 V, high range",
+    "trim_corner": "trimmed error from 140 kHz at the corner's own supply and temperature, high range",
+    "trim_corner_low": "trimmed error from 17.5 kHz at the corner's own supply and temperature, low range",
+    "trim_gap": "largest gap between reachable copy ratios, 30 mismatch samples",
+    "trim_step": "largest rise of the copy ratio from one code to the next, 30 mismatch samples",
     "model": "model period error against the transistors",
     "qualifier_bench": "failed checks of the qualifier bench",
     "qualifier_reset": "unknown qualifier outputs after reset",
@@ -217,7 +222,7 @@ def source_of(bench, core_drawn):
         return "routed qualifier"
     if bench == "system":
         return "extracted core with the qualifier's RTL"
-    if bench == "refstart" or not core_drawn:
+    if bench in ("refstart", "trimgap") or not core_drawn:
         return "schematic"
     return "extracted core"
 
@@ -374,6 +379,10 @@ def figure_lines(figures, bench, names, corners, percent=()):
     return lines
 
 
+TRIM_FIGURES = ("code", "f_trim_khz", "err_trim_pct", "f_corner_high_khz", "err_corner_pct", "f_corner_low_khz",
+                "err_corner_low_pct", "step_min_pct", "step_max_pct", "gap_pct")
+MODEL_TRIM_FIGURES = ("trim_ratio_min", "trim_ratio_max", "trim_decision_min", "trim_decision_max",
+                      "period_err_code_00_pct", "period_err_pct", "period_err_code_63_pct")
 HANDOVER_FIGURES = ("margin_high_ns", "margin_low_ns", "d_peak_high_share", "d_peak_low_share",
                     "reset_to_close_ns", "close_to_open_ns", "open_to_release_ns")
 REFSTART_FIGURES = ("en_us", "ramp_us", "overshoot_en", "overshoot_ramp")
@@ -410,6 +419,47 @@ def plot_sweep(plt, points, xlabel, path, title):
     for axis in (upper, lower):
         axis.grid(True, alpha=0.3)
     save(plt, figure, path)
+
+
+def code_points(figures):
+    """{code: frequency (kHz)} from figures named f_code_NN_khz."""
+    points = {}
+    for name, value in figures.items():
+        match = re.fullmatch(r"f_code_([0-9]+)_khz", name)
+        if match:
+            points[int(match.group(1))] = value
+    if sorted(points) != list(range(len(points))) or len(points) < 2:
+        raise DatasheetError("the trim bench does not give the frequency of every code")
+    return points
+
+
+def plot_trim(plt, trim, corners, target, nominal, path):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for corner, style in zip(corners, ("o-", "s-", "^-")):
+        name = corner["name"]
+        if name not in trim:
+            raise DatasheetError(f"the trim bench gives no figures at {name}")
+        points = code_points(trim[name])
+        axis.plot(list(points), list(points.values()), style, markersize=3, linewidth=0.8, label=name)
+    axis.axhline(target, color="black", linewidth=0.8, linestyle="--", label=f"target {number(target)} kHz")
+    axis.axvline(nominal, color="grey", linewidth=0.8, linestyle=":", label=f"nominal code {nominal}")
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("high range (kHz)")
+    axis.set_title("frequency against trim code at 25 C and 1.8 V", fontsize=10)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    save(plt, figure, path)
+
+
+def trim_parameters():
+    """Trim target (kHz) and nominal code, as the trim bench and the benches' drive set them."""
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    try:
+        import trim
+        import trim_code
+    except ImportError as error:
+        raise DatasheetError(f"cannot read the trim bench: {error}") from None
+    return trim.TARGET_KHZ, trim_code.NOMINAL
 
 
 def save(plt, figure, path):
@@ -541,6 +591,14 @@ def main(argv=None):
         jitter_lines = jitter(noise, corners)
         handover_lines = figure_lines(bench_figures(run, "handover"), "handover", HANDOVER_FIGURES, corners)
         refstart_lines = figure_lines(bench_figures(run, "refstart"), "refstart", REFSTART_FIGURES, corners)
+        trim = bench_figures(run, "trim")
+        trim_lines = figure_lines(trim, "trim", TRIM_FIGURES, corners)
+        target, nominal = trim_parameters()
+        trim_rows = [row for row in rows if row.label in (LABELS["trim_gap"], LABELS["trim_step"])]
+        if len(trim_rows) != 2:
+            raise DatasheetError("the configuration lacks the trim_gap or trim_step row")
+        mismatch_lines = [f"| {row.label} | {row.at('tt')} | {row.limit} | {row.status} |" for row in trim_rows]
+        model_lines = figure_lines(bench_figures(run, "model"), "model", MODEL_TRIM_FIGURES, corners)
 
         progress("drawing the plots")
         plot_startup(plt, startup_wave(arguments.startup, not arguments.no_startup_sim, arguments.signoff),
@@ -549,11 +607,13 @@ def main(argv=None):
                    "doc/datasheet_drift.png", "frequency against temperature, tt process, 1.8 V")
         plot_sweep(plt, sweep_points(supply, "supply", decode_point), "supply (V)",
                    "doc/datasheet_supply.png", "frequency against supply, tt process, 25 C")
+        plot_trim(plt, trim, corners, target, nominal, "doc/datasheet_trim.png")
         if not os.path.isfile(os.path.join(ROOT, "doc/cw_core_layout.png")):
             raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
 
         document = render(report, core_report, corners, datasheet_lines(rows), standby_lines, jitter_lines, changed,
-                          qualifier_parameters(), handover_lines, refstart_lines)
+                          qualifier_parameters(), handover_lines, refstart_lines,
+                          (target, nominal, trim_lines, mismatch_lines, model_lines))
         write_document("doc/datasheet.md", document)
         write_readme_table(rows, corners)
     except DatasheetError as error:
@@ -563,8 +623,9 @@ def main(argv=None):
 
 
 def render(report, core_report, corners, table, standby_lines, jitter_lines, changed, qualifier, handover_lines,
-           refstart_lines):
+           refstart_lines, trim):
     discard, count = qualifier
+    target, nominal, trim_lines, mismatch_lines, model_lines = trim
     corner_rows = "\n".join(
         f"| {corner['name']} | {corner['process']} | {corner.get('res', 'typical')} | {corner['vdd']} V | "
         f"{corner['temp']} C |" for corner in corners)
@@ -580,8 +641,8 @@ relaxation oscillator on SKY130 in which two CMOS-thyristor decision elements ta
 threshold-referenced current charges one of two capacitors while the other is held at ground, and
 when the charging node reaches the NMOS threshold, that phase's thyristor fires and an RS latch hands the current
 to the other phase. The clock has a high range near 140 kHz and a low range near 17.5 kHz, draws well under 1 uW
-and settles within tens of microseconds of enable. The macro has no trim, so its absolute frequency follows the
-process corner. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
+and settles within tens of microseconds of enable. A six-bit production trim scales the charge current, and with
+it both ranges, so that a code found once at test brings the high range to its target. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
 until it has settled.
 
 Every figure below comes from `signoff run {CONFIG}` (verdict {report.get('verdict')}) and
@@ -596,6 +657,7 @@ Every figure below comes from `signoff run {CONFIG}` (verdict {report.get('verdi
 | en | input | high runs the oscillator, low powers it down and holds osc low; driven by cedwake_qual |
 | range | input | low selects the high range, high selects the low range |
 | osc | output | rail-to-rail clock, characterised into 20 fF |
+| trim[5:0] (trim0 to trim5) | input | static trim code, from fuses or a register; code {nominal} is the untrimmed macro |
 
 | pin of cedwake_qual | direction | function |
 |---|---|---|
@@ -638,11 +700,54 @@ a request can still race a rising osc edge that comes within about a nanosecond 
 the gate, and then clip that clk_out pulse. A falling por_n clears the qualifier at once, which can also cut a
 pulse, and leaves en following en_req.
 
+## Trim
+
+The charge mirror's copy is built of one unit PMOS, as are the reference's diodes (64 units). A base of 45 units
+always conducts, and trim0 to trim5 each switch a group of 1, 2, 3, 6, 11 and 21 units behind its own series
+switch, so that the codes reach copy ratios of 0.70 to 1.39 in steps of one unit, 1.6% of the nominal current.
+Code {nominal} conducts 64 units, a ratio of 1.0, and is the untrimmed macro that every other table describes.
+The weights are below binary, so several codes reach nearly the same ratio and the frequency is not monotonic in
+the code. Set the trim inputs before en rises and hold them static, because a change while the clock runs moves
+the period in progress.
+
+To trim a part, run it at 25 C and 1.8 V in the high range, measure the frequency at every code and keep the
+code nearest {number(target)} kHz. That target centres the trimmed high range over supply and temperature: a
+part trimmed there runs slower hot at the high supply and faster cold at the low supply, by about the same
+share. One copy ratio scales both ranges, so the low range keeps the untrimmed range ratio and has its own wider
+budget.
+
+The trim bench of `signoff run {CONFIG}` (extracted core) searches the same way at each corner's process and
+passives, with one run that steps through all codes, and then runs both ranges with the chosen code at the
+corner's own supply and temperature. Errors are magnitudes. The steps are from one code to the next and the gap
+is the widest stretch of frequency that no code reaches, both in percent of the nominal code's frequency.
+
+| corner | code | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) | smallest step (%) | largest step (%) | gap (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+{chr(10).join(trim_lines)}
+
+Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
+cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code in 30 fixed-seed
+mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
+
+| figure | worst of 30 samples | limit | status |
+|---|---|---|---|
+{chr(10).join(mismatch_lines)}
+
+The real-number model takes the trim code on its trim port. It scales the ramp slope of both ranges by the copy
+ratio and the decision level by its shift with the slew, each linear in the count of conducting units between
+the values that its block runs measure at codes 0, {nominal} and 63. The model bench of the same run compares it
+with the whole circuit at those three codes. Only the nominal code's error is a row. The errors are the worse of
+the two ranges, in magnitude.
+
+| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | error, code 0 (%) | error, code {nominal} (%) | error, code 63 (%) |
+|---|---|---|---|---|---|---|---|
+{chr(10).join(model_lines)}
+
 ## Characteristics
 
 Every bench of the macro simulates cw_core as extracted from its drawn layout (capacitance only), while cw_iref,
 cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire loads, so the source column
-reads "extracted core". The refstart bench holds no core, so its source is the schematic. The model row's figure
+reads "extracted core". The refstart and trimgap benches hold no core, so their source is the schematic. The model row's figure
 comes from the real-number model, which is compared with the transistors. Rows at typical alone show no minimum
 or maximum, and the qualifier's rows run once.
 
@@ -718,6 +823,11 @@ core).
 ![frequency against supply](datasheet_supply.png)
 
 Frequency against supply in both ranges at tt, from the supply bench of `signoff run {CONFIG}` (extracted core).
+
+![frequency against trim code](datasheet_trim.png)
+
+High-range frequency against trim code at 25 C and 1.8 V with each corner's process and passives, from the
+trim bench of `signoff run {CONFIG}` (extracted core).
 
 ![cw_core layout](cw_core_layout.png)
 

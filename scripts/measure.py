@@ -580,6 +580,96 @@ def measure_system(wave, changes=0, stop=False):
 
 # ---- command line ----
 
+# A span of one trim code shorter than this share of the median span is a passing code, where the inputs of a
+# count cross mid-supply a few nanoseconds apart, and is left out
+TRIM_PASSING = 0.1
+# Share of the shortest code span, at its end, over which a settled current is averaged
+TRIM_TAIL = 0.25
+
+
+def trim_spans(wave):
+    """Spans of constant trim code in a run whose trim inputs count through every code once: {code: (start, end)}.
+
+    The bits are the columns v(trim0), v(trim1), ..., each high above half the supply.
+    """
+    bits = sorted(int(match.group(1)) for match in (re.fullmatch(r"v\(trim(\d+)\)", name) for name in wave) if match)
+    if not bits or bits != list(range(len(bits))):
+        raise MeasureError("waveform must hold v(trim0) to v(trimN) with no bit missing")
+    time = wave["time"]
+    supply = column(wave, "v(vdd)")
+    levels = [column(wave, f"v(trim{bit})") for bit in bits]
+    spans = []
+    for index, moment in enumerate(time):
+        code = sum(1 << bit for bit in bits if levels[bit][index] > 0.5 * supply[index])
+        if spans and spans[-1][0] == code:
+            spans[-1][2] = moment
+        else:
+            start = spans[-1][2] if spans else moment
+            spans.append([code, start, moment])
+    lengths = sorted(end - start for _, start, end in spans)
+    shortest = TRIM_PASSING * lengths[len(lengths) // 2]
+    found = {}
+    for code, start, end in spans:
+        if end - start < shortest:
+            continue
+        if code in found:
+            raise MeasureError(f"trim code {code} is held twice")
+        found[code] = (start, end)
+    missing = sorted(set(range(2 ** len(bits))) - set(found))
+    if missing:
+        raise MeasureError(f"the run never holds trim codes {missing[:8]}")
+    return found
+
+
+def trim_steps(values, nominal):
+    """Steps of a quantity over the trim codes, in percent of its value at the nominal code.
+
+    The largest gap is taken between the values sorted, so it is the widest stretch that no code reaches; the
+    smallest and largest step are taken from one code to the next.
+    """
+    reference = values[nominal]
+    ordered = sorted(values.values())
+    steps = [values[code + 1] - values[code] for code in range(len(values) - 1)]
+    return {
+        "gap_pct": 100 * max(later - earlier for earlier, later in zip(ordered, ordered[1:])) / reference,
+        "step_min_pct": 100 * min(steps) / reference,
+        "step_max_pct": 100 * max(steps) / reference,
+        "ratio_min": ordered[0] / reference,
+        "ratio_max": ordered[-1] / reference,
+    }
+
+
+def measure_trimgap(wave, nominal, signal="i(vout)"):
+    """Copy ratio of every trim code: the mirror's settled output current at the end of each code's span."""
+    spans = trim_spans(wave)
+    time = wave["time"]
+    values = column(wave, signal)
+    tail = TRIM_TAIL * min(end - start for start, end in spans.values())
+    currents = {code: mean_between(time, values, end - tail, end) for code, (start, end) in spans.items()}
+    if min(currents.values()) <= 0:
+        raise MeasureError("the mirror delivers no current at some trim code")
+    figures = trim_steps(currents, nominal)
+    figures["i_nominal_na"] = currents[nominal] * 1e9
+    return figures
+
+
+def code_frequencies(wave, signal="v(osc)"):
+    """Frequency of every trim code in a run that steps the code while it oscillates (Hz).
+
+    The first rising edge after each change ends a period that holds the change, so it starts the count; the
+    code's frequency is taken over the whole periods that follow, of which there must be at least one.
+    """
+    spans = trim_spans(wave)
+    rising = full_swing_edges(wave, signal)
+    frequencies = {}
+    for code, (start, end) in spans.items():
+        edges = [edge for edge in rising if start < edge <= end][1:]
+        if len(edges) < 2:
+            raise MeasureError(f"trim code {code}: {len(edges)} edges after the first, at least 2 needed")
+        frequencies[code] = (len(edges) - 1) / (edges[-1] - edges[0])
+    return frequencies
+
+
 def sweep_points(paths):
     points = {}
     for path in paths:
@@ -592,13 +682,15 @@ def sweep_points(paths):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Measure cedwake waveforms written by wrdata.")
-    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart", "decision", "system"]
+    kinds = ["startup", "powerup", "high", "freq", "sweep", "power", "powerdown", "refstart", "decision", "system",
+             "trimgap"]
     parser.add_argument("kind", choices=kinds)
     parser.add_argument("waves", nargs="+", help="waveform files, relative to --dir")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--reference", type=float, help="sweep point that the spread is taken of")
     parser.add_argument("--changes", type=int, default=0, help="range changes that a system run holds")
     parser.add_argument("--stop", action="store_true", help="the system run ends in a stop request")
+    parser.add_argument("--nominal", type=int, help="trim code whose copy ratio is 1.0")
     arguments = parser.parse_args(argv)
     paths = [os.path.join(arguments.dir, wave) for wave in arguments.waves]
     try:
@@ -622,6 +714,10 @@ def main(argv=None):
             figures = measure_power(read_wave(paths[0]))
         elif arguments.kind == "powerdown":
             figures = measure_powerdown(read_wave(paths[0]))
+        elif arguments.kind == "trimgap":
+            if arguments.nominal is None:
+                raise MeasureError("trimgap needs --nominal")
+            figures = measure_trimgap(read_wave(paths[0]), arguments.nominal)
         elif arguments.kind == "system":
             figures = measure_system(read_wave(paths[0]), arguments.changes, arguments.stop)
         elif arguments.kind == "decision":

@@ -5,8 +5,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, column, first_crossing, full_swing_edges, settle,  # noqa: E402
-                     value_at)
+from measure import (HIGH_FRACTION, LOW_FRACTION, MeasureError, column, first_crossing,  # noqa: E402
+                     full_swing_edges, settle, value_at)
 
 RANGES = ("high", "low")
 QUANTITIES = ("slope", "decision", "delay")
@@ -66,14 +66,14 @@ def control_delay(wave, select_signal, release_signal, after):
     return release - select
 
 
-def block_parameters(wave, selects):
-    """Slope (V/us), decision level (V) and control delay (ns) of each range.
+def block_parameters(wave, selects, ranges=RANGES):
+    """Slope (V/us), decision level (V) and control delay (ns) of each of the given ranges.
 
     selects maps each range to the times at which the latch input d0 (to phase 1) and d1 (to phase 0) rise.
     vc0 ramps after the d1 pulse.
     """
     parameters = {}
-    for name in RANGES:
+    for name in ranges:
         to_phase1, to_phase0 = selects[name]
         slope, fire = ramp(wave, "v(vc0)", "v(r0)", "v(d0)", to_phase0)
         delay1 = control_delay(wave, "v(ctl_d0)", "v(r1)", to_phase1)
@@ -84,6 +84,38 @@ def block_parameters(wave, selects):
             "delay": 0.5 * (delay0 + delay1) * 1e9,
         }
     return parameters
+
+
+def held_code(wave, bits):
+    """Code that trim0 to trim<bits - 1> held through a run, each input within a tenth of the supply of a rail."""
+    supply = column(wave, "v(vdd)")
+    if min(supply) <= 0:
+        raise MeasureError("the supply is not up throughout the run, so the trim levels cannot be read")
+    code = 0
+    for bit in range(bits):
+        levels = [value / rail for value, rail in zip(column(wave, f"v(trim{bit})"), supply)]
+        if min(levels) >= HIGH_FRACTION:
+            code |= 1 << bit
+        elif max(levels) > LOW_FRACTION:
+            raise MeasureError(f"trim{bit} spans {min(levels):.3f} to {max(levels):.3f} of the supply")
+    return code
+
+
+def trim_ratios(nominal, lowest, highest):
+    """Copy ratios of the lowest and highest codes, and their decision levels over the nominal code's.
+
+    Each argument holds the high-range slope and decision level of one code's block run.
+    """
+    if min(run[quantity] for run in (nominal, lowest, highest) for quantity in ("slope", "decision")) <= 0:
+        raise MeasureError("a high-range slope or decision level of the trim runs is not positive")
+    ratios = {"trim_ratio_min": lowest["slope"] / nominal["slope"],
+              "trim_ratio_max": highest["slope"] / nominal["slope"]}
+    if not ratios["trim_ratio_min"] < 1.0 < ratios["trim_ratio_max"]:
+        raise MeasureError(f"the copy ratios {ratios['trim_ratio_min']:.4f} and {ratios['trim_ratio_max']:.4f} "
+                           "do not bracket the nominal code")
+    ratios["trim_decision_min"] = lowest["decision"] / nominal["decision"]
+    ratios["trim_decision_max"] = highest["decision"] / nominal["decision"]
+    return ratios
 
 
 def ramp_voltage(elapsed, delay, tau):
@@ -131,12 +163,17 @@ def fit_reference(first, second, slope):
     return delay_for(tau), tau
 
 
-def reference_start(wave, slope_high):
-    """Start-up of the reference from the first ramp after en, against the settled high-range slope (V/us)."""
+def reference_start(wave, slope_high, reset):
+    """Start-up of the reference from the first ramp after en, against the settled high-range slope (V/us).
+
+    The ramp must pass both levels before the first reset at reset (s), or a later ramp would be fitted.
+    """
     enable = first_crossing(wave, "v(en)", 0.5)
     low, high = START_LEVELS
     first = first_crossing(wave, "v(vc0)", volts=low, after=enable) - enable
     second = first_crossing(wave, "v(vc0)", volts=high, after=enable) - enable
+    if enable + second >= reset:
+        raise MeasureError(f"the first ramp does not reach {high:g} V before the first reset at {reset:g} s")
     delay, tau = fit_reference(first, second, slope_high * 1e6)
     return {"reference_delay": delay * 1e6, "reference_tau": tau * 1e6}
 

@@ -18,9 +18,10 @@ Xr8 r7 r8 vss sky130_fd_pr__res_high_po w=0.35 l=916
 Xr9 r8 r9 vss sky130_fd_pr__res_high_po w=0.35 l=916
 Xr10 r9 vss vss sky130_fd_pr__res_high_po w=0.35 l=916
 
-* W/L 40/1.5: weak-inversion diode for headroom, W*L 60 for matching
-Xpa da pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xpb db pb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 64 units of W/L 1/2.4 each, the unit of cw_mirror's trim copy, so that the copy ratio is a count of units:
+* W/L 26.7 in all, a weak-inversion diode for headroom, and 154 um2 for matching
+Xpa da pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
+Xpb db pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64 mult=64
 * W/L 40/1.5: same as the output cascode so both branches match
 Xca pb pc da vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Xcb b pc db vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -82,6 +82,7 @@ module cedwake_qual_corner #(
     ) oscillator (
         .en(en),
         .range(range),
+        .trim(6'd26),
         .supply(supply),
         .temperature(temperature),
         .osc(osc)

@@ -84,6 +84,18 @@ def test_block_parameters_halved_slope_is_seen():
     assert result["high"]["decision"] == pytest.approx(0.07e6 * 3.5e-6, rel=1e-6)
 
 
+def test_block_parameters_of_the_high_range_only():
+    print("a block run whose low-range ramp never fires still gives the high range")
+    wave = block_run(SLOPES, FIRES, DELAYS)
+    low_fire = SELECTS["low"][1]
+    wave["v(d0)"] = [value if time < low_fire else 0.0 for time, value in zip(wave["time"], wave["v(d0)"])]
+    with pytest.raises(measure.MeasureError, match="never fires"):
+        model_fit.block_parameters(wave, SELECTS)
+    result = model_fit.block_parameters(wave, SELECTS, ranges=("high",))
+    assert list(result) == ["high"]
+    assert result["high"]["slope"] == pytest.approx(0.14, rel=1e-6)
+
+
 def test_ramp_not_reset_fails():
     print("a ramp that starts above the lower ramp level fails")
     wave = block_run(SLOPES, FIRES, DELAYS)
@@ -257,3 +269,74 @@ def test_fit_reference_overshoot_is_a_step():
     delay, tau = model_fit.fit_reference(first, second, slope)
     assert tau == 0.0
     assert delay == pytest.approx(first - 0.05 / slope, rel=1e-9)
+
+
+def trim_wave(levels):
+    """Two samples of a run that holds each trim input at a fraction of the supply."""
+    wave = {"time": [0.0, 1e-6], "v(vdd)": [VDD, VDD]}
+    for bit, level in enumerate(levels):
+        wave[f"v(trim{bit})"] = [level * VDD] * 2
+    return wave
+
+
+@pytest.mark.parametrize("code", [0, 26, 63])
+def test_held_code_known_answer(code):
+    print(f"trim inputs at 2% and 98% of the supply hold code {code}")
+    levels = [0.98 if code >> bit & 1 else 0.02 for bit in range(6)]
+    assert model_fit.held_code(trim_wave(levels), 6) == code
+
+
+def test_held_code_between_rails_fails():
+    print("a trim input at half the supply fails")
+    with pytest.raises(measure.MeasureError, match="trim3"):
+        model_fit.held_code(trim_wave([0.0, 1.0, 0.0, 0.5, 1.0, 0.0]), 6)
+
+
+def test_held_code_without_supply_fails():
+    print("a run whose supply starts at 0 V fails")
+    wave = trim_wave([0.0] * 6)
+    wave["v(vdd)"][0] = 0.0
+    with pytest.raises(measure.MeasureError, match="supply"):
+        model_fit.held_code(wave, 6)
+
+
+def test_held_code_missing_input_fails():
+    print("a run without trim5 fails")
+    with pytest.raises(measure.MeasureError, match="no column"):
+        model_fit.held_code(trim_wave([0.0] * 5), 6)
+
+
+def trim_run(slope, decision=0.47):
+    return {"slope": slope, "decision": decision, "delay": 15.0}
+
+
+def test_trim_ratios_known_answer():
+    print("slopes of 0.0984 and 0.1947 V/us against 0.14 V/us give 0.703 and 1.391, with their decision levels")
+    ratios = model_fit.trim_ratios(trim_run(0.14), trim_run(0.14 * 0.703, 0.47 * 0.96),
+                                   trim_run(0.14 * 1.391, 0.47 * 1.03))
+    assert ratios["trim_ratio_min"] == pytest.approx(0.703, rel=1e-9)
+    assert ratios["trim_ratio_max"] == pytest.approx(1.391, rel=1e-9)
+    assert ratios["trim_decision_min"] == pytest.approx(0.96, rel=1e-9)
+    assert ratios["trim_decision_max"] == pytest.approx(1.03, rel=1e-9)
+
+
+@pytest.mark.parametrize("lowest, highest", [(0.14, 0.14), (0.2, 0.1), (0.1, 0.13), (0.0, 0.2)])
+def test_trim_ratios_that_do_not_bracket_fail(lowest, highest):
+    print(f"end-code slopes {lowest} and {highest} V/us against 0.14 V/us fail")
+    with pytest.raises(measure.MeasureError):
+        model_fit.trim_ratios(trim_run(0.14), trim_run(lowest), trim_run(highest))
+
+
+def test_trim_ratios_without_decision_fail():
+    print("an end code whose decision level is not positive fails")
+    with pytest.raises(measure.MeasureError):
+        model_fit.trim_ratios(trim_run(0.14), trim_run(0.1, 0.0), trim_run(0.19))
+
+
+def test_reference_start_after_the_first_reset_fails():
+    print("a first ramp that passes 250 mV only after the first reset fails")
+    time = [0.0, 1e-6, 1.01e-6, 20e-6, 30e-6]
+    wave = {"time": time, "v(vdd)": [1.8] * 5, "v(en)": [0.0, 0.0, 1.8, 1.8, 1.8],
+            "v(vc0)": [0.0, 0.0, 0.0, 0.1, 0.4]}
+    with pytest.raises(measure.MeasureError, match="before the first reset"):
+        model_fit.reference_start(wave, 0.14, 15e-6)

@@ -5,7 +5,9 @@ relaxation oscillator on SKY130 in which two CMOS-thyristor decision elements ta
 threshold-referenced current charges one of two capacitors while the other is held at ground, and when the charging
 node reaches the NMOS threshold, that phase's thyristor fires and a transistor RS latch hands the current to the
 other phase. The clock has two ranges, 140 kHz and 17.5 kHz, draws under 1 uW from 1.6 to 2.0 V over 0 to 70 C,
-and settles within 200 us of enable. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
+and settles within 200 us of enable. Six static trim inputs switch groups of unit devices in the charge mirror, so
+that a code found once at test, at 25 C and 1.8 V, sets the absolute frequency; the nominal code is the untrimmed
+macro. Every block is a hand-written SPICE subcircuit on the kit's nfet_01v8,
 pfet_01v8, cap_mim_m3_1 and res_high_po, and the core (thyristors, resets and capacitor array) is also drawn, by a
 klayout.db script, and simulated from its extraction. A SystemVerilog qualifier, cedwake_qual, holds the clock
 output low until 16 clean cycles have passed, changes range only while the output is gated and drives the
@@ -18,8 +20,9 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
        │                  │                       │
  ┌─────┼── cedwake (analog macro, vdd and vss) ───┼─────────────────────────────┐
  │  cw_iref ─pb,pc─► cw_mirror ─vc0,vc1─► cw_core (drawn) ◄─────── range ◄──────┼── range
- │  Vgs/R source     1:1 cascode copy     thyristors T0 and T1, resets,         │
- │  start-up branch  steering switches    C0 and C1 with range capacitors       │
+ │  Vgs/R source     trimmed copy,        thyristors T0 and T1, resets,         │
+ │  start-up branch  45 to 89 of 64 units C0 and C1 with range capacitors       │
+ │                   steering switches ◄────────────────────────── trim[5:0] ◄──┼── trim[5:0]
  │                         ▲ s0n,s1n         │ d0,d1        ▲ r0,r0n,r1,r1n     │
  │                         └──────────── cw_ctl ────────────┘                   │
  │                        NOR latch, phase drivers, output buffer ──────────────┼── osc
@@ -157,24 +160,25 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 |---|---|
 | `spice/` | one cell a file (`cw_iref`, `cw_mirror`, `cw_core`, `cw_ctl`) and the top level `cedwake.spice` with the wire loads between cells, and `cedwake.cells.toml`, the cell list that the sign-off and crossing configurations include |
 | `layout/` | the script that draws cw_core, and the one that renders its picture |
-| `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration, the model and system command benches, and `ngspice_run.py`, which runs their decks and fails on an error in the log or a run that stops short |
+| `benches/` | plain ngspice testbenches, one a bench of the sign-off configuration, the model, system, handover and trim command benches, `trim_code.py` and `trim_nominal.inc`, which set the nominal trim code in every bench, and `ngspice_run.py`, which runs their decks and fails on an error in the log or a run that stops short |
 | `model/` | `cedwake_osc.sv`, the real-number model of the macro |
 | `rtl/` | `cedwake_qual.sv`, the clock qualifier |
 | `tb/` | the qualifier's self-checking testbench around the model, its reset test and the script that runs both |
 | `flow/` | the stock OpenROAD flow on cedwake_qual: its script, configuration, constraints, the timing report and the standby simulation |
-| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up, the core's decision and the system bench's clk_out checks from wrdata waveforms |
+| `scripts/measure.py` | periods, frequency, settling, clean cycles, supply current, reference start-up, the core's decision, the system bench's clk_out checks and the trim codes' currents, frequencies, steps and gaps from wrdata waveforms |
 | `scripts/model_fit.py` | the model's parameters from the block runs, and the comparison of model and transistor periods |
 | `scripts/jitter.py` | the period jitter estimate from the noise bench's spectra |
 | `scripts/datasheet.py` | writes `doc/datasheet.md` and its plots |
 | `scripts/crossings_table.py` | writes `doc/crossings.md` from the crossing run |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
-| `tests/` | tests of the measurement, model-fit and jitter scripts, their input cases and the planted faults |
+| `tests/` | tests of the measurement, trim, model-fit and jitter scripts, their input cases and the planted faults |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the crossing table and the layout picture |
 
 ## Testbenches
 
-Every bench drives en and range through 10 kohm with 10 ns edges and loads osc with 20 fF. The measurement script
+Every bench drives en, range and the trim inputs through 10 kohm with 10 ns edges and loads osc with 20 fF. Every
+bench but trim and trimgap holds the nominal trim code 26. The measurement script
 reads the waveforms that the bench writes and prints `name = number`.
 
 | bench | what it runs | figures |
@@ -192,7 +196,9 @@ reads the waveforms that the bench writes and prints `name = number`.
 | mc | high range, one mismatch sample a run | f_high_khz |
 | refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value) and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
-| model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points, the model in Icarus and the whole circuit, in both ranges | period_err_pct, the model's and the transistors' periods, slopes, decision levels and delays |
+| trim | whole circuit at 25 C and 1.8 V with the corner's process and passives, stepping through the 64 codes one every 40 us from 120 us after en, then both ranges with the code nearest the 140.7 kHz target at the corner's own supply and temperature | code, err_trim_pct, err_corner_pct, err_corner_low_pct, the smallest and largest step, the gap and f_code_NN_khz of every code |
+| trimgap | cw_iref and cw_mirror into vck held at 0.3 V, stepping through the 64 codes one every 4 us, one mismatch sample a run | gap_pct, step_max_pct, step_min_pct, ratio_min, ratio_max, i_nominal_na |
+| model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points at the nominal trim code and at the corner's point at codes 0 and 63, then the model in Icarus and the whole circuit in both ranges at each of the three codes | period_err_pct at the nominal code, period_err_code_00_pct and period_err_code_63_pct, the copy ratios and decision levels of the end codes, the model's and the transistors' periods, slopes, decision levels and delays |
 | system | whole circuit with cedwake_qual in the loop through d_cosim, from en_req, ending in a stop request 300 ns after an osc rise, and at tt one range change each way | qualified_cycles, bad_pulses, stop_periods |
 | qual | the qualifier's testbench around the model at three typed parameter sets, with start, range and stop cases, and its reset test, in Icarus | failures, unknown_outputs, and apart late_stops_osc_held_high and unknown_outputs_without_reset |
 | flow | the stock OpenROAD flow on cedwake_qual at the slow and fast corners with a 5% derate, and the routed netlist's standby current in ngspice at each corner's own supply and temperature | violations, setup_slack_ns, hold_slack_ns, standby_CORNER_na |

@@ -74,6 +74,26 @@ reference settles in 14 to 35 us (10 to 12 us before, with the kick), well insid
 **The kit's nfet_01v8 has no usable model at W 0.42 with L 20 at ss, nor at L 50 or 100.** ngspice gives NaN at the
 operating point or finds no model. Long start-up devices are built from W 1, L 20 pieces.
 
+## Trim (cw_mirror, benches/trim.py, benches/trimgap.sp)
+
+**Binary groups of the old unit leave gaps of about 5%.** Cutting the 60 um2 copy into 47 units of 1.28 um2 in
+binary groups gave a median worst gap of about 4.6% over 30 samples in a count model with the kit's unit sigma (11.6% um,
+read from 100 units at tt), against a budget of 2.4%. Units of 2.4 um2, 64 to the reference, in groups of 1, 2,
+3, 6, 11 and 21 gave about 2.0% in the same model (2.17% at the 95th percentile of 300 sets of 30), and the trimgap bench's worst of 30 samples is 1.96%.
+
+**A group written with m alone drew the mismatch of one unit.** ngspice's m multiplies the current of an instance,
+but the kit draws one mismatch value for the instance and divides it by the square root of its mult parameter.
+Sixty groups of six units showed a current sigma of 3.33% as separate devices, 7.70% with m=6 and 3.15% with m=6
+mult=6 (tt, one seed). Every device of several units sets mult equal to m.
+
+**The first code of the search ran on an unsettled reference.** With the count starting 55 us after en, the
+periods of code 0 rose by 0.7% through its span at every corner, while the reference had long passed the refstart
+row's 5%. The count now starts 115 us after en.
+
+**ss_cold's lowest codes held too few periods.** The search first asked for two whole periods after the one that
+holds the change. At ss_cold code 1 runs near 85 kHz and its 40 us span gave only one. The search now takes the
+mean over the whole periods after that one, at least one. Consecutive periods of one code agree within 0.17%.
+
 ## Thyristor core (cw_core)
 
 **The output inverter draws shunt current while x falls.** An inverter NMOS of 0.42/0.5 drew 0.5 to 1 uA while x0
@@ -203,6 +223,20 @@ delay.
 non-zero exit, while the system bench also read the log for errors and checked that the waveform reached the end
 of the transient. Both benches now run their decks through benches/ngspice_run.py, which does both checks, and
 the system bench's own wall-clock time-out is gone: signoff bounds a bench by its minutes.
+
+**Scaling the slope alone misses the end codes by up to 5.8%.** The transistors' frequency moves less than the
+copy ratio, because the decision level rises with the slew. With only the slope scaled by the code, the model's
+period at codes 0 and 63 was 3.6 to 5.8% off in the worse range. The block runs at the end codes also give the
+high range's decision level over the nominal code's (0.953 to 0.956 at code 0, 1.005 to 1.027 at code 63), the
+model scales both ranges' decision levels by it, and the end codes then come within 0.7 to 3.3%. The largest is
+the low range at code 63 at ff_hot, where the low range's slope moves about 2% more with the code than the high
+range's that the model takes for both.
+
+**The start-up fit read a later ramp.** With the larger gate area on pb the reference starts later, and at tt the
+first ramp had not risen by the first reset, 14 us after en, so the fit took the ramp after that reset and gave a
+delay of 44 us with no time constant (ss_cold gave the same before the trim). The first reset now comes 59 us
+after en, and the fit fails if the ramp has not reached 250 mV by then. The fitted delay is 14.5 us at tt,
+28.2 us at ss_cold and 10.4 us at ff_hot.
 
 ## Qualifier flow (flow/run.sh)
 
