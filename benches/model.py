@@ -157,31 +157,11 @@ def block_deck(header, netlist, runs):
 
 def whole_deck(header, netlist, code, end, output):
     """The both-range stimulus with the trim inputs tied to a code, run to end (s) into output."""
-    path = os.path.join(ROOT, "benches", "both_ranges.inc")
-    with open(path) as handle:
-        stimulus = handle.read()
-    nominal = ".include trim_nominal.inc"
-    if stimulus.count(nominal) != 1:
-        raise MeasureError(f"{path}: expected one line '{nominal}' to replace with the code's ties")
-    stimulus = stimulus.replace("../spice/", os.path.join(ROOT, "spice") + "/").replace(
-        nominal, "\n".join(trim_code.ties(code)))
-    return "\n".join([
-        "* cedwake whole circuit for the model comparison",
-        f".include {header}",
-        f".include {netlist}",
-        stimulus,
-        ".options method=gear",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {WHOLE_NODES}",
-        f"tran 5n {end:.9g}",
-        f"wrdata {output} {WHOLE_NODES}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    try:
+        return trim_code.both_ranges_deck("cedwake whole circuit for the model comparison", header, netlist, code,
+                                          end, output, WHOLE_NODES)
+    except ValueError as error:
+        raise MeasureError(str(error)) from None
 
 
 def model_testbench(parameters, supply, temperature, code, end):

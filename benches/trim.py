@@ -66,29 +66,12 @@ def sweep_deck(header, netlist):
 
 
 def corner_deck(header, netlist, code):
-    with open(os.path.join(ROOT, "benches", "both_ranges.inc")) as handle:
-        stimulus = handle.read().replace("../spice/", os.path.join(ROOT, "spice") + "/")
-    nominal = ".include trim_nominal.inc"
-    if nominal not in stimulus:
-        raise RunError(f"benches/both_ranges.inc no longer holds '{nominal}'")
-    stimulus = stimulus.replace(nominal, "\n".join(trim_code.ties(code)))
-    return "\n".join([
-        f"* cedwake both ranges at the corner's own supply and temperature, trim code {code}",
-        f".include {header}",
-        f".include {netlist}",
-        stimulus,
-        ".options method=gear",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"save {CORNER_NODES}",
-        f"tran 5n {CORNER_END:.9g}",
-        f"wrdata corner.txt {CORNER_NODES}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    try:
+        return trim_code.both_ranges_deck(
+            f"cedwake both ranges at the corner's own supply and temperature, trim code {code}", header, netlist,
+            code, CORNER_END, "corner.txt", CORNER_NODES)
+    except ValueError as error:
+        raise RunError(str(error)) from None
 
 
 def simulate(folder, name, text, stop):

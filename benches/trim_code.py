@@ -30,3 +30,31 @@ def counter(start, span, high="{vdd}", edge=10e-9):
                   f"{width - edge:.9g} {2 * width:.9g})",
                   f"rtrim{bit} trim{bit}_drive trim{bit} 10k"]
     return lines
+
+
+def both_ranges_deck(title, header, netlist, code, end, output, nodes):
+    """A deck of benches/both_ranges.inc with the trim inputs tied to a code, run to end (s) into output."""
+    path = os.path.join(ROOT, "benches", "both_ranges.inc")
+    with open(path) as handle:
+        stimulus = handle.read()
+    nominal = ".include trim_nominal.inc"
+    if stimulus.count(nominal) != 1:
+        raise ValueError(f"{path}: expected one line '{nominal}' to replace with the code's ties")
+    stimulus = stimulus.replace("../spice/", os.path.join(ROOT, "spice") + "/").replace(nominal, "\n".join(ties(code)))
+    return "\n".join([
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        stimulus,
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"save {nodes}",
+        f"tran 5n {end:.9g}",
+        f"wrdata {output} {nodes}",
+        ".endc",
+        ".end",
+        "",
+    ])

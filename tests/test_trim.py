@@ -176,3 +176,13 @@ def test_mirror_has_the_trim_ports():
         with open(os.path.join(ROOT, "spice", f"{cell}.spice" if cell == "cw_mirror" else "cedwake.spice")) as handle:
             header = next(line.split() for line in handle if line.lower().startswith(f".subckt {cell} "))
         assert header[-trim_code.BITS:] == trim_code.NETS.split()
+
+
+def test_both_ranges_deck_ties_the_code():
+    print("trim: the both-range deck at code 5 ties trim0 and trim2 high and the rest low")
+    deck = trim_code.both_ranges_deck("title", "header.spice", "cells.spice", 5, 700e-6, "out.txt", "v(osc)")
+    assert "trim_nominal.inc" not in deck
+    for line in trim_code.ties(5):
+        assert line in deck.splitlines()
+    assert "rtrim0 vdd trim0 10k" in deck and "rtrim1 0 trim1 10k" in deck
+    assert "wrdata out.txt v(osc)" in deck
