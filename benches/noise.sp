@@ -88,7 +88,7 @@ end
 
 * Ramp and period in the high range
 save v(vdd) v(en) v(osc) v(xdut.xblocks.r0) v(xdut.xblocks.vc0) v(xdut.xblocks.xcore.x0)
-tran 5n 70u
+tran 5n 100u
 wrdata noise_high.txt v(vdd) v(en) v(osc) v(xdut.xblocks.r0) v(xdut.xblocks.vc0) v(xdut.xblocks.xcore.x0)
 destroy all
 

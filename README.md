@@ -96,9 +96,11 @@ and about 150 fF on each range plate, of which 61 fF is between the two plates.
 
 The crossings of process, passives, supply and temperature, ff at 0 C at 1.6 V and 2.0 V among them, are run by
 `make crossings`, outside CI, and recorded in `doc/crossings.md` (schematic for refstart, extracted core for the
-rest). The high-range frequency leaves the stretch window at the two passive crossings, as expected for an
-untrimmed oscillator. The hand-over margin is at least 1.99 ns (ff at 0 C and 2.0 V), the reference's start-up
-overshoot is 1.17 to 1.39, and every row holds at every crossing.
+rest). The untrimmed high-range frequency leaves the stretch window at the two passive crossings (106 and
+193 kHz). The trim search runs at every crossing too: the chosen code lands within 0.59% of the target at 25 C
+and 1.8 V, and the trimmed high range is within 3.1% of 140 kHz and the low range within 5.3% of 17.5 kHz at the
+crossings' own supply and temperature. The hand-over margin is at least 2.00 ns (ff at 0 C and 2.0 V), the
+reference's start-up overshoot is 1.08 to 1.18, and every row holds at every crossing.
 
 The reference starts without a kick. In power-down its cascode gate sits at vss and its mirror gate at vdd, so
 en moves no large gate; a diode tie into b starts the loop, and both the tie and the hold of the cascode gate end

@@ -343,7 +343,12 @@ bench at each corner, and the datasheet script stops where a row or a bench figu
 period variance (about 1e-24 s^2) or a noise density, so such a comparison passes whatever the value. The jitter
 tests give abs=0 and a relative tolerance.
 
-## Measurement
+**The noise bench's high-range run ended before settling at ss_cold.** With the trim mirror's larger gate area
+on pb the whole circuit settles later (the startup bench's 40 us at ss_cold against 30 us before), and the 70 us
+high-range run of the noise bench held only three periods, the last two 1.44% apart, so the jitter script
+refused them. The run is 100 us.
+
+## Measurement## Measurement
 
 **The supply's own power-up transient looked like a running reference.** The refstart script checked that en
 really starts the current by averaging the current before en, and the 10 ns supply step at the start of the run
