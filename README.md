@@ -83,11 +83,12 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
 
-The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 112 nA, cw_mirror 47 nA, cw_core 18 nA and
-cw_ctl 57 nA. The startup bench (extracted core) counts one osc edge before settling at tt and ss_cold and two, the
-row's limit, at ff_hot: the first periods run while the reference makes its final approach. The refstart bench
+The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 103 nA, cw_mirror 47 nA, cw_core 18 nA and
+cw_ctl 58 nA. The startup bench (extracted core) counts two osc edges before settling at tt, the row's limit, and one at
+ss_cold and ff_hot: the first periods run while the reference makes its final approach, which the trim
+mirror's larger gate area on pb has slowed (settled 30 us after en at tt against 14 us before). The refstart bench
 (schematic) also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold
-are 218 mV for M2 and 115 mV for the mirror devices.
+are 297 mV for M2 and 115 mV for the mirror devices.
 
 The drawn core passes the kit's KLayout deck and Magic's full rules with no error, and LVS matches it to
 `spice/cw_core.spice`. Its area is 8914 um2 (signoff's LVS figure). The extraction
@@ -105,8 +106,8 @@ reference's start-up overshoot is 1.08 to 1.18, and every row holds at every cro
 The reference starts without a kick. In power-down its cascode gate sits at vss and its mirror gate at vdd, so
 en moves no large gate; a diode tie into b starts the loop, and both the tie and the hold of the cascode gate end
 on the loop's own branch currents, with a 0.6 pF capacitor on b pacing the regeneration. The reference's output
-current peaks at 1.30 (tt), 1.34 (ss_cold) and 1.22 (ff_hot) times its final value, against a limit of 2, and
-settles within 14 to 35 us (the refstart bench, schematic).
+current peaks at 1.15 (tt), 1.19 (ss_cold) and 1.09 (ff_hot) times its final value, against a limit of 2, and
+settles within 16 to 42 us (the refstart bench, schematic).
 
 The datasheet also gives the standby current of the macro and the qualifier side by side, the qualifier's from
 its routed netlist in ngspice at each corner's own supply and temperature (flow bench). At ff_hot the
