@@ -10,10 +10,10 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
 ren en_drive en 10k
 
-* Phase 0 reset, released 40 us after en to let the reference settle
-vr0 r0_drive 0 pwl(0 {vdd} 45u {vdd} 45.01u 0)
+* Phase 0 reset, released 80 us after en to let the reference settle; it takes 42 us to 5% at ss_cold
+vr0 r0_drive 0 pwl(0 {vdd} 85u {vdd} 85.01u 0)
 rr0 r0_drive r0 10k
-vr0n r0n_drive 0 pwl(0 0 45u 0 45.01u {vdd})
+vr0n r0n_drive 0 pwl(0 0 85u 0 85.01u {vdd})
 rr0n r0n_drive r0n 10k
 
 * Phase 1 held in reset, current steered to vc0
@@ -63,7 +63,7 @@ set wr_vecnames
 
 * Run the high range
 save v(vdd) v(r0) v(range) v(vc0) v(d0)
-tran 5n 65u
+tran 5n 105u
 wrdata decision_high.txt v(vdd) v(r0) v(range) v(vc0) v(d0)
 destroy all
 
@@ -71,7 +71,7 @@ destroy all
 alterparam range_high=1
 reset
 save v(vdd) v(r0) v(range) v(vc0) v(d0)
-tran 5n 125u
+tran 5n 165u
 wrdata decision_low.txt v(vdd) v(r0) v(range) v(vc0) v(d0)
 .endc
 .end

@@ -41,8 +41,10 @@ qualifier's rail is switched off. `make datasheet` writes this table and the dat
 from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
 cw_core is the netlist that Magic extracts from the drawn core (capacitance only), built from `layout/cw_core.py`
 in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire
-loads. The source column says "extracted core" for these runs. refstart holds no core, so its source is the
-schematic. The model row compares the real-number model with the whole circuit on the extracted core. The
+loads. The source column says "extracted core" for these runs. refstart and trimgap hold no core, so their
+source is the schematic. The trim rows come from the trim bench at each corner's process and passives, which
+picks the code at 25 C and 1.8 V and then runs both ranges at the corner's own supply and temperature, and from
+the trimgap bench's 30 mismatch samples at tt. The model row compares the real-number model with the whole circuit on the extracted core. The
 qualifier's rows come from its RTL around the model in Icarus and from the stock flow's routed netlist, and each
 runs once. The system rows run the whole circuit on the extracted core with the qualifier's RTL in the loop.
 
@@ -153,7 +155,7 @@ make test
 ```
 
 While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws
-build/gds/cw_core.gds. `make crossings` runs the crossing table, which took about half an hour on 8 cores.
+build/gds/cw_core.gds. `make crossings` runs the crossing table, which took about 50 minutes on 8 cores.
 `make datasheet` writes `doc/datasheet.md` and its plots from the reports that `make test` leaves in
 build/signoff/, and runs the start-up simulation that its first plot needs.
 

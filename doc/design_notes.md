@@ -94,7 +94,13 @@ row's 5%. The count now starts 115 us after en.
 holds the change. At ss_cold code 1 runs near 85 kHz and its 40 us span gave only one. The search now takes the
 mean over the whole periods after that one, at least one. Consecutive periods of one code agree within 0.17%.
 
-## Thyristor core (cw_core)
+**The decision bench released its reset on a reference that had not settled.** The trim mirror's larger gate area
+on pb slows the reference's start (42 us to 5% at ss_cold against 35 us before), and the decision bench released
+vc0 40 us after en, so at ss_cold the two halves of its ramp from 50 to 200 mV differed by 24% and the script
+refused it. The reset is released 80 us after en, and the decision levels came out as before (422, 495 and
+540 mV at ff_hot, tt and ss_cold).
+
+## Thyristor core (cw_core)## Thyristor core (cw_core)
 
 **The output inverter draws shunt current while x falls.** An inverter NMOS of 0.42/0.5 drew 0.5 to 1 uA while x0
 sat between 0.65 and 0.9 V. The NMOS is now 0.42/0.15, which loads x0 less and moves the switching point, and the
