@@ -121,8 +121,12 @@ def read_report(folder, config):
     return report
 
 
-def read_values(folder):
-    """Row values of a run, {row: {corner: (value, unit)}}, from the table that signoff leaves for datasheets."""
+def read_values(folder, specs=None):
+    """Row values of a run, {row: {corner: (value, unit)}}, from the table that signoff leaves for datasheets.
+
+    specs maps row names to their rows of the configuration, which say whether a sampled row's worst is its
+    largest or its smallest sample.
+    """
     path = os.path.join(folder, "spec", "values.csv")
     if not os.path.isfile(path):
         raise DatasheetError(f"{path}: no such table")
@@ -135,6 +139,16 @@ def read_values(folder):
         except (KeyError, TypeError, ValueError):
             raise DatasheetError(f"{path}: unparsed row {row}") from None
         corner = row["where"].split(",")[0].strip()
+        sample = re.fullmatch(r"(\w+) sample \d+", corner)
+        if sample:
+            # Keep the worst sample of a row that every sample must hold
+            corner = sample.group(1)
+            bound = (specs or {}).get(row["row"], {})
+            if "max" not in bound and "min" not in bound:
+                raise DatasheetError(f"{path}: samples of row {row['row']}, which has no bound in the configuration")
+            held = values.get(row["row"], {}).get(corner)
+            if held is not None and (held[0] >= value if "max" in bound else held[0] <= value):
+                continue
         values.setdefault(row["row"], {})[corner] = (value, row.get("unit", ""))
     return values
 
@@ -562,12 +576,12 @@ def main(argv=None):
 
         progress(f"reading {arguments.run}/report.json")
         report = read_report(run, CONFIG)
-        values = read_values(run)
+        config = configuration(CONFIG)
+        values = read_values(run, {spec["name"]: spec for spec in config["spec"]})
         progress(f"reading {arguments.core_run}/report.json")
         core_report = read_report(core_run, CORE_CONFIG)
         core_values = read_values(core_run)
 
-        config = configuration(CONFIG)
         corners = [corner for name in CORNERS for corner in config["corner"] if corner["name"] == name]
         if len(corners) != len(CORNERS):
             raise DatasheetError(f"{CONFIG} lacks one of the corners {', '.join(CORNERS)}")

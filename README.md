@@ -51,37 +51,42 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 <!-- The results table is written by scripts/datasheet.py (make datasheet). Do not edit it by hand. -->
 | figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
 |---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 14.01 us | 29.71 us | 12.02 us | at most 200 us | met |
-| clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 53 | 42 | 66 | at least 16 | met |
-| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.2 kHz | 116.4 kHz | 173.9 kHz | 70 to 280 kHz | met |
-| frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.2 kHz | 116.4 kHz | 173.9 kHz | 110 to 180 kHz (stretch) | met (stretch) |
-| frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.24 kHz | none (17.5 nominal) | no row |
-| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.216 | 8.536 | 7.481 | 6.8 to 9.2 | met |
-| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.4213 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
-| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.1369 nA | 0.1143 nA | 0.2411 nA | at most 5 nA | met |
-| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.671 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.762 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.4337 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.32 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.02164 | (tt only) | (tt only) | at most 0.05 at tt | met |
-| reference start-up | refstart, signoff/cedwake.toml | schematic | 20.29 us | 34.8 us | 13.59 us | at most 100 us | met |
-| peak of the reference current at start-up, over its final value | refstart, signoff/cedwake.toml | schematic | 1.299 | 1.338 | 1.223 | at most 2 | met |
-| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 41 | 34 | 51 | at least 16 | met |
-| osc edges before settling | startup, signoff/cedwake.toml | extracted core | 1 | 1 | 2 | at most 2 | met |
-| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.22 ns | 5.352 ns | 2.21 ns | at least 1 ns | met |
+| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 29.97 us | 40.25 us | 13.1 us | at most 200 us | met |
+| clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 51 | 41 | 66 | at least 16 | met |
+| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 70 to 280 kHz | met |
+| frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.8 kHz | 110 to 180 kHz (stretch) | met (stretch) |
+| frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.23 kHz | none (17.5 nominal) | no row |
+| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.218 | 8.537 | 7.481 | 6.8 to 9.2 | met |
+| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.4063 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
+| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.2338 nA | 0.1862 nA | 0.379 nA | at most 5 nA | met |
+| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.691 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.777 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.3751 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.319 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.01489 | (tt only) | (tt only) | at most 0.05 at tt | met |
+| reference start-up | refstart, signoff/cedwake.toml | schematic | 24.18 us | 42.32 us | 15.84 us | at most 100 us | met |
+| peak of the reference current at start-up, over its final value | refstart, signoff/cedwake.toml | schematic | 1.146 | 1.189 | 1.094 | at most 2 | met |
+| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
+| osc edges before settling | startup, signoff/cedwake.toml | extracted core | 2 | 1 | 1 | at most 2 | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.222 ns | 5.362 ns | 2.215 ns | at least 1 ns | met |
 | clean cycles in a 2 ms low-range run from enable | lowrun, signoff/cedwake.toml | extracted core | 33 | 26 | 46 | at least 16 | met |
-| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
-| model period error against the transistors | model, signoff/cedwake.toml | model | 1.384 % | 0.994 % | 2.22 % | at most 3 % | met |
+| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 41 | 35 | 52 | at least 16 | met |
+| trimmed error from the target at 25 C and 1.8 V, high range | trim, signoff/cedwake.toml | extracted core | 0.3939 % | 0.166 % | 0.4946 % | at most 1.2 % | met |
+| trimmed error from 140 kHz at the corner's own supply and temperature, high range | trim, signoff/cedwake.toml | extracted core | 0.9192 % | 1.994 % | 1.647 % | at most 4 % | met |
+| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | trim, signoff/cedwake.toml | extracted core | 1.76 % | 4.481 % | 6.107 % | at most 7 % | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.963 % | (tt only) | (tt only) | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.963 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| model period error against the transistors | model, signoff/cedwake.toml | model | 1.388 % | 0.9907 % | 2.262 % | at most 3 % | met |
 | failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | unknown qualifier outputs after reset | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | routing violations of the qualifier | flow, signoff/cedwake.toml | routed qualifier | 0 | (run once) | (run once) | at most 0 | met |
 | qualifier setup slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 1197 ns | (run once) | (run once) | at least 0 ns | met |
 | qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.1751 ns | (run once) | (run once) | at least 0 ns | met |
-| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 21 | 20 | at least 16 | met |
+| settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 21 | 21 | at least 16 | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
-| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4633 | 0.4453 | at most 1 | met |
-| share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.07792 | 0.07055 | 0.09198 | at least 0.001 | met |
-| decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.2 mV | 539.6 mV | 422.7 mV | 390 to 570 mV | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4633 | 0.4469 | at most 1 | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.09946 | 0.09321 | 0.1107 | at least 0.001 | met |
+| decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.1 mV | 539.6 mV | 421.8 mV | 390 to 570 mV | met |
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
 
@@ -114,8 +119,8 @@ settles within 16 to 42 us (the refstart bench, schematic).
 The datasheet also gives the standby current of the macro and the qualifier side by side, the qualifier's from
 its routed netlist in ngspice at each corner's own supply and temperature (flow bench). At ff_hot the
 qualifier draws about 26 nA, so the IP's total there is over the macro's own 5 nA power-down limit. It also gives a period jitter
-estimate from the noise bench of the same run (extracted core): high range 6.9 to 7.7 ns rms and low range 27 to
-32 ns rms over the three corners. It is an estimate from .noise, not a simulation of the running oscillator.
+estimate from the noise bench of the same run (extracted core): high range 6.0 to 6.4 ns rms and low range 25 to
+30 ns rms over the three corners. It is an estimate from .noise, not a simulation of the running oscillator.
 
 ## Drawn core
 
@@ -190,7 +195,7 @@ reads the waveforms that the bench writes and prints `name = number`.
 |---|---|---|
 | startup | whole circuit from en, high range, 400 us | t_settle_us, clean_cycles, f_khz, settle_edges |
 | powerup | supply ramped over 1 ms with en tied high and every node from 0 V, then 300 us | the same, timed from the end of the ramp |
-| lowrun | whole circuit from en in the low range for 2 ms, 27 to 46 periods, 1.4 to 2.4 times the 19 cycles before the stall of the design review's finding 21 | the same as startup |
+| lowrun | whole circuit from en in the low range for 2 ms, 26 to 46 periods, 1.4 to 2.4 times the 19 cycles before the stall of the design review's finding 21 | the same as startup |
 | slowramp | supply ramped over 3 ms with en tied high through 10 kohm and every node from 0 V, then 300 us, so that about 200 high-range hand-overs happen at a rising supply | the same as powerup |
 | handover | whole circuit in each range at a 5 ns step, then a rerun with a step of 50 ps or less around the first six high-range and four low-range crossings of Q, centred again on the rerun's own crossings (at most three reruns) when they move more than 20 ns | margin_ns (Q past 90% of the supply, 10% falling, to the peak of the fired d), d's peak, and the order margins of the drivers |
 | power | whole circuit, supply split by block, mean over the last ten periods | p_uw and each block's current |

@@ -6,8 +6,8 @@ relaxation oscillator on SKY130 in which two CMOS-thyristor decision elements ta
 threshold-referenced current charges one of two capacitors while the other is held at ground, and
 when the charging node reaches the NMOS threshold, that phase's thyristor fires and an RS latch hands the current
 to the other phase. The clock has a high range near 140 kHz and a low range near 17.5 kHz, draws well under 1 uW
-and settles within tens of microseconds of enable. The macro has no trim, so its absolute frequency follows the
-process corner. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
+and settles within tens of microseconds of enable. A six-bit production trim scales the charge current, and with
+it both ranges, so that a code found once at test brings the high range to its target. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
 until it has settled.
 
 Every figure below comes from `signoff run signoff/cedwake.toml` (verdict PASS) and
@@ -22,6 +22,7 @@ Every figure below comes from `signoff run signoff/cedwake.toml` (verdict PASS) 
 | en | input | high runs the oscillator, low powers it down and holds osc low; driven by cedwake_qual |
 | range | input | low selects the high range, high selects the low range |
 | osc | output | rail-to-rail clock, characterised into 20 fF |
+| trim[5:0] (trim0 to trim5) | input | static trim code, from fuses or a register; code 26 is the untrimmed macro |
 
 | pin of cedwake_qual | direction | function |
 |---|---|---|
@@ -66,37 +67,90 @@ a request can still race a rising osc edge that comes within about a nanosecond 
 the gate, and then clip that clk_out pulse. A falling por_n clears the qualifier at once, which can also cut a
 pulse, and leaves en following en_req.
 
+## Trim
+
+The charge mirror's copy is built of one unit PMOS, as are the reference's diodes (64 units). A base of 45 units
+always conducts, and trim0 to trim5 each switch a group of 1, 2, 3, 6, 11 and 21 units behind its own series
+switch, so that the codes reach copy ratios of 0.70 to 1.39 in steps of one unit, 1.6% of the nominal current.
+Code 26 conducts 64 units, a ratio of 1.0, and is the untrimmed macro that every other table describes.
+The weights are below binary, so several codes reach nearly the same ratio and the frequency is not monotonic in
+the code. Set the trim inputs before en rises and hold them static, because a change while the clock runs moves
+the period in progress.
+
+To trim a part, run it at 25 C and 1.8 V in the high range, measure the frequency at every code and keep the
+code nearest 140.7 kHz. That target centres the trimmed high range over supply and temperature: a
+part trimmed there runs slower hot at the high supply and faster cold at the low supply, by about the same
+share. One copy ratio scales both ranges, so the low range keeps the untrimmed range ratio and has its own wider
+budget.
+
+The trim bench of `signoff run signoff/cedwake.toml` (extracted core) searches the same way at each corner's process and
+passives, with one run that steps through all codes, and then runs both ranges with the chosen code at the
+corner's own supply and temperature. Errors are magnitudes. The steps are from one code to the next and the gap
+is the widest stretch of frequency that no code reaches, both in percent of the nominal code's frequency.
+
+| corner | code | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) | smallest step (%) | largest step (%) | gap (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 26 | 141.3 | 0.3939 | 141.3 | 0.9192 | 17.19 | 1.76 | -2.913 | 1.529 | 1.48 |
+| ss_cold | 51 | 140.5 | 0.166 | 142.8 | 1.994 | 16.72 | 4.481 | -2.893 | 1.48 | 1.48 |
+| ff_hot | 5 | 141.4 | 0.4946 | 137.7 | 1.647 | 18.57 | 6.107 | -2.867 | 1.54 | 1.539 |
+
+Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
+cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code in 30 fixed-seed
+mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
+
+| figure | worst of 30 samples | limit | status |
+|---|---|---|---|
+| largest gap between reachable copy ratios, 30 mismatch samples | 1.963 % | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | 1.963 % | at most 3 % at tt | met |
+
+The real-number model takes the trim code on its trim port. It scales the ramp slope of both ranges by the copy
+ratio and the decision level by its shift with the slew, each linear in the count of conducting units between
+the values that its block runs measure at codes 0, 26 and 63. The model bench of the same run compares it
+with the whole circuit at those three codes. Only the nominal code's error is a row. The errors are the worse of
+the two ranges, in magnitude.
+
+| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | error, code 0 (%) | error, code 26 (%) | error, code 63 (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6924 | 1.369 | 0.9534 | 1.014 | 0.8283 | 1.388 | 1.842 |
+| ss_cold | 0.6911 | 1.361 | 0.956 | 1.005 | 0.6865 | 0.9907 | 1.241 |
+| ff_hot | 0.7008 | 1.371 | 0.954 | 1.027 | 0.9299 | 2.262 | 3.294 |
+
 ## Characteristics
 
 Every bench of the macro simulates cw_core as extracted from its drawn layout (capacitance only), while cw_iref,
 cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire loads, so the source column
-reads "extracted core". The refstart bench holds no core, so its source is the schematic. The model row's figure
+reads "extracted core". The refstart and trimgap benches hold no core, so their source is the schematic. The model row's figure
 comes from the real-number model, which is compared with the transistors. Rows at typical alone show no minimum
 or maximum, and the qualifier's rows run once.
 
 | figure | min | typical | max | unit | limit | source | run | status |
 |---|---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | 12.02 | 14.01 | 29.71 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
-| clean cycles after start-up | 42 | 53 | 66 |  | at least 16 | extracted core | startup, signoff/cedwake.toml | met |
-| settled frequency after start-up, high range | 116.4 | 141.2 | 173.9 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
-| frequency, high range | 116.4 | 141.2 | 173.9 | kHz | 110 to 180 kHz (stretch) | extracted core | freq, signoff/cedwake.toml | met (stretch) |
-| frequency, low range | 13.64 | 17.19 | 23.24 | kHz | none (17.5 nominal) | extracted core | freq, signoff/cedwake.toml | no row |
-| range ratio, high over low frequency | 7.481 | 8.216 | 8.536 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
-| supply power, high range | (tt only) | 0.4213 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
-| power-down current, en low | 0.1143 | 0.1369 | 0.2411 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, high range | (tt only) | 4.671 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, low range | (tt only) | 5.762 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, high range | (tt only) | 0.4337 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, low range | (tt only) | 1.32 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.02164 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
-| reference start-up | 13.59 | 20.29 | 34.8 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
-| peak of the reference current at start-up, over its final value | 1.223 | 1.299 | 1.338 |  | at most 2 | schematic | refstart, signoff/cedwake.toml | met |
-| clean cycles after a 1 ms supply ramp with en tied high | 34 | 41 | 51 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
-| osc edges before settling | 1 | 1 | 2 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
-| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.21 | 3.22 | 5.352 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
+| start-up, enable to within 5% of settled, high range | 13.1 | 29.97 | 40.25 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
+| clean cycles after start-up | 41 | 51 | 66 |  | at least 16 | extracted core | startup, signoff/cedwake.toml | met |
+| settled frequency after start-up, high range | 116.4 | 141.3 | 173.9 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
+| frequency, high range | 116.4 | 141.3 | 173.8 | kHz | 110 to 180 kHz (stretch) | extracted core | freq, signoff/cedwake.toml | met (stretch) |
+| frequency, low range | 13.64 | 17.19 | 23.23 | kHz | none (17.5 nominal) | extracted core | freq, signoff/cedwake.toml | no row |
+| range ratio, high over low frequency | 7.481 | 8.218 | 8.537 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
+| supply power, high range | (tt only) | 0.4063 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
+| power-down current, en low | 0.1862 | 0.2338 | 0.379 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, high range | (tt only) | 4.691 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, low range | (tt only) | 5.777 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, high range | (tt only) | 0.3751 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, low range | (tt only) | 1.319 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.01489 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
+| reference start-up | 15.84 | 24.18 | 42.32 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
+| peak of the reference current at start-up, over its final value | 1.094 | 1.146 | 1.189 |  | at most 2 | schematic | refstart, signoff/cedwake.toml | met |
+| clean cycles after a 1 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
+| osc edges before settling | 1 | 2 | 2 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.215 | 3.222 | 5.362 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
 | clean cycles in a 2 ms low-range run from enable | 26 | 33 | 46 |  | at least 16 | extracted core | lowrun, signoff/cedwake.toml | met |
-| clean cycles after a 3 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
-| model period error against the transistors | 0.994 | 1.384 | 2.22 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
+| clean cycles after a 3 ms supply ramp with en tied high | 35 | 41 | 52 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
+| trimmed error from the target at 25 C and 1.8 V, high range | 0.166 | 0.3939 | 0.4946 | % | at most 1.2 % | extracted core | trim, signoff/cedwake.toml | met |
+| trimmed error from 140 kHz at the corner's own supply and temperature, high range | 0.9192 | 0.9192 | 1.994 | % | at most 4 % | extracted core | trim, signoff/cedwake.toml | met |
+| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | 1.76 | 1.76 | 6.107 | % | at most 7 % | extracted core | trim, signoff/cedwake.toml | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | (tt only) | 1.963 | (tt only) | % | at most 2.4 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | (tt only) | 1.963 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| model period error against the transistors | 0.9907 | 1.388 | 2.262 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
 | failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | unknown qualifier outputs after reset | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | routing violations of the qualifier | (run once) | 0 | (run once) |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | met |
@@ -104,9 +158,9 @@ or maximum, and the qualifier's rows run once.
 | qualifier hold slack, slow and fast corners | (run once) | 0.1751 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
 | settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 21 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
-| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4453 | 0.4562 | 0.4633 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
-| share of the charge-current noise from the poly resistors, at 1 kHz | 0.07055 | 0.07792 | 0.09198 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
-| decision level Vtrig + dV of the drawn core, high-range slew | 422.7 | 495.2 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4469 | 0.4562 | 0.4633 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| share of the charge-current noise from the poly resistors, at 1 kHz | 0.09321 | 0.09946 | 0.1107 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
+| decision level Vtrig + dV of the drawn core, high-range slew | 421.8 | 495.1 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
 
 ## Hand-over and start
@@ -120,9 +174,9 @@ closing to the opening switch, and from the opening switch to the release of the
 
 | corner | margin, high range (ns) | margin, low range (ns) | d peak, high range | d peak, low range | reset to close (ns) | close to open (ns) | open to release (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.265 | 3.22 | 0.6942 | 0.4587 | 3.507 | 3.598 | 2.633 |
-| ss_cold | 5.556 | 5.352 | 0.6779 | 0.4785 | 5.469 | 6.126 | 4.334 |
-| ff_hot | 2.292 | 2.21 | 0.9386 | 0.4973 | 2.585 | 2.401 | 1.883 |
+| tt | 3.26 | 3.222 | 0.6416 | 0.4586 | 3.507 | 3.601 | 2.626 |
+| ss_cold | 5.546 | 5.362 | 0.6928 | 0.4785 | 5.468 | 6.125 | 4.309 |
+| ff_hot | 2.301 | 2.215 | 0.9403 | 0.4964 | 2.585 | 2.401 | 1.877 |
 
 The refstart bench of the same run (schematic of cw_iref and cw_mirror) starts the reference once from en and
 once from a 1 ms supply ramp with en high, and gives each case's settling time and the peak of the reference's
@@ -131,9 +185,9 @@ cases.
 
 | corner | from en (us) | after the ramp (us) | peak over final, en | peak over final, ramp |
 |---|---|---|---|---|
-| tt | 20.29 | 0 | 1.299 | 1.292 |
-| ss_cold | 34.8 | 0 | 1.338 | 1.326 |
-| ff_hot | 13.59 | 0 | 1.223 | 1.074 |
+| tt | 24.18 | 0 | 1.04 | 1.146 |
+| ss_cold | 42.32 | 0 | 1.189 | 1.179 |
+| ff_hot | 15.84 | 0 | 1.094 | 1.041 |
 
 ## Standby current
 
@@ -145,11 +199,11 @@ with en_req, osc and range_req low and por_n high.
 
 | corner | macro, en low (nA) | qualifier, en_req low (nA) | total (nA) |
 |---|---|---|---|
-| tt (1.8 V, 25 C) | 0.1369 | 0.18 | 0.3169 |
-| ss_cold (1.6 V, 0 C) | 0.1143 | 0.029 | 0.1433 |
-| ff_hot (2.0 V, 70 C) | 0.2411 | 25.8 | 26.04 |
+| tt (1.8 V, 25 C) | 0.2338 | 0.18 | 0.4138 |
+| ss_cold (1.6 V, 0 C) | 0.1862 | 0.029 | 0.2152 |
+| ff_hot (2.0 V, 70 C) | 0.379 | 25.8 | 26.18 |
 
-At ff_hot the total is 26.04 nA, over the macro's own power-down limit of 5 nA. The qualifier's leakage dominates it, and its rail is not switched off yet.
+At ff_hot the total is 26.18 nA, over the macro's own power-down limit of 5 nA. The qualifier's leakage dominates it, and its rail is not switched off yet.
 
 ## Jitter
 
@@ -168,9 +222,9 @@ resistors their thermal noise.
 
 | corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
 |---|---|---|---|---|---|
-| tt | 6.622 | 937.4 | 29.06 | 499.6 | 7.8% |
-| ss_cold | 6.68 | 778.1 | 32.1 | 437.6 | 7.1% |
-| ff_hot | 7.15 | 1243 | 26.49 | 615.5 | 9.2% |
+| tt | 6.007 | 848.4 | 27.53 | 473.2 | 9.9% |
+| ss_cold | 6.078 | 707.8 | 30.08 | 410.2 | 9.3% |
+| ff_hot | 6.387 | 1111 | 25.36 | 589 | 11.1% |
 
 ## Plots
 
@@ -187,6 +241,11 @@ core).
 ![frequency against supply](datasheet_supply.png)
 
 Frequency against supply in both ranges at tt, from the supply bench of `signoff run signoff/cedwake.toml` (extracted core).
+
+![frequency against trim code](datasheet_trim.png)
+
+High-range frequency against trim code at 25 C and 1.8 V with each corner's process and passives, from the
+trim bench of `signoff run signoff/cedwake.toml` (extracted core).
 
 ![cw_core layout](cw_core_layout.png)
 
