@@ -13,12 +13,12 @@ NOMINAL = 26
 NOMINAL_INCLUDE = os.path.join(ROOT, "benches", "trim_nominal.inc")
 
 
-def ties(code, high="vdd", low="0", suffix=""):
+def ties(code):
     """Netlist lines that hold each trim input at the code's level through 10 kohm."""
-    return [f"rtrim{bit}{suffix} {high if code >> bit & 1 else low} trim{bit}{suffix} 10k" for bit in range(BITS)]
+    return [f"rtrim{bit} {'vdd' if code >> bit & 1 else '0'} trim{bit} 10k" for bit in range(BITS)]
 
 
-def counter(start, span, high="{vdd}", edge=10e-9):
+def counter(start, span, edge=10e-9):
     """Netlist lines that count the trim inputs through every code, one code a span (s) from start (s).
 
     Bit k is a square wave of period 2^(k+1) spans, high from start + 2^k spans, each through 10 kohm.
@@ -26,7 +26,7 @@ def counter(start, span, high="{vdd}", edge=10e-9):
     lines = []
     for bit in range(BITS):
         width = 2 ** bit * span
-        lines += [f"vtrim{bit} trim{bit}_drive 0 pulse(0 {high} {start + width:.9g} {edge:.9g} {edge:.9g} "
+        lines += [f"vtrim{bit} trim{bit}_drive 0 pulse(0 {{vdd}} {start + width:.9g} {edge:.9g} {edge:.9g} "
                   f"{width - edge:.9g} {2 * width:.9g})",
                   f"rtrim{bit} trim{bit}_drive trim{bit} 10k"]
     return lines

@@ -750,7 +750,7 @@ mismatch samples at tt. The worst sample sets each figure. Half the largest gap 
 The real-number model takes the trim code on its trim port. It scales the ramp slope of both ranges by the copy
 ratio and the decision level by its shift with the slew, each linear in the count of conducting units between
 the values that its block runs measure at codes 0, {nominal} and 63. The model bench of the same run compares it
-with the whole circuit at those three codes. Only the nominal code's error is a row. The errors are the worse of
+with the whole circuit on the extracted core at those three codes. Only the nominal code's error is a row. The errors are the worse of
 the two ranges, in magnitude.
 
 | corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | error, code 0 (%) | error, code {nominal} (%) | error, code 63 (%) |

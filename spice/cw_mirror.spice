@@ -8,7 +8,9 @@
 * units, a ratio of 1.0, the nominal code. The weights are below binary: a unit of 2.4 um2 has about 7.5%
 * current sigma, and each carry's step (the next group against all the groups below it, 1 to -2 units) plus
 * three sigma of its own error stays below 1.5 units, 2.4% of nominal, so mismatch leaves no larger gap
-* between the ratios that some code reaches.
+* between the ratios that some code reaches. Each group is one instance with mult equal to m, because the kit
+* divides an instance's mismatch by the square root of mult: so written, a group draws the mismatch of its m
+* separate units, and with m alone it would draw that of one.
 .subckt cw_mirror vdd vss pb pc s0n s1n vc0 vc1 trim0 trim1 trim2 trim3 trim4 trim5
 
 * Base: 45 units. W/L 1/2.4: weak inversion near 0.7 nA a unit, and 2.4 um2 a unit for the mismatch above

@@ -356,6 +356,11 @@ refused them. The run is 100 us.
 
 ## Measurement## Measurement
 
+**The datasheet found no value of the sampled trim rows.** signoff lists a row that every mismatch sample must
+hold once a sample ("tt sample 7"), where the mismatch row's statistic has one value, so the datasheet script
+stopped at the trim_gap row. It now keeps the worst sample of such a row, the largest for a maximum, and fails
+on samples of a row with no bound.
+
 **The supply's own power-up transient looked like a running reference.** The refstart script checked that en
 really starts the current by averaging the current before en, and the 10 ns supply step at the start of the run
 filled that average. It now averages over the second half of the wait before en.
