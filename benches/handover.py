@@ -21,6 +21,8 @@ RANGES = {"high": ("0", 70e-6, 6), "low": ("{vdd}", 215e-6, 4)}
 BEFORE = 60e-9
 AFTER = 150e-9
 CORNER_STEP = RESOLUTION
+# Step outside the fine windows (ns)
+STEP_NS = 5
 
 # The first window holds en and the reference's first 150 ns, and stepping that start finely moves the later
 # hand-overs by up to about 140 ns from the coarse run's (ff at 1.6 V). Where a fine run's Q swing lands more than
@@ -77,7 +79,7 @@ def deck(header, netlist, range_level, stop, output, windows=None):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {saved}",
-        f"tran 5n {stop:.9g}",
+        f"tran {STEP_NS}n {stop:.9g}",
         f"wrdata {output} {saved}",
         ".endc",
         ".end",

@@ -32,8 +32,11 @@ def counter(start, span, edge=10e-9):
     return lines
 
 
-def both_ranges_deck(title, header, netlist, code, end, output, nodes):
-    """A deck of benches/both_ranges.inc with the trim inputs tied to a code, run to end (s) into output."""
+def both_ranges_deck(title, header, netlist, code, end, output, nodes, step_ns=5, commands=()):
+    """A deck of benches/both_ranges.inc with the trim inputs tied to a code, run to end (s) into output.
+
+    commands are control lines run before the transient, such as a temperature or supply of the run.
+    """
     path = os.path.join(ROOT, "benches", "both_ranges.inc")
     with open(path) as handle:
         stimulus = handle.read()
@@ -51,8 +54,9 @@ def both_ranges_deck(title, header, netlist, code, end, output, nodes):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        *commands,
         f"save {nodes}",
-        f"tran 5n {end:.9g}",
+        f"tran {step_ns:g}n {end:.9g}",
         f"wrdata {output} {nodes}",
         ".endc",
         ".end",
