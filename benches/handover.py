@@ -15,6 +15,8 @@ import trim_code  # noqa: E402
 # delivers its current about 30 us after en.
 ENABLE = 5e-6
 RANGES = {"high": ("0", 70e-6, 6), "low": ("{vdd}", 215e-6, 4)}
+# The first hand-over each way in each range alone, for a short run
+FIRST_RANGES = {"high": ("0", 50e-6, 2), "low": ("{vdd}", 140e-6, 2)}
 
 # Fine window around each hand-over of the coarse run (s): the release of the other phase comes within 40 ns of Q
 # at ss_cold.
@@ -104,11 +106,14 @@ def simulate(folder, name, text, stop):
 
 
 def main():
+    first = sys.argv[1:] == ["--first"]
+    if sys.argv[1:] and not first:
+        raise MeasureError("usage: handover.py [--first]")
     folder = environment("SIGNOFF_DIR")
     header = os.path.abspath(environment("SIGNOFF_HEADER"))
     netlist = os.path.abspath(environment("SIGNOFF_NETLIST"))
     waves = {}
-    for tag, (range_level, stop, count) in RANGES.items():
+    for tag, (range_level, stop, count) in (FIRST_RANGES if first else RANGES).items():
         # Find the hand-overs at the usual step
         coarse = simulate(folder, f"coarse_{tag}", deck(header, netlist, range_level, stop, f"coarse_{tag}.txt"),
                           stop)
@@ -135,7 +140,7 @@ def main():
         else:
             raise MeasureError(f"{tag} range: the fine runs still move Q by {drift * 1e9:.1f} ns after {FINE_RUNS}")
         waves[tag] = fine
-    print_figures(measure_handover(waves))
+    print_figures(measure_handover(waves, minimum=1 if first else 2))
     return 0
 
 

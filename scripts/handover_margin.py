@@ -111,12 +111,12 @@ def summarise(results, tag, minimum=2):
     }
 
 
-def measure_handover(waves):
-    """Figures of both ranges, and the worst of each over both."""
+def measure_handover(waves, minimum=2):
+    """Figures of both ranges, and the worst of each over both, with at least minimum hand-overs each way."""
     figures = {}
     for tag, wave in waves.items():
         start = first_crossing(wave, "v(en)", 0.5)
-        figures.update(summarise(handovers(wave, start), tag))
+        figures.update(summarise(handovers(wave, start), tag, minimum))
     tags = list(waves)
     for name in ("margin", "reset_to_close", "close_to_open", "open_to_release"):
         figures[f"{name}_ns"] = min(figures[f"{name}_{tag}_ns"] for tag in tags)

@@ -134,53 +134,104 @@ def run_one(out, bench, step, corner):
                                 cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     seconds = time.monotonic() - started
     run = os.path.join(folder, "build", "signoff", f"cedwake.sim.{bench['name']}", "spec", bench["name"], corner)
-    log = os.path.join(run, "post.log" if "deck" in bench else "run.log")
+    log = os.path.join(run, "post.log" if "deck" in bench else "command.log")
     figures = read_figures(log) if os.path.isfile(log) else {}
     if status != 0 or not figures:
         progress(f"{bench['name']} at {corner}, {step:g} ns: no figures (exit {status}), see {folder}/sim.log")
+    else:
+        progress(f"{bench['name']} at {corner}, {step:g} ns: done in {seconds:.0f} s")
     return {"bench": bench["name"], "step": step, "corner": corner, "seconds": seconds, "figures": figures}
 
 
-def compare(results, rows):
-    """Each bench's worst share of its tolerance at each step, and the largest step whose figures all agree."""
-    reference = {(each["bench"], each["corner"]): each["figures"] for each in results if each["step"] == REFERENCE_NS}
-    verdicts = []
-    for each in results:
-        if each["step"] == REFERENCE_NS:
+def read_results(path):
+    """Results of every study run from the results file, the last run of a bench, corner and step winning."""
+    if not os.path.isfile(path):
+        raise StudyError(f"{path}: no results yet")
+    results = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(line for line in handle if not line.startswith("#")):
+            key = (row["bench"], row["corner"], float(row["step_ns"]))
+            if row["figure"] == "(started)":
+                results[key] = {"bench": key[0], "corner": key[1], "step": key[2],
+                                "seconds": float(row["seconds"]), "figures": {}}
+            elif key in results and row["figure"] != "(none)":
+                results[key]["figures"][row["figure"]] = float(row["value"])
+    return list(results.values())
+
+
+def share_of_tolerance(result, reference, limits):
+    """Worst change of a judged figure over its tolerance, with that figure; None where no row judges here."""
+    worst, worst_figure = None, ""
+    for figure, entry in sorted(limits.items()):
+        if result["corner"] not in entry["corners"]:
             continue
-        limits = judged(rows, each["bench"])
-        base = reference.get((each["bench"], each["corner"]))
-        worst, figure_at = None, ""
-        for figure, entry in limits.items():
-            if each["corner"] not in entry["corners"]:
+        if figure not in reference or figure not in result["figures"]:
+            return float("inf"), f"{figure} (no value)"
+        share = abs(result["figures"][figure] - reference[figure]) / tolerance(figure, reference[figure], entry)
+        if worst is None or share > worst:
+            worst, worst_figure = share, figure
+    return worst, worst_figure
+
+
+def chosen_steps(results, rows):
+    """Each bench's largest step at which it and every smaller step agree with the 5 ns run at every corner."""
+    by_bench = {}
+    for result in results:
+        by_bench.setdefault(result["bench"], []).append(result)
+    verdicts = {}
+    for bench, runs in by_bench.items():
+        limits = judged(rows, bench)
+        reference = {run["corner"]: run["figures"] for run in runs if run["step"] == REFERENCE_NS}
+        steps = sorted({run["step"] for run in runs})
+        chosen = REFERENCE_NS
+        cells = {}
+        for step in steps:
+            agree = True
+            for run in (run for run in runs if run["step"] == step):
+                if step == REFERENCE_NS:
+                    cells[(step, run["corner"])] = ("reference", run["seconds"])
+                    continue
+                if run["corner"] not in reference:
+                    share, figure = float("inf"), "(no 5 ns run)"
+                else:
+                    share, figure = share_of_tolerance(run, reference[run["corner"]], limits)
+                cells[(step, run["corner"])] = (share, figure, run["seconds"])
+                if share is not None and share > 1.0:
+                    agree = False
+            if step == REFERENCE_NS:
                 continue
-            if not base or figure not in base or figure not in each["figures"]:
-                worst, figure_at = float("inf"), f"{figure} missing"
-                break
-            share = abs(each["figures"][figure] - base[figure]) / tolerance(figure, base[figure], entry)
-            if worst is None or share > worst:
-                worst, figure_at = share, figure
-        verdicts.append({**each, "share": worst, "worst_figure": figure_at})
+            if agree and chosen == steps[steps.index(step) - 1]:
+                chosen = step
+        verdicts[bench] = {"chosen": chosen, "cells": cells, "steps": steps}
     return verdicts
 
 
-def table(results, verdicts, rows):
+def table(verdicts):
+    """A table a bench and step: at each corner the worst figure's change over its tolerance and the run's seconds."""
     lines = [TABLE_START, "",
-             "| bench | corner | step | seconds | worst figure | its change over its tolerance | agrees |",
-             "|---|---|---|---|---|---|---|"]
-    for each in sorted(results, key=lambda item: (item["bench"], CORNERS.index(item["corner"]), item["step"])):
-        verdict = next((v for v in verdicts if v["bench"] == each["bench"] and v["corner"] == each["corner"]
-                        and v["step"] == each["step"]), None)
-        if verdict is None:
-            cells = ["(reference)", "", ""]
-        elif verdict["share"] is None:
-            cells = ["(no row here)", "", ""]
-        else:
-            share = verdict["share"]
-            cells = [verdict["worst_figure"], "inf" if share == float("inf") else f"{share:.2f}",
-                     "yes" if share <= 1.0 else "no"]
-        lines.append(f"| {each['bench']} | {each['corner']} | {each['step']:g} ns | {each['seconds']:.0f} | "
-                     + " | ".join(cells) + " |")
+             "| bench | step | " + " | ".join(CORNERS) + " | agrees |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for bench in sorted(verdicts):
+        verdict = verdicts[bench]
+        for step in verdict["steps"]:
+            cells, agree = [], True
+            for corner in CORNERS:
+                cell = verdict["cells"].get((step, corner))
+                if cell is None:
+                    cells.append("")
+                elif cell[0] == "reference":
+                    cells.append(f"5 ns run, {cell[1]:.0f} s")
+                elif cell[0] is None:
+                    cells.append(f"no row, {cell[2]:.0f} s")
+                else:
+                    share, figure, seconds = cell
+                    agree = agree and share <= 1.0
+                    value = "no value" if share == float("inf") else f"{share:.2f}"
+                    cells.append(f"{figure} {value}, {seconds:.0f} s")
+            mark = "" if step == REFERENCE_NS else ("yes" if agree else "no")
+            if step == verdict["chosen"]:
+                mark += " (chosen)"
+            lines.append(f"| {bench} | {step:g} ns | " + " | ".join(cells) + f" | {mark.strip()} |")
     lines += ["", TABLE_END]
     return "\n".join(lines)
 
@@ -198,15 +249,18 @@ def write_table(path, text):
 
 def main():
     parser = argparse.ArgumentParser(description="Run benches at several transient steps against the 5 ns run")
-    parser.add_argument("--bench", action="append", required=True, help="bench name; repeat for more")
+    parser.add_argument("--bench", action="append", default=[], help="bench to run; repeat for more")
     parser.add_argument("--steps", default="10,20,50", help="steps (ns) to try beside the 5 ns reference")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/steps")
-    parser.add_argument("--csv", default="build/steps/steps.csv", help="results, appended to across runs")
+    parser.add_argument("--results", default="doc/step_study.csv", help="results file, appended to by each run")
+    parser.add_argument("--table", help="write the table of every result between the markers of this file")
     args = parser.parse_args()
-
     benches, rows = load_config(CONFIG)
+    path = os.path.join(ROOT, args.results)
+
+    # Run each bench at each step and corner where a row judges it
     steps = [REFERENCE_NS] + [float(each) for each in args.steps.split(",") if float(each) != REFERENCE_NS]
     jobs = []
     for name in args.bench:
@@ -216,24 +270,32 @@ def main():
         for corner in args.corners.split(","):
             if corner in corners:
                 jobs += [(benches[name], step, corner) for step in steps]
-    out = os.path.join(ROOT, args.out)
-    os.makedirs(out, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        results = list(pool.map(lambda job: run_one(out, *job), jobs))
+    if jobs:
+        out = os.path.join(ROOT, args.out)
+        os.makedirs(out, exist_ok=True)
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            results = list(pool.map(lambda job: run_one(out, *job), jobs))
+        new = not os.path.isfile(path)
+        with open(path, "a", newline="") as handle:
+            writer = csv.writer(handle)
+            if new:
+                handle.write("# Written by scripts/step_study.py (make step-study); each run appends its results.\n")
+                writer.writerow(["bench", "corner", "step_ns", "seconds", "figure", "value"])
+            for each in results:
+                writer.writerow([each["bench"], each["corner"], each["step"], f"{each['seconds']:.1f}", "(started)",
+                                 ""])
+                for figure, value in (each["figures"] or {"(none)": float("nan")}).items():
+                    writer.writerow([each["bench"], each["corner"], each["step"], f"{each['seconds']:.1f}", figure,
+                                     repr(value)])
 
-    # Append to the results file, one line a figure
-    path = os.path.join(ROOT, args.csv)
-    new = not os.path.isfile(path)
-    with open(path, "a", newline="") as handle:
-        writer = csv.writer(handle)
-        if new:
-            writer.writerow(["bench", "corner", "step_ns", "seconds", "figure", "value"])
-        for each in results:
-            for figure, value in (each["figures"] or {"(none)": float("nan")}).items():
-                writer.writerow([each["bench"], each["corner"], each["step"], f"{each['seconds']:.1f}", figure,
-                                 repr(value)])
-    for line in table(results, compare(results, rows), rows).splitlines()[2:-2]:
-        print(line)
+    # Tabulate every result on record
+    verdicts = chosen_steps(read_results(path), rows)
+    text = table(verdicts)
+    print(text)
+    for bench, verdict in sorted(verdicts.items()):
+        print(f"{bench}: largest step that agrees at every corner {verdict['chosen']:g} ns")
+    if args.table:
+        write_table(args.table, text)
     return 0
 
 

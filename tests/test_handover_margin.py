@@ -172,3 +172,15 @@ def test_garbled_and_missing_files_fail(tmp_path, capsys):
     assert handover_margin.main([garbled, garbled, "--dir", "."]) == 1
     assert handover_margin.main(["none_high.txt", "none_low.txt", "--dir", str(tmp_path)]) == 1
     assert "handover:" in capsys.readouterr().err
+
+
+def test_first_handovers_take_one_each_way(tmp_path):
+    print("handover: one hand-over each way passes with a minimum of one and fails with two")
+    first = wave(tmp_path, "first.txt", [2.5e-9, 4e-9])
+    other = wave(tmp_path, "other.txt", [3e-9, 1.5e-9])
+    figures = handover_margin.measure_handover({"high": first, "low": other}, minimum=1)
+    assert figures["margin_high_ns"] == pytest.approx(2.5, abs=0.05)
+    assert figures["margin_low_ns"] == pytest.approx(1.5, abs=0.05)
+    assert figures["margin_ns"] == pytest.approx(1.5, abs=0.05)
+    with pytest.raises(measure.MeasureError, match="rising, 2 needed"):
+        handover_margin.measure_handover({"high": first, "low": other})
