@@ -7,7 +7,7 @@ VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := startup freq power
 
-.PHONY: all typical layout picture test test-scripts signoff pending bench crossings datasheet clean
+.PHONY: all typical layout picture test test-scripts signoff pending bench crossings trim-sweep datasheet clean
 
 all: typical
 
@@ -58,6 +58,14 @@ crossings:
 	$(SIGNOFF) run crossings/crossings.toml || status=$$?; \
 	$(PYTHON) scripts/crossings_table.py --config crossings/crossings.toml \
 	  --run build/signoff/crossings --output doc/crossings.md || exit 1; \
+	exit $$status
+
+# Sweep every trim code at each corner against the search, outside CI, and record both picks
+trim-sweep: layout
+	@status=0; \
+	$(SIGNOFF) run sweeps/trim_sweep.toml || status=$$?; \
+	$(PYTHON) scripts/trim_sweep.py --run build/signoff/trim_sweep \
+	  --csv doc/trim_sweep.csv --table doc/trim_sweep.md || exit 1; \
 	exit $$status
 
 # Write doc/datasheet.md and its plots from the reports of whole runs of both configurations

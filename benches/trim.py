@@ -1,13 +1,17 @@
 #!/usr/bin/env python3
 # cedwake production trim: the search at the trim point, then both ranges at the corner's own conditions
+import argparse
 import os
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import measure  # noqa: E402
-from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
+from ngspice_run import RunError, check_end, environment, run_decks, run_ngspice  # noqa: E402
 import trim_code  # noqa: E402
+
+# Transient step of every run (ns)
+STEP_NS = 5
 
 # The trim point of production test: 25 C and 1.8 V, with the corner's process and passives
 TRIM_SUPPLY = 1.8
@@ -20,14 +24,18 @@ TRIM_TEMP = 25.0
 TARGET_KHZ = 140.7
 NOMINAL_KHZ = {"high": 140.0, "low": 17.5}
 
-# Search run: en at 5 us in the high range; from SWEEP_START the code counts through all 64 codes, one every
-# CODE_SPAN, which holds at least one whole period after the one that holds the change at the lowest code of
-# the slowest process (about 80 kHz). The period of the first code settles to 0.1% about 80 us after en at
-# tt, against the 5% of the refstart row, so the count starts well after that.
+# Code runs: en at 5 us in the high range with the code held from the start; the frequency is taken over the
+# CODE_SPAN from CODE_START, as the sweep of every code took it over each code's span. The span holds at least
+# one whole period after the one that holds its start at the lowest code of the slowest process (about 80 kHz),
+# and the period settles to 0.1% about 80 us after en at tt, against the 5% of the refstart row.
 ENABLE = 5e-6
-SWEEP_START = 120e-6
+CODE_START = 120e-6
 CODE_SPAN = 40e-6
-SWEEP_END = SWEEP_START + trim_code.CODES * CODE_SPAN
+CODE_END = CODE_START + CODE_SPAN
+CODE_NODES = "v(vdd) v(osc)"
+
+# Sweep of every code in one run, outside CI: from CODE_START the code counts up, one every CODE_SPAN
+SWEEP_END = CODE_START + trim_code.CODES * CODE_SPAN
 SWEEP_NODES = "v(vdd) v(osc) " + " ".join(f"v(trim{bit})" for bit in range(trim_code.BITS))
 
 # Run at the corner's own conditions with the chosen code: the both_ranges stimulus, high range to 150 us
@@ -35,9 +43,10 @@ CORNER_END = 700e-6
 CORNER_NODES = "v(vdd) v(en) v(range) v(osc)"
 
 
-def sweep_deck(header, netlist):
+def trim_point_deck(title, header, netlist, drive, end, output, nodes):
+    """A high-range run at the trim point with the given trim drive lines, run to end (s) into output."""
     return "\n".join([
-        "* cedwake trim search: every code in one high-range run at the trim point",
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'spice', 'cedwake.spice')}",
@@ -45,7 +54,7 @@ def sweep_deck(header, netlist):
         f"ven en_drive 0 pwl(0 0 {ENABLE:.9g} 0 {ENABLE + 10e-9:.9g} {{vdd}})",
         "ren en_drive en 10k",
         "rrange 0 range 10k",
-    ] + trim_code.counter(SWEEP_START, CODE_SPAN) + [
+    ] + drive + [
         f"xdut vdd 0 en range osc {trim_code.NETS} cedwake",
         "cload osc 0 20f",
         ".options method=gear",
@@ -56,20 +65,30 @@ def sweep_deck(header, netlist):
         f"alterparam vdd={TRIM_SUPPLY:g}",
         "reset",
         f"option temp={TRIM_TEMP:g}",
-        f"save {SWEEP_NODES}",
-        f"tran 5n {SWEEP_END:.9g}",
-        f"wrdata sweep.txt {SWEEP_NODES}",
+        f"save {nodes}",
+        f"tran {STEP_NS:g}n {end:.9g}",
+        f"wrdata {output} {nodes}",
         ".endc",
         ".end",
         "",
     ])
 
 
+def code_deck(header, netlist, code):
+    return trim_point_deck(f"cedwake trim search: code {code} at the trim point", header, netlist,
+                           trim_code.ties(code), CODE_END, f"code_{code:02d}.txt", CODE_NODES)
+
+
+def sweep_deck(header, netlist):
+    return trim_point_deck("cedwake trim sweep: every code in one high-range run at the trim point", header,
+                           netlist, trim_code.counter(CODE_START, CODE_SPAN), SWEEP_END, "sweep.txt", SWEEP_NODES)
+
+
 def corner_deck(header, netlist, code):
     try:
         return trim_code.both_ranges_deck(
             f"cedwake both ranges at the corner's own supply and temperature, trim code {code}", header, netlist,
-            code, CORNER_END, "corner.txt", CORNER_NODES)
+            code, CORNER_END, "corner.txt", CORNER_NODES, STEP_NS)
     except ValueError as error:
         raise RunError(str(error)) from None
 
@@ -84,21 +103,51 @@ def simulate(folder, name, text, stop):
     return wave
 
 
-def main():
-    folder = environment("SIGNOFF_DIR")
-    header = os.path.abspath(environment("SIGNOFF_HEADER"))
-    netlist = os.path.abspath(environment("SIGNOFF_NETLIST"))
+def code_runs(folder, header, netlist, codes):
+    """Frequency (Hz) of each code from its own run at the trim point, the runs of one round side by side."""
+    names = {code: f"code_{code:02d}" for code in codes}
+    print(f"trim: running codes {', '.join(str(code) for code in codes)} to {CODE_END * 1e6:g} us",
+          file=sys.stderr, flush=True)
+    folders = run_decks(folder, {names[code]: code_deck(header, netlist, code) for code in codes})
+    frequencies = {}
+    for code, name in names.items():
+        wave = measure.read_wave(os.path.join(folders[name], f"{name}.txt"))
+        check_end(wave, CODE_END, name)
+        rising = measure.full_swing_edges(wave)
+        frequencies[code] = measure.window_frequency(rising, CODE_START, CODE_END, f"trim code {code}")
+        print(f"trim: code {code} ({trim_code.units(code)} units) runs at {frequencies[code] * 1e-3:.3f} kHz",
+              file=sys.stderr, flush=True)
+    return frequencies
 
-    # Search: the code nearest the target at the trim point
-    sweep = simulate(folder, "sweep", sweep_deck(header, netlist), SWEEP_END)
-    frequencies = {code: value * 1e-3 for code, value in measure.code_frequencies(sweep).items()}
+
+def sweep(folder, header, netlist):
+    """Every code's frequency from one counting run, and the code nearest the target."""
+    wave = simulate(folder, "sweep", sweep_deck(header, netlist), SWEEP_END)
+    frequencies = {code: value * 1e-3 for code, value in measure.code_frequencies(wave).items()}
     code = min(frequencies, key=lambda each: abs(frequencies[each] - TARGET_KHZ))
-
-    # Both ranges with that code at the corner's own supply and temperature
-    corner = measure.measure_freq(simulate(folder, "corner", corner_deck(header, netlist, code), CORNER_END))
-
     figures = {
         "code": code,
+        "units": trim_code.units(code),
+        "f_trim_khz": frequencies[code],
+        "err_trim_pct": 100 * abs(frequencies[code] / TARGET_KHZ - 1),
+        "f_nominal_khz": frequencies[trim_code.NOMINAL],
+    }
+    figures.update(measure.trim_steps(frequencies, trim_code.NOMINAL))
+    for each in sorted(frequencies):
+        figures[f"f_code_{each:02d}_khz"] = frequencies[each]
+    return figures
+
+
+def search(folder, header, netlist):
+    """The search at the trim point, then both ranges with its code at the corner's own conditions."""
+    code, found = measure.trim_search(trim_code.code_units(), TARGET_KHZ * 1e3, trim_code.NOMINAL,
+                                      lambda codes: code_runs(folder, header, netlist, codes))
+    frequencies = {each: value * 1e-3 for each, value in found.items()}
+    corner = measure.measure_freq(simulate(folder, "corner", corner_deck(header, netlist, code), CORNER_END))
+    figures = {
+        "code": code,
+        "units": trim_code.units(code),
+        "codes_simulated": len(frequencies),
         "f_trim_khz": frequencies[code],
         "err_trim_pct": 100 * abs(frequencies[code] / TARGET_KHZ - 1),
         "f_corner_high_khz": corner["f_high_khz"],
@@ -108,9 +157,19 @@ def main():
         "ratio": corner["ratio"],
         "f_nominal_khz": frequencies[trim_code.NOMINAL],
     }
-    figures.update(measure.trim_steps(frequencies, trim_code.NOMINAL))
     for each in sorted(frequencies):
         figures[f"f_code_{each:02d}_khz"] = frequencies[each]
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="cedwake trim search at one corner, run through signoff.")
+    parser.add_argument("--sweep", action="store_true", help="run every code in one run instead of the search")
+    arguments = parser.parse_args(argv)
+    folder = environment("SIGNOFF_DIR")
+    header = os.path.abspath(environment("SIGNOFF_HEADER"))
+    netlist = os.path.abspath(environment("SIGNOFF_NETLIST"))
+    figures = sweep(folder, header, netlist) if arguments.sweep else search(folder, header, netlist)
     measure.print_figures(figures)
     return 0
 

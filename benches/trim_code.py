@@ -12,6 +12,22 @@ NETS = " ".join(f"trim{bit}" for bit in range(BITS))
 NOMINAL = 26
 NOMINAL_INCLUDE = os.path.join(ROOT, "benches", "trim_nominal.inc")
 
+# Copy units of cw_mirror: a base that always conducts, and the group that each trim input switches
+BASE_UNITS = 45
+GROUP_UNITS = (1, 2, 3, 6, 11, 21)
+
+
+def units(code):
+    """Copy units that a code conducts."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} is outside 0 to {CODES - 1}")
+    return BASE_UNITS + sum(size for bit, size in enumerate(GROUP_UNITS) if code >> bit & 1)
+
+
+def code_units():
+    """{code: copy units} of every code."""
+    return {code: units(code) for code in range(CODES)}
+
 
 def ties(code):
     """Netlist lines that hold each trim input at the code's level through 10 kohm."""
@@ -32,8 +48,8 @@ def counter(start, span, edge=10e-9):
     return lines
 
 
-def both_ranges_deck(title, header, netlist, code, end, output, nodes):
-    """A deck of benches/both_ranges.inc with the trim inputs tied to a code, run to end (s) into output."""
+def both_ranges_deck(title, header, netlist, code, end, output, nodes, step_ns=5):
+    """A deck of benches/both_ranges.inc with the trim inputs tied to a code, run to end (s) at step_ns into output."""
     path = os.path.join(ROOT, "benches", "both_ranges.inc")
     with open(path) as handle:
         stimulus = handle.read()
@@ -52,7 +68,7 @@ def both_ranges_deck(title, header, netlist, code, end, output, nodes):
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {nodes}",
-        f"tran 5n {end:.9g}",
+        f"tran {step_ns:g}n {end:.9g}",
         f"wrdata {output} {nodes}",
         ".endc",
         ".end",

@@ -435,25 +435,41 @@ def plot_sweep(plt, points, xlabel, path, title):
     save(plt, figure, path)
 
 
-def code_points(figures):
-    """{code: frequency (kHz)} from figures named f_code_NN_khz."""
+TRIM_SWEEP = "doc/trim_sweep.csv"
+TRIM_SWEEP_COLUMNS = ["corner", "code", "units", "f_sweep_khz", "f_search_khz", "sweep_pick", "search_pick"]
+
+
+def code_points(path=TRIM_SWEEP):
+    """{corner: {code: frequency (kHz)}} of every code from the recorded trim sweep."""
+    full = os.path.join(ROOT, path)
+    if not os.path.isfile(full):
+        raise DatasheetError(f"{path}: no such file; run make trim-sweep")
+    with open(full, newline="") as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != TRIM_SWEEP_COLUMNS:
+        raise DatasheetError(f"{path}: unexpected columns {reader.fieldnames}")
     points = {}
-    for name, value in figures.items():
-        match = re.fullmatch(r"f_code_([0-9]+)_khz", name)
-        if match:
-            points[int(match.group(1))] = value
-    if sorted(points) != list(range(len(points))) or len(points) < 2:
-        raise DatasheetError("the trim bench does not give the frequency of every code")
+    for record in reader:
+        try:
+            code, value = int(record["code"]), float(record["f_sweep_khz"])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}: code {record['code']!r} at {record['corner']} has no sweep "
+                                 f"frequency") from None
+        points.setdefault(record["corner"], {})[code] = value
+    for corner, values in points.items():
+        if sorted(values) != list(range(len(values))) or len(values) < 2:
+            raise DatasheetError(f"{path}: the sweep at {corner} does not give the frequency of every code")
     return points
 
 
-def plot_trim(plt, trim, corners, target, nominal, path):
+def plot_trim(plt, sweep, corners, target, nominal, path):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner, style in zip(corners, ("o-", "s-", "^-")):
         name = corner["name"]
-        if name not in trim:
-            raise DatasheetError(f"the trim bench gives no figures at {name}")
-        points = code_points(trim[name])
+        if name not in sweep:
+            raise DatasheetError(f"{TRIM_SWEEP} gives no frequencies at {name}")
+        points = sweep[name]
         axis.plot(list(points), list(points.values()), style, markersize=3, linewidth=0.8, label=name)
     axis.axhline(target, color="black", linewidth=0.8, linestyle="--", label=f"target {number(target)} kHz")
     axis.axvline(nominal, color="grey", linewidth=0.8, linestyle=":", label=f"nominal code {nominal}")
@@ -621,7 +637,7 @@ def main(argv=None):
                    "doc/datasheet_drift.png", "frequency against temperature, tt process, 1.8 V")
         plot_sweep(plt, sweep_points(supply, "supply", decode_point), "supply (V)",
                    "doc/datasheet_supply.png", "frequency against supply, tt process, 25 C")
-        plot_trim(plt, trim, corners, target, nominal, "doc/datasheet_trim.png")
+        plot_trim(plt, code_points(), corners, target, nominal, "doc/datasheet_trim.png")
         if not os.path.isfile(os.path.join(ROOT, "doc/cw_core_layout.png")):
             raise DatasheetError("doc/cw_core_layout.png is missing; run make picture")
 
@@ -841,7 +857,7 @@ Frequency against supply in both ranges at tt, from the supply bench of `signoff
 ![frequency against trim code](datasheet_trim.png)
 
 High-range frequency against trim code at 25 C and 1.8 V with each corner's process and passives, from the
-trim bench of `signoff run {CONFIG}` (extracted core).
+sweep of every code that `make trim-sweep` runs and records in doc/trim_sweep.csv (extracted core).
 
 ![cw_core layout](cw_core_layout.png)
 

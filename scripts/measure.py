@@ -653,21 +653,126 @@ def measure_trimgap(wave, nominal, signal="i(vout)"):
     return figures
 
 
-def code_frequencies(wave, signal="v(osc)"):
-    """Frequency of every trim code in a run that steps the code while it oscillates (Hz).
+def window_frequency(rising, start, end, label):
+    """Frequency over the whole periods of a window (Hz).
 
-    The first rising edge after each change ends a period that holds the change, so it starts the count; the
-    code's frequency is taken over the whole periods that follow, of which there must be at least one.
+    The first rising edge after start ends a period that holds the window's start, so it only starts the count;
+    the frequency is taken over the whole periods that follow up to end, of which there must be at least one.
     """
+    edges = [edge for edge in rising if start < edge <= end][1:]
+    if len(edges) < 2:
+        raise MeasureError(f"{label}: {len(edges)} edges after the first, at least 2 needed")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def code_frequencies(wave, signal="v(osc)"):
+    """Frequency of every trim code in a run that steps the code while it oscillates (Hz), each over its span."""
     spans = trim_spans(wave)
     rising = full_swing_edges(wave, signal)
-    frequencies = {}
-    for code, (start, end) in spans.items():
-        edges = [edge for edge in rising if start < edge <= end][1:]
-        if len(edges) < 2:
-            raise MeasureError(f"trim code {code}: {len(edges)} edges after the first, at least 2 needed")
-        frequencies[code] = (len(edges) - 1) / (edges[-1] - edges[0])
-    return frequencies
+    return {code: window_frequency(rising, start, end, f"trim code {code}") for code, (start, end) in spans.items()}
+
+
+# A search that has not found its code after this many rounds fails
+TRIM_ROUNDS = 6
+
+
+def trim_best(points, target):
+    """Unit count whose frequency lies nearest the target; of two equally near, the lower."""
+    return min(sorted(points), key=lambda count: abs(points[count] - target))
+
+
+def trim_bracket(points, target):
+    """Lower unit count of the simulated pairs one unit apart whose frequencies bracket the target."""
+    return [count for count in sorted(points)
+            if count + 1 in points and (points[count] - target) * (points[count + 1] - target) <= 0]
+
+
+def trim_next(points, target, low, high):
+    """Unit counts to simulate next, at most two, or none once the search is done.
+
+    points maps each simulated unit count to its frequency. Once a pair one unit apart brackets the target, only
+    the best count's missing neighbours are left. Before that, the estimate moves from the best count along the
+    local slope to its nearest simulated count, and the two unsimulated counts nearest the estimate are taken.
+    A slope that does not rise (a neighbour that steps backwards) gives no estimate, so the search steps one
+    unit on from the best count towards the target instead, as frequency rises with units over the whole range.
+    With one count simulated, its two neighbours are taken.
+    """
+    best = trim_best(points, target)
+    if trim_bracket(points, target):
+        return [count for count in (best - 1, best + 1) if low <= count <= high and count not in points]
+
+    # estimate from the local slope
+    others = [count for count in points if count != best]
+    toward = 1 if points[best] < target else -1
+    if others:
+        nearest = min(others, key=lambda count: (abs(count - best), abs(points[count] - target)))
+        slope = (points[best] - points[nearest]) / (best - nearest)
+        estimate = best + (target - points[best]) / slope if slope > 0 else best + toward
+    else:
+        estimate = best
+    if (best == high and estimate > high) or (best == low and estimate < low):
+        raise MeasureError(f"the target lies beyond the reach of the trim: {points[best] * 1e-3:.3f} kHz at "
+                           f"{best} units, the {'highest' if best == high else 'lowest'} count")
+    estimate = min(max(estimate, low), high)
+
+    return trim_nearest(points, estimate, low, high)
+
+
+def trim_nearest(points, estimate, low, high):
+    """The two unsimulated unit counts nearest an estimate, of two equally near the lower."""
+    free = [count for count in range(low, high + 1) if count not in points]
+    return sorted(sorted(free, key=lambda count: (abs(count - estimate), count))[:2])
+
+
+def trim_search(units, target, nominal, simulate, rounds=TRIM_ROUNDS):
+    """Code whose frequency lies nearest the target, found from few simulated codes.
+
+    units maps every code to its copy units; codes of equal count are taken as one, the lowest code standing
+    for its count and the nominal code for its own. simulate(codes) returns {code: frequency (Hz)} for a round of
+    codes. The nominal code comes first, then the two counts nearest the count that its frequency predicts by
+    units alone, then trim_next's counts until a pair one unit apart brackets the target and the best count has
+    both neighbours.
+    Returns the picked code and {code: frequency} of every simulated code, and fails where the pick lies at the
+    edge of the counts simulated or the search runs out of rounds.
+    """
+    codes = {}
+    for code in sorted(units, reverse=True):
+        codes[units[code]] = code
+    codes[units[nominal]] = nominal
+    low, high = min(codes), max(codes)
+    points = {}
+
+    def run(counts):
+        wanted = [codes[count] for count in counts]
+        found = simulate(wanted)
+        for count, code in zip(counts, wanted):
+            value = found.get(code)
+            if value is None or not value > 0:
+                raise MeasureError(f"the search has no frequency for trim code {code}")
+            points[count] = value
+
+    # nominal code, then the two counts nearest the one that its frequency predicts
+    run([units[nominal]])
+    predicted = min(max(units[nominal] * target / points[units[nominal]], low), high)
+    run(trim_nearest(points, predicted, low, high))
+
+    # local slope and neighbours
+    for _ in range(rounds):
+        counts = trim_next(points, target, low, high)
+        if not counts:
+            break
+        run(counts)
+    else:
+        raise MeasureError(f"the search found no pair of codes one unit apart around {target * 1e-3:.3f} kHz "
+                           f"in {rounds} rounds")
+    if not trim_bracket(points, target):
+        raise MeasureError(f"no pair of simulated codes one unit apart brackets {target * 1e-3:.3f} kHz")
+
+    best = trim_best(points, target)
+    if best in (min(points), max(points)):
+        raise MeasureError(f"the pick, code {codes[best]} ({best} units), lies at the edge of the codes simulated "
+                           f"({min(points)} to {max(points)} units)")
+    return codes[best], {codes[count]: value for count, value in points.items()}
 
 
 def sweep_points(paths):

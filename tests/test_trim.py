@@ -9,8 +9,10 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import datasheet  # noqa: E402
 import measure  # noqa: E402
 import trim_code  # noqa: E402
+import trim_sweep  # noqa: E402
 from waveforms import write  # noqa: E402
 
 VDD = 1.8
@@ -186,3 +188,247 @@ def test_both_ranges_deck_ties_the_code():
         assert line in deck.splitlines()
     assert "rtrim0 vdd trim0 10k" in deck and "rtrim1 0 trim1 10k" in deck
     assert "wrdata out.txt v(osc)" in deck
+
+
+# ---- the trim search ----
+
+TARGET = 140.7e3
+UNITS = trim_code.code_units()
+
+
+def power_curve(nominal_hz, exponent=0.905):
+    """Frequency against copy units that rises slower than the count, as the decision level rises with slew."""
+    return lambda count: nominal_hz * (count / 64) ** exponent
+
+
+def run_search(curve, target=TARGET):
+    """The search on a frequency curve of units, with the codes of each round it asked for."""
+    rounds = []
+
+    def simulate(codes):
+        assert len(codes) <= 2, "a round runs at most two codes"
+        rounds.append(list(codes))
+        return {code: curve(UNITS[code]) for code in codes}
+
+    code, found = measure.trim_search(UNITS, target, trim_code.NOMINAL, simulate)
+    assert sorted(found) == sorted(code for each in rounds for code in each)
+    return code, rounds
+
+
+def nearest_count(curve, target=TARGET):
+    """Unit count of the code nearest the target over every code."""
+    return UNITS[min(UNITS, key=lambda code: abs(curve(UNITS[code]) - target))]
+
+
+def test_units_of_the_codes():
+    print("trim search: groups of 1, 2, 3, 6, 11 and 21 units over a base of 45, code 26 at 64")
+    assert UNITS[0] == 45 and UNITS[63] == 89 and UNITS[trim_code.NOMINAL] == 64
+    assert UNITS[51] == UNITS[52] == 80 and UNITS[5] == 49 and UNITS[6] == 50
+    assert sorted(set(UNITS.values())) == list(range(45, 90))
+    with pytest.raises(ValueError):
+        trim_code.units(64)
+
+
+def test_search_on_a_straight_line():
+    print("trim search: frequency in proportion to units, target at 70.4 units")
+    code, rounds = run_search(lambda count: 2.0e3 * count, target=2.0e3 * 70.4)
+    assert UNITS[code] == 70
+    assert rounds[0] == [trim_code.NOMINAL]
+
+
+def test_search_at_ss_cold():
+    print("trim search: ss_cold's curve, where the count alone gives code 49 and the sweep code 51")
+    curve = power_curve(114.747e3)
+    assert round(64 * TARGET / curve(64)) == 78
+    code, rounds = run_search(curve)
+    assert UNITS[code] == nearest_count(curve) == 80
+    assert code == 51
+    assert abs(curve(80) / TARGET - 1) < 0.003
+    assert len(rounds) <= 3
+
+
+def test_search_at_ff_hot():
+    print("trim search: ff_hot's curve, where the count alone gives code 6 and the sweep code 5")
+    curve = power_curve(179.9e3)
+    assert round(64 * TARGET / curve(64)) == 50
+    code, rounds = run_search(curve)
+    assert code == 5 and UNITS[code] == nearest_count(curve) == 49
+    assert len(rounds) <= 3
+
+
+def test_search_at_tt_keeps_the_nominal_code():
+    print("trim search: a nominal code within half a step of the target is kept")
+    code, rounds = run_search(power_curve(TARGET * 1.0039))
+    assert code == trim_code.NOMINAL
+    assert rounds == [[trim_code.NOMINAL], [25, 27]]
+
+
+def test_search_agrees_with_every_code():
+    print("trim search: over a range of processes the pick is the nearest count of all codes")
+    for nominal_hz in range(106_000, 196_000, 1_500):
+        curve = power_curve(float(nominal_hz))
+        if not curve(45) < TARGET < curve(89) or min(abs(curve(45) - TARGET), abs(curve(89) - TARGET)) < 2e3:
+            continue
+        code, _ = run_search(curve)
+        assert UNITS[code] == nearest_count(curve), nominal_hz
+
+
+def test_equal_counts_count_as_one():
+    print("trim search: codes of equal unit count are simulated once, the lowest code for its count")
+    curve = power_curve(114.747e3)
+    _, rounds = run_search(curve)
+    simulated = [code for each in rounds for code in each]
+    assert len({UNITS[code] for code in simulated}) == len(simulated)
+    assert 52 not in simulated and 51 in simulated
+
+
+def test_edge_pick_fails():
+    print("trim search: a target beyond the highest code fails, and so does a pick at the end of the codes run")
+    with pytest.raises(measure.MeasureError, match="beyond the reach"):
+        run_search(power_curve(90e3))
+    with pytest.raises(measure.MeasureError, match="edge"):
+        run_search(power_curve(104.7e3))
+
+
+def test_edge_of_the_simulated_codes_fails():
+    print("trim search: a pick with no simulated code on one side fails")
+    points = {64: 100e3, 65: 140.0e3, 66: 142e3}
+
+    def simulate(codes):
+        return {code: points.get(UNITS[code], 200e3 if UNITS[code] > 66 else 50e3) for code in codes}
+
+    with pytest.raises(measure.MeasureError, match="edge"):
+        measure.trim_search({code: count for code, count in UNITS.items() if count <= 66}, 141.5e3,
+                            trim_code.NOMINAL, simulate)
+
+
+def test_backward_neighbour():
+    print("trim search: a neighbour that steps backwards gives no slope, and the search still finds the code")
+    base = power_curve(114.747e3)
+    steps = {79: base(79) * 0.97}
+
+    def curve(count):
+        return steps.get(count, base(count))
+
+    assert curve(79) < curve(78)
+    code, _ = run_search(curve)
+    assert UNITS[code] == nearest_count(curve) == 80
+
+
+def test_backward_step_at_the_target():
+    print("trim search: with a backward step beside the best count, the best of the simulated counts is picked")
+    base = power_curve(114.747e3)
+    steps = {81: TARGET * 0.999}
+
+    def curve(count):
+        return steps.get(count, base(count))
+
+    code, _ = run_search(curve)
+    assert UNITS[code] == nearest_count(curve) == 81
+
+
+def test_missing_frequency_fails():
+    print("trim search: a round that returns no frequency for a code, or none at all, fails")
+    curve = power_curve(114.747e3)
+
+    def without_one(codes):
+        return {code: curve(UNITS[code]) for code in codes[1:]} if len(codes) > 1 else {codes[0]: curve(64)}
+
+    with pytest.raises(measure.MeasureError, match="no frequency for trim code"):
+        measure.trim_search(UNITS, TARGET, trim_code.NOMINAL, without_one)
+    with pytest.raises(measure.MeasureError, match="no frequency for trim code 26"):
+        measure.trim_search(UNITS, TARGET, trim_code.NOMINAL, lambda codes: {code: 0.0 for code in codes})
+
+
+def test_search_runs_out_of_rounds():
+    print("trim search: a search that finds no bracket within its rounds fails")
+    with pytest.raises(measure.MeasureError, match="rounds"):
+        measure.trim_search(UNITS, TARGET, trim_code.NOMINAL,
+                            lambda codes: {code: power_curve(114.747e3)(UNITS[code]) for code in codes}, rounds=0)
+
+
+def test_window_frequency_skips_the_first_edge():
+    print("trim search: a code's frequency is taken over whole periods after the first edge in its window")
+    rising = [10e-6 + index * 7e-6 for index in range(30)]
+    assert measure.window_frequency(rising, 120e-6, 160e-6, "code") == pytest.approx(1 / 7e-6, rel=1e-9)
+    with pytest.raises(measure.MeasureError, match="code 3"):
+        measure.window_frequency(rising, 120e-6, 128e-6, "code 3")
+
+
+# ---- the recorded sweep against the search ----
+
+def bench_log(run, bench, corner, figures):
+    folder = run / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    text = "trim: running\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
+    (folder / "command.log").write_text(text)
+
+
+def sweep_run(tmp_path, search_picks):
+    """A run folder of the sweep configuration: a power curve at each corner, the search's picks given."""
+    run = tmp_path / "run"
+    for corner, nominal_hz in zip(trim_sweep.CORNERS, (141.25e3, 114.747e3, 179.9e3)):
+        curve = power_curve(nominal_hz)
+        every = {code: curve(UNITS[code]) * 1e-3 for code in UNITS}
+        sweep_pick = min(every, key=lambda code: abs(every[code] - 140.7))
+        bench_log(run, "trimsweep", corner, {"code": sweep_pick, **{f"f_code_{code:02d}_khz": value
+                                                                   for code, value in every.items()}})
+        pick = search_picks[corner]
+        if pick is not None:
+            bench_log(run, "trim", corner, {"code": pick, f"f_code_{pick:02d}_khz": every[pick],
+                                            "f_code_26_khz": every[26]})
+    return run
+
+
+def test_sweep_comparison_agrees(tmp_path):
+    print("trim sweep: picks of equal unit count agree, and the file feeds the datasheet's plot")
+    run = sweep_run(tmp_path, {"tt": 26, "ss_cold": 52, "ff_hot": 5})
+    csv_path, table = tmp_path / "trim_sweep.csv", tmp_path / "trim_sweep.md"
+    status = trim_sweep.main(["--run", str(run), "--csv", str(csv_path), "--table", str(table)])
+    assert status == 0
+    assert csv_path.read_text().startswith("# generated by make trim-sweep")
+    assert table.read_text().startswith("<!-- generated by make trim-sweep")
+    points = datasheet.code_points(str(csv_path))
+    assert sorted(points) == sorted(trim_sweep.CORNERS)
+    assert points["ss_cold"][51] == pytest.approx(power_curve(114.747e3)(80) * 1e-3, rel=1e-5)
+    assert len(points["tt"]) == trim_code.CODES
+
+
+def test_sweep_comparison_differs(tmp_path):
+    print("trim sweep: a search one unit off the sweep fails the comparison")
+    run = sweep_run(tmp_path, {"tt": 26, "ss_cold": 50, "ff_hot": 5})
+    status = trim_sweep.main(["--run", str(run), "--csv", str(tmp_path / "a.csv"), "--table", str(tmp_path / "a.md")])
+    assert status == 1
+    assert "| ss_cold | 51 | 80 |" in (tmp_path / "a.md").read_text()
+
+
+def test_sweep_comparison_with_a_failed_search(tmp_path):
+    print("trim sweep: a corner where the search printed nothing fails and is recorded")
+    run = sweep_run(tmp_path, {"tt": 26, "ss_cold": 51, "ff_hot": None})
+    status = trim_sweep.main(["--run", str(run), "--csv", str(tmp_path / "b.csv"), "--table", str(tmp_path / "b.md")])
+    assert status == 1
+    assert "ff_hot: " in (tmp_path / "b.md").read_text()
+
+
+def test_datasheet_refuses_a_partial_sweep(tmp_path):
+    print("trim sweep: the datasheet's plot refuses a missing file and a corner without sweep frequencies")
+    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+        datasheet.code_points(str(tmp_path / "none.csv"))
+    run = sweep_run(tmp_path, {"tt": 26, "ss_cold": 51, "ff_hot": 5})
+    (run / "spec" / "trimsweep" / "ff_hot" / "command.log").write_text("trim: failed\n")
+    trim_sweep.main(["--run", str(run), "--csv", str(tmp_path / "c.csv"), "--table", str(tmp_path / "c.md")])
+    with pytest.raises(datasheet.DatasheetError, match="ff_hot"):
+        datasheet.code_points(str(tmp_path / "c.csv"))
+
+
+def test_every_run_takes_the_bench_step(monkeypatch):
+    print("trim: every tran line of the trim bench takes STEP_NS, and the code runs save only osc and vdd")
+    import trim
+    monkeypatch.setattr(trim, "STEP_NS", 7)
+    decks = [trim.code_deck("h.spice", "c.spice", 51), trim.sweep_deck("h.spice", "c.spice"),
+             trim.corner_deck("h.spice", "c.spice", 51)]
+    for deck in decks:
+        trans = [line for line in deck.splitlines() if line.startswith("tran")]
+        assert len(trans) == 1 and trans[0].startswith("tran 7n ")
+    assert "save v(vdd) v(osc)" in decks[0].splitlines()
+    assert "rtrim0 vdd trim0 10k" in decks[0] and "rtrim2 0 trim2 10k" in decks[0]
