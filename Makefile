@@ -6,8 +6,11 @@ SIGNOFF ?= signoff
 VENV := build/venv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := startup freq power
+STEPS ?= 10,20,50
+CORNERS ?= tt,ss_cold,ff_hot
+JOBS ?= 2
 
-.PHONY: all typical layout picture test test-scripts signoff pending bench crossings trim-sweep datasheet clean
+.PHONY: all typical layout picture test test-scripts signoff pending bench crossings trim-sweep step-study datasheet clean
 
 all: typical
 
@@ -67,6 +70,12 @@ trim-sweep: layout
 	$(PYTHON) scripts/trim_sweep.py --run build/signoff/trim_sweep \
 	  --csv doc/trim_sweep.csv --table doc/trim_sweep.md || exit 1; \
 	exit $$status
+
+# Run benches at larger transient steps against the 5 ns run, outside CI, and tabulate every result on record:
+# make step-study BENCHES="startup freq" STEPS=10,20,50 CORNERS=tt,ss_cold,ff_hot JOBS=4
+step-study: layout
+	$(PYTHON) scripts/step_study.py $(foreach bench,$(BENCHES),--bench $(bench)) --steps $(STEPS) \
+	  --corners $(CORNERS) --jobs $(JOBS) --table doc/design_notes.md
 
 # Write doc/datasheet.md and its plots from the reports of whole runs of both configurations
 datasheet: $(VENV)/bin/pytest
