@@ -8,19 +8,23 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from measure import MeasureError, print_figures, read_wave  # noqa: E402
 import model_fit  # noqa: E402
-from ngspice_run import RunError, check_end, environment, run_ngspice  # noqa: E402
+from ngspice_run import RunError, check_end, environment, run_decks  # noqa: E402
 import trim_code  # noqa: E402
+
+# Transient step of every run (ns)
+STEP_NS = 5
 
 # Block-run schedule (s). The bench steers the mirror to vc0 throughout, and pulses the latch inputs d0 and d1
 # of cw_ctl, which drives the resets of the core. vc0 ramps once from en on the starting reference, then once
 # in each range. Each ramp starts 30 us after the last reset, because a thyristor left fired pulls the
 # mirror out of saturation and its bias takes that long to recover. The first reset waits 59 us after en, because
-# the first ramp gives the reference's start-up fit and at tt it had not yet risen 15 us after en.
+# the first ramp gives the reference's start-up fit and at tt it had not yet risen 15 us after en. The low-range
+# ramp has 79 us to fire, because the lowest code's ramp fires 50 us after its release at ss_cold.
 ENABLE = 1e-6
-SELECTS = {"high": (100e-6, 90e-6), "low": (175e-6, 131e-6)}
+SELECTS = {"high": (100e-6, 90e-6), "low": (210e-6, 131e-6)}
 RESET_FIRST = 60e-6
 RANGE_LOW = 101e-6
-BLOCK_END = 177e-6
+BLOCK_END = 212e-6
 PULSE = 300e-9
 EDGE = 10e-9
 
@@ -29,13 +33,18 @@ MODEL_ENABLE = 5e-6
 MODEL_CHANGE = 150e-6
 MODEL_END = 700e-6
 
-# End codes of the trim, compared beside the nominal
+# Trim codes compared: the nominal and both ends
 LOWEST_CODE = 0
 HIGHEST_CODE = trim_code.CODES - 1
 END_CODES = (LOWEST_CODE, HIGHEST_CODE)
+CODES = (LOWEST_CODE, trim_code.NOMINAL, HIGHEST_CODE)
+
+# The lowest code's run is longer by about its copy ratio (0.70), because at ss_cold 550 us of low range hold
+# only four of its periods and the settled period takes five
+RUN_ENDS = {LOWEST_CODE: MODEL_CHANGE + 790e-6, trim_code.NOMINAL: MODEL_END, HIGHEST_CODE: MODEL_END}
 
 TRIM_NODES = " ".join(f"v({net})" for net in trim_code.NETS.split())
-BLOCK_NODES = " ".join(["v(vdd) v(en) v(range) v(ctl_d0) v(ctl_d1)"] +
+BLOCK_NODES = " ".join(["v(vdd) v(en) v(ctl_d0) v(ctl_d1)"] +
                        [f"v(xopen.{net})" for net in ("vc0", "d0", "r0", "r1")] + [TRIM_NODES])
 WHOLE_NODES = f"v(vdd) v(en) v(range) v(osc) v(xdut.xblocks.vc0) {TRIM_NODES}"
 
@@ -113,17 +122,12 @@ def steps(start, changes):
     return "pwl(" + " ".join(points) + ")"
 
 
-def block_deck(header, netlist, runs):
-    """Block runs at each (supply, temperature, trim code).
+def block_deck(header, netlist, supply, temperature, code):
+    """One block run at a supply, temperature and trim code.
 
-    Each trim input is driven from its own parameter through 10 kohm, so that alterparam sets the code of a run.
+    Each trim input is driven from its own parameter through 10 kohm.
     """
     bits = range(trim_code.BITS)
-    commands = []
-    for index, (supply, temperature, code) in enumerate(runs):
-        commands += [f"alterparam vdd={supply:g}"] + [f"alterparam trim{bit}={code >> bit & 1}" for bit in bits]
-        commands += ["reset", f"option temp={temperature:g}", f"save {BLOCK_NODES}", f"tran 5n {BLOCK_END:.9g}",
-                     f"wrdata block_{index}.txt {BLOCK_NODES}", "destroy all"]
     drivers = [
         ("en", steps(0, [ENABLE])),
         ("range", steps(0, [RANGE_LOW])),
@@ -136,14 +140,14 @@ def block_deck(header, netlist, runs):
     for net, value in drivers:
         sources += [f"v{net} {net}_drive 0 {value}", f"r{net} {net}_drive {net} 10k"]
     return "\n".join([
-        "* cedwake model block runs",
+        "* cedwake model block run",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'spice', 'cedwake.spice')}",
         open_loop_blocks(),
         "",
         "vdd vdd 0 {vdd}",
-        ".param " + " ".join(f"trim{bit}={trim_code.NOMINAL >> bit & 1}" for bit in bits),
+        ".param " + " ".join(f"trim{bit}={code >> bit & 1}" for bit in bits),
     ] + sources + [
         ".options method=gear",
         f"xopen vdd vdd vdd vdd 0 en range s0n s1n ctl_d0 ctl_d1 {trim_code.NETS} cedwake_open",
@@ -152,16 +156,31 @@ def block_deck(header, netlist, runs):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-    ] + commands + [".endc", ".end", ""])
+        f"alterparam vdd={supply:g}",
+        "reset",
+        f"option temp={temperature:g}",
+        f"save {BLOCK_NODES}",
+        f"tran {STEP_NS}n {BLOCK_END:.9g}",
+        f"wrdata block.txt {BLOCK_NODES}",
+        ".endc",
+        ".end",
+        "",
+    ])
 
 
-def whole_deck(header, netlist, code, end, output):
-    """The both-range stimulus with the trim inputs tied to a code, run to end (s) into output."""
+def whole_deck(header, netlist, code, end):
+    """The both-range stimulus with the trim inputs tied to a code, run to end (s) into whole.txt."""
     try:
-        return trim_code.both_ranges_deck("cedwake whole circuit for the model comparison", header, netlist, code,
-                                          end, output, WHOLE_NODES)
+        deck = trim_code.both_ranges_deck("cedwake whole circuit for the model comparison", header, netlist, code,
+                                          end, "whole.txt", WHOLE_NODES)
     except ValueError as error:
         raise MeasureError(str(error)) from None
+
+    # Set the step of the shared stimulus's transient, which writes it at 5 ns
+    written = f"tran 5n {end:.9g}"
+    if deck.count(written) != 1:
+        raise MeasureError(f"the both-range deck must hold one line '{written}'")
+    return deck.replace(written, f"tran {STEP_NS}n {end:.9g}")
 
 
 def model_testbench(parameters, supply, temperature, code, end):
@@ -218,19 +237,14 @@ def model_run(folder, parameters, supply, temperature, code, end):
     return model_fit.range_periods(edges, MODEL_ENABLE, MODEL_CHANGE, end)
 
 
-def whole_run(folder, header, netlist, code, end):
-    """Settled periods (s) and slopes (V/us) of the whole circuit at a trim code."""
-    name = f"whole_code_{code:02d}"
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(whole_deck(header, netlist, code, end, f"{name}.txt"))
-    print(f"model: running the whole circuit at code {code}", file=sys.stderr, flush=True)
-    run_ngspice(f"{name}.sp", folder, f"{name}.log")
-    wave = read_wave(os.path.join(folder, f"{name}.txt"))
-    check_end(wave, end, f"whole circuit at code {code}")
+def read_run(path, end, name, code):
+    """Waveform of a run that reached its end (s) with the trim inputs at code."""
+    wave = read_wave(path)
+    check_end(wave, end, name)
     held = model_fit.held_code(wave, trim_code.BITS)
     if held != code:
-        raise MeasureError(f"whole circuit at code {code}: the trim inputs held code {held}")
-    return model_fit.transistor_run(wave)
+        raise MeasureError(f"{name} at code {code}: the trim inputs held code {held}")
+    return wave
 
 
 def main():
@@ -239,80 +253,74 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     supply = float(environment("SIGNOFF_VDD"))
     temperature = float(environment("SIGNOFF_TEMP"))
-    points = operating_points(supply, temperature)
-    runs = [(point_supply, point_temperature, trim_code.NOMINAL) for point_supply, point_temperature in points]
-    runs += [(supply, temperature, code) for code in END_CODES]
 
-    # Run the blocks at the three points, then at the end codes
-    with open(os.path.join(folder, "block.sp"), "w") as handle:
-        handle.write(block_deck(header, netlist, runs))
-    print("model: running the block runs", file=sys.stderr, flush=True)
-    run_ngspice("block.sp", folder, "block.log")
-    measured = []
-    end_runs = {}
-    for index, (run_supply, run_temperature, code) in enumerate(runs):
-        wave = read_wave(os.path.join(folder, f"block_{index}.txt"))
-        check_end(wave, BLOCK_END, f"block run {index}")
-        held = model_fit.held_code(wave, trim_code.BITS)
-        if held != code:
-            raise MeasureError(f"block run {index} at code {code}: the trim inputs held code {held}")
-        wave = {name.replace("xopen.", ""): values for name, values in wave.items()}
+    # Run the whole circuit at each code beside the blocks at the three points and at the end codes
+    wholes = {f"whole_code_{code:02d}": code for code in CODES}
+    blocks = {f"block_point_{index}": (point_supply, point_temperature, trim_code.NOMINAL)
+              for index, (point_supply, point_temperature) in enumerate(operating_points(supply, temperature))}
+    blocks.update({f"block_code_{code:02d}": (supply, temperature, code) for code in END_CODES})
+    decks = {name: whole_deck(header, netlist, code, RUN_ENDS[code]) for name, code in wholes.items()}
+    decks.update({name: block_deck(header, netlist, *run) for name, run in blocks.items()})
+    print(f"model: running {len(decks)} decks side by side: {', '.join(decks)}", file=sys.stderr, flush=True)
+    folders = run_decks(folder, decks)
 
-        # Measure only the high range at the end codes, because at ss_cold the lowest code's low-range ramp
-        # has not fired by the select at 130 us
-        if code != trim_code.NOMINAL:
-            end_runs[code] = model_fit.block_parameters(wave, SELECTS, ranges=("high",))["high"]
-            continue
-        measured.append((run_supply, run_temperature, model_fit.block_parameters(wave, SELECTS)))
-        if index == 0:
-            start = model_fit.reference_start(wave, measured[0][2]["high"]["slope"], RESET_FIRST)
+    # Measure the block runs
+    measured = {}
+    for name, (run_supply, run_temperature, code) in blocks.items():
+        wave = read_run(os.path.join(folders[name], "block.txt"), BLOCK_END, name, code)
+        wave = {signal.replace("xopen.", ""): values for signal, values in wave.items()}
+        measured[name] = model_fit.block_parameters(wave, SELECTS)
+        if name == "block_point_0":
+            start = model_fit.reference_start(wave, measured[name]["high"]["slope"], RESET_FIRST)
+    base = measured["block_point_0"]
+    points = [(run[0], run[1], measured[name]) for name, run in blocks.items() if name.startswith("block_point")]
+    trims = model_fit.trim_terms(base, measured[f"block_code_{LOWEST_CODE:02d}"],
+                                 measured[f"block_code_{HIGHEST_CODE:02d}"])
 
     # Write the model's parameters
-    base = measured[0][2]
-    ratios = model_fit.trim_ratios(base["high"], end_runs[LOWEST_CODE], end_runs[HIGHEST_CODE])
     parameters = {"supply_ref": supply, "temp_ref": temperature}
     for name in model_fit.RANGES:
         for quantity in model_fit.QUANTITIES:
             parameters[f"{quantity}_{name}"] = base[name][quantity]
-    parameters.update(model_fit.coefficients(measured))
+    parameters.update(model_fit.coefficients(points))
     parameters.update(start)
-    parameters.update(ratios)
+    parameters.update(trims)
     with open(os.path.join(folder, "model_parameters.txt"), "w") as handle:
         for name, value in sorted(parameters.items()):
             handle.write(f"{name.upper()} = {value:.9g}\n")
 
-    # Run the model and the whole circuit at each code. The lowest code's low range runs longer by its copy
-    # ratio, because at ss_cold 550 us holds only four of its periods and the settled period takes five.
+    # Compare the model with the whole circuit at each code
     compared = {}
-    for code in (trim_code.NOMINAL,) + END_CODES:
-        end = MODEL_END
-        if code == LOWEST_CODE:
-            end = MODEL_CHANGE + (MODEL_END - MODEL_CHANGE) / ratios["trim_ratio_min"]
-        model_periods = model_run(folder, parameters, supply, temperature, code, end)
-        transistor_periods, whole_slopes = whole_run(folder, header, netlist, code, end)
-        compared[code] = (model_periods, transistor_periods, whole_slopes)
+    for name, code in wholes.items():
+        wave = read_run(os.path.join(folders[name], "whole.txt"), RUN_ENDS[code], name, code)
+        transistors = model_fit.transistor_run(wave)
+        model_periods = model_run(folder, parameters, supply, temperature, code, RUN_ENDS[code])
+        errors, worst = model_fit.period_error(model_periods, transistors["periods"])
+        compared[code] = {"model": model_periods, "errors": errors, "worst": worst, **transistors}
 
-    # Report the nominal code, then the end codes
-    model_periods, transistor_periods, whole_slopes = compared[trim_code.NOMINAL]
-    errors, worst = model_fit.period_error(model_periods, transistor_periods)
-    figures = {"period_err_pct": worst}
+    # Report the nominal code, then every code
+    nominal = compared[trim_code.NOMINAL]
+    figures = {"period_err_pct": nominal["worst"]}
     for name in model_fit.RANGES:
-        figures[f"err_{name}_pct"] = errors[name]
-        figures[f"model_period_{name}_us"] = model_periods[name] * 1e6
-        figures[f"transistor_period_{name}_us"] = transistor_periods[name] * 1e6
+        figures[f"err_{name}_pct"] = nominal["errors"][name]
+        figures[f"model_period_{name}_us"] = nominal["model"][name] * 1e6
+        figures[f"transistor_period_{name}_us"] = nominal["periods"][name] * 1e6
         figures[f"block_slope_{name}_v_per_us"] = base[name]["slope"]
-        figures[f"whole_slope_{name}_v_per_us"] = whole_slopes[name]
+        figures[f"whole_slope_{name}_v_per_us"] = nominal["slopes"][name]
         figures[f"decision_{name}_v"] = base[name]["decision"]
         figures[f"delay_{name}_ns"] = base[name]["delay"]
     figures["reference_delay_us"] = start["reference_delay"]
     figures["reference_tau_us"] = start["reference_tau"]
-    figures.update(ratios)
-    for code in END_CODES:
-        model_periods, transistor_periods, _ = compared[code]
-        errors, worst = model_fit.period_error(model_periods, transistor_periods)
-        figures[f"period_err_code_{code:02d}_pct"] = worst
+    figures.update(trims)
+    worst_code, figures["period_err_codes_pct"] = model_fit.worst_code(
+        {code: result["worst"] for code, result in compared.items()})
+    figures["period_err_worst_code"] = worst_code
+    for code, result in sorted(compared.items()):
+        figures[f"period_err_code_{code:02d}_pct"] = result["worst"]
         for name in model_fit.RANGES:
-            figures[f"err_{name}_code_{code:02d}_pct"] = errors[name]
+            figures[f"err_{name}_code_{code:02d}_pct"] = result["errors"][name]
+        figures[f"t_settle_code_{code:02d}_us"] = result["t_settle_us"]
+        figures[f"settle_edges_code_{code:02d}"] = result["settle_edges"]
     print_figures(figures)
     return 0
 

@@ -38,12 +38,21 @@ module cedwake_osc #(
     parameter real REFERENCE_DELAY = 2.0,
     parameter real REFERENCE_TAU = 2.0,
 
-    // Copy ratio of the charge-current mirror at trim code 0 and at code 63, measured against code 26, and the
-    // decision level at those codes over its own at code 26, which rises with the slew
+    // Ramp slope, decision level and control delay at trim code 0 (MIN) and code 63 (MAX) over their values at
+    // code 26, in the high range and, with _LOW, in the low range. The slope's share is the mirror's copy ratio,
+    // and the decision level rises with the slew.
     parameter real TRIM_RATIO_MIN = 0.703,
     parameter real TRIM_RATIO_MAX = 1.391,
+    parameter real TRIM_RATIO_LOW_MIN = 0.703,
+    parameter real TRIM_RATIO_LOW_MAX = 1.391,
     parameter real TRIM_DECISION_MIN = 1.0,
     parameter real TRIM_DECISION_MAX = 1.0,
+    parameter real TRIM_DECISION_LOW_MIN = 1.0,
+    parameter real TRIM_DECISION_LOW_MAX = 1.0,
+    parameter real TRIM_DELAY_MIN = 1.0,
+    parameter real TRIM_DELAY_MAX = 1.0,
+    parameter real TRIM_DELAY_LOW_MIN = 1.0,
+    parameter real TRIM_DELAY_LOW_MAX = 1.0,
 
     // The model holds osc low below the operating range (V)
     parameter real SUPPLY_MIN = 1.6,
@@ -95,24 +104,25 @@ module cedwake_osc #(
         return 1.0 + (at_all - 1.0) * (units - UNITS_REFERENCE) / (UNITS_ALL - UNITS_REFERENCE);
     endfunction
 
-    function automatic real copy_ratio(input logic [5:0] code);
-        return trim_scale(code, TRIM_RATIO_MIN, TRIM_RATIO_MAX);
-    endfunction
-
     function automatic real ramp_slope(input logic low);
-        return copy_ratio(trim) * (low ? at_point(SLOPE_LOW, SLOPE_LOW_PER_V, SLOPE_LOW_PER_C)
-                                       : at_point(SLOPE_HIGH, SLOPE_HIGH_PER_V, SLOPE_HIGH_PER_C));
+        return low ? trim_scale(trim, TRIM_RATIO_LOW_MIN, TRIM_RATIO_LOW_MAX) *
+                     at_point(SLOPE_LOW, SLOPE_LOW_PER_V, SLOPE_LOW_PER_C)
+                   : trim_scale(trim, TRIM_RATIO_MIN, TRIM_RATIO_MAX) *
+                     at_point(SLOPE_HIGH, SLOPE_HIGH_PER_V, SLOPE_HIGH_PER_C);
     endfunction
 
     function automatic real decision(input logic low);
-        return trim_scale(trim, TRIM_DECISION_MIN, TRIM_DECISION_MAX) *
-               (low ? at_point(DECISION_LOW, DECISION_LOW_PER_V, DECISION_LOW_PER_C)
-                    : at_point(DECISION_HIGH, DECISION_HIGH_PER_V, DECISION_HIGH_PER_C));
+        return low ? trim_scale(trim, TRIM_DECISION_LOW_MIN, TRIM_DECISION_LOW_MAX) *
+                     at_point(DECISION_LOW, DECISION_LOW_PER_V, DECISION_LOW_PER_C)
+                   : trim_scale(trim, TRIM_DECISION_MIN, TRIM_DECISION_MAX) *
+                     at_point(DECISION_HIGH, DECISION_HIGH_PER_V, DECISION_HIGH_PER_C);
     endfunction
 
     function automatic real control_delay(input logic low);
-        return low ? at_point(DELAY_LOW, DELAY_LOW_PER_V, DELAY_LOW_PER_C)
-                   : at_point(DELAY_HIGH, DELAY_HIGH_PER_V, DELAY_HIGH_PER_C);
+        return low ? trim_scale(trim, TRIM_DELAY_LOW_MIN, TRIM_DELAY_LOW_MAX) *
+                     at_point(DELAY_LOW, DELAY_LOW_PER_V, DELAY_LOW_PER_C)
+                   : trim_scale(trim, TRIM_DELAY_MIN, TRIM_DELAY_MAX) *
+                     at_point(DELAY_HIGH, DELAY_HIGH_PER_V, DELAY_HIGH_PER_C);
     endfunction
 
     // Share of the settled reference current at a time after start (ns)

@@ -101,21 +101,38 @@ def held_code(wave, bits):
     return code
 
 
-def trim_ratios(nominal, lowest, highest):
-    """Copy ratios of the lowest and highest codes, and their decision levels over the nominal code's.
+def trim_terms(nominal, lowest, highest):
+    """Slope, decision level and control delay of the lowest and highest codes over the nominal code's.
 
-    Each argument holds the high-range slope and decision level of one code's block run.
+    Each argument holds block_parameters of one code's block run in both ranges. The slope's share is the copy
+    ratio. Names carry the range for the low range only: trim_ratio_min is the high range's copy ratio at the
+    lowest code and trim_delay_low_max the low range's delay share at the highest code.
     """
-    if min(run[quantity] for run in (nominal, lowest, highest) for quantity in ("slope", "decision")) <= 0:
-        raise MeasureError("a high-range slope or decision level of the trim runs is not positive")
-    ratios = {"trim_ratio_min": lowest["slope"] / nominal["slope"],
-              "trim_ratio_max": highest["slope"] / nominal["slope"]}
-    if not ratios["trim_ratio_min"] < 1.0 < ratios["trim_ratio_max"]:
-        raise MeasureError(f"the copy ratios {ratios['trim_ratio_min']:.4f} and {ratios['trim_ratio_max']:.4f} "
-                           "do not bracket the nominal code")
-    ratios["trim_decision_min"] = lowest["decision"] / nominal["decision"]
-    ratios["trim_decision_max"] = highest["decision"] / nominal["decision"]
-    return ratios
+    terms = {}
+    for name in RANGES:
+        suffix = "" if name == "high" else f"_{name}"
+        for quantity, label in (("slope", "ratio"), ("decision", "decision"), ("delay", "delay")):
+            try:
+                values = [run[name][quantity] for run in (nominal, lowest, highest)]
+            except KeyError:
+                raise MeasureError(f"a trim run gives no {name}-range {quantity}") from None
+            if min(values) <= 0:
+                raise MeasureError(f"a {name}-range {quantity} of the trim runs is not positive")
+            terms[f"trim_{label}{suffix}_min"] = values[1] / values[0]
+            terms[f"trim_{label}{suffix}_max"] = values[2] / values[0]
+        low, high = terms[f"trim_ratio{suffix}_min"], terms[f"trim_ratio{suffix}_max"]
+        if not low < 1.0 < high:
+            raise MeasureError(f"the {name}-range copy ratios {low:.4f} and {high:.4f} do not bracket the "
+                               "nominal code")
+    return terms
+
+
+def worst_code(errors):
+    """Code with the largest period error magnitude (%) and that magnitude, from {code: error}."""
+    if not errors:
+        raise MeasureError("no code's period error to compare")
+    code = max(errors, key=lambda key: abs(errors[key]))
+    return code, abs(errors[code])
 
 
 def ramp_voltage(elapsed, delay, tau):
@@ -207,16 +224,20 @@ def range_periods(edges, enable, change, end):
 
 
 def transistor_run(wave):
-    """Settled periods and the mean settled slope (V/us) of vc0 of the whole circuit in each range."""
+    """Settled periods (s) and mean settled slope (V/us) of vc0 of the whole circuit in each range, and the
+    high range's settling from en (us) and edges before settling, as the startup bench takes them."""
     enable = first_crossing(wave, "v(en)", 0.5)
     change = first_crossing(wave, "v(range)", 0.5)
     end = wave["time"][-1]
-    periods = range_periods(full_swing_edges(wave), enable, change, end)
+    edges = full_swing_edges(wave)
+    periods = range_periods(edges, enable, change, end)
     slopes = {}
     for name, (start, stop) in (("high", (enable, change)), ("low", (change, end))):
         window = stop - start
         slopes[name] = settled_slope(wave, "v(xdut.xblocks.vc0)", start + 0.5 * window, stop)
-    return periods, slopes
+    high = settle(edges, enable, change)
+    return {"periods": periods, "slopes": slopes, "t_settle_us": high["t_settle"] * 1e6,
+            "settle_edges": high["settle_edges"]}
 
 
 def settled_slope(wave, vc, start, stop):

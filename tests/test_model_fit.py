@@ -6,9 +6,12 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
-from waveforms import corner_times, sample  # noqa: E402
+from waveforms import corner_times, sample, write  # noqa: E402
+import model  # noqa: E402
 import model_fit  # noqa: E402
+import trim_code  # noqa: E402
 
 VDD = 1.8
 EDGE = 10e-9
@@ -306,31 +309,146 @@ def test_held_code_missing_input_fails():
         model_fit.held_code(trim_wave([0.0] * 5), 6)
 
 
-def trim_run(slope, decision=0.47):
-    return {"slope": slope, "decision": decision, "delay": 15.0}
+def trim_run(scale=1.0, decision=1.0, delay=1.0, low=None):
+    """block_parameters of one code: the nominal slopes times scale (low for the low range), with the decision
+    levels and delays times their own shares."""
+    low = scale if low is None else low
+    return {"high": {"slope": 0.14 * scale, "decision": 0.47 * decision, "delay": 15.0 * delay},
+            "low": {"slope": 0.0175 * low, "decision": 0.44 * decision, "delay": 20.0 * delay}}
 
 
-def test_trim_ratios_known_answer():
-    print("slopes of 0.0984 and 0.1947 V/us against 0.14 V/us give 0.703 and 1.391, with their decision levels")
-    ratios = model_fit.trim_ratios(trim_run(0.14), trim_run(0.14 * 0.703, 0.47 * 0.96),
-                                   trim_run(0.14 * 1.391, 0.47 * 1.03))
-    assert ratios["trim_ratio_min"] == pytest.approx(0.703, rel=1e-9)
-    assert ratios["trim_ratio_max"] == pytest.approx(1.391, rel=1e-9)
-    assert ratios["trim_decision_min"] == pytest.approx(0.96, rel=1e-9)
-    assert ratios["trim_decision_max"] == pytest.approx(1.03, rel=1e-9)
+def test_trim_terms_known_answer():
+    print("end codes at 0.703 and 1.391 of the nominal slope, the low range at 0.69 and 1.41, with their shares")
+    terms = model_fit.trim_terms(trim_run(), trim_run(0.703, 0.96, 0.9, low=0.69),
+                                 trim_run(1.391, 1.03, 1.2, low=1.41))
+    expected = {
+        "trim_ratio_min": 0.703, "trim_ratio_max": 1.391, "trim_ratio_low_min": 0.69, "trim_ratio_low_max": 1.41,
+        "trim_decision_min": 0.96, "trim_decision_max": 1.03, "trim_decision_low_min": 0.96,
+        "trim_decision_low_max": 1.03, "trim_delay_min": 0.9, "trim_delay_max": 1.2, "trim_delay_low_min": 0.9,
+        "trim_delay_low_max": 1.2,
+    }
+    assert set(terms) == set(expected)
+    for name, value in expected.items():
+        assert terms[name] == pytest.approx(value, rel=1e-9), name
 
 
-@pytest.mark.parametrize("lowest, highest", [(0.14, 0.14), (0.2, 0.1), (0.1, 0.13), (0.0, 0.2)])
-def test_trim_ratios_that_do_not_bracket_fail(lowest, highest):
-    print(f"end-code slopes {lowest} and {highest} V/us against 0.14 V/us fail")
+def test_trim_terms_keep_the_ranges_apart():
+    print("a low-range decision share of 0.9 at the lowest code leaves the high range's at 1.0")
+    lowest = trim_run(0.7)
+    lowest["low"]["decision"] *= 0.9
+    terms = model_fit.trim_terms(trim_run(), lowest, trim_run(1.4))
+    assert terms["trim_decision_min"] == pytest.approx(1.0, rel=1e-9)
+    assert terms["trim_decision_low_min"] == pytest.approx(0.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("lowest, highest", [
+    (trim_run(1.0), trim_run(1.0)),
+    (trim_run(1.4), trim_run(0.7)),
+    (trim_run(0.7), trim_run(0.9)),
+    (trim_run(0.0), trim_run(1.4)),
+    (trim_run(0.7, low=1.1), trim_run(1.4)),
+    (trim_run(0.7), trim_run(1.4, low=0.95)),
+])
+def test_trim_terms_that_do_not_bracket_fail(lowest, highest):
+    print(f"end-code runs {lowest} and {highest} fail")
     with pytest.raises(measure.MeasureError):
-        model_fit.trim_ratios(trim_run(0.14), trim_run(lowest), trim_run(highest))
+        model_fit.trim_terms(trim_run(), lowest, highest)
 
 
-def test_trim_ratios_without_decision_fail():
-    print("an end code whose decision level is not positive fails")
+@pytest.mark.parametrize("quantity", ["decision", "delay"])
+def test_trim_terms_not_positive_fail(quantity):
+    print(f"a low-range {quantity} of zero at the highest code fails")
+    highest = trim_run(1.4)
+    highest["low"][quantity] = 0.0
+    with pytest.raises(measure.MeasureError, match=quantity):
+        model_fit.trim_terms(trim_run(), trim_run(0.7), highest)
+
+
+def test_trim_terms_missing_range_fails():
+    print("a lowest-code run without its low range fails")
+    lowest = trim_run(0.7)
+    del lowest["low"]
+    with pytest.raises(measure.MeasureError, match="low-range"):
+        model_fit.trim_terms(trim_run(), lowest, trim_run(1.4))
+
+
+@pytest.mark.parametrize("errors, code, worst", [
+    ({0: 0.9, 26: 1.2, 63: -2.5}, 63, 2.5),
+    ({0: -2.5, 26: 1.2, 63: 0.9}, 0, 2.5),
+    ({63: 1.1, 26: 1.9, 0: 0.4}, 26, 1.9),
+    ({63: 0.4, 26: -1.9, 0: 1.1}, 26, 1.9),
+])
+def test_worst_code_picks_the_largest_magnitude(errors, code, worst):
+    print(f"errors {errors}: worst at code {code}, {worst}%")
+    assert model_fit.worst_code(errors) == (code, pytest.approx(worst, rel=1e-12))
+
+
+def test_worst_code_without_codes_fails():
+    print("no code's error fails")
     with pytest.raises(measure.MeasureError):
-        model_fit.trim_ratios(trim_run(0.14), trim_run(0.1, 0.0), trim_run(0.19))
+        model_fit.worst_code({})
+
+
+def whole_run(high_periods, low_period, end=500e-6):
+    """Whole-circuit run: en at 5 us, osc with the given high-range periods from 10 us, the range change at
+    150 us, then the low range at low_period, and vc0 ramping at 0.14 V/us in the high range and 0.0175 V/us in
+    the low range."""
+    enable, change = 5e-6, 150e-6
+    edges = [10e-6]
+    for period in high_periods:
+        edges.append(edges[-1] + period)
+    while edges[-1] + high_periods[-1] < change:
+        edges.append(edges[-1] + high_periods[-1])
+    low = [change + 10e-6]
+    while low[-1] + low_period < end:
+        low.append(low[-1] + low_period)
+    osc = [(0.0, 0.0)]
+    ramp = [(0.0, 0.0)]
+    for rising, period, slope in [(edge, high_periods[-1], 0.14e6) for edge in edges] + \
+            [(edge, low_period, 0.0175e6) for edge in low]:
+        half = 0.5 * period
+        osc += [(rising - EDGE / 2, 0.0), (rising + EDGE / 2, VDD), (rising + half - EDGE / 2, VDD),
+                (rising + half + EDGE / 2, 0.0)]
+        top = 0.8 * half
+        ramp += [(rising, 0.0), (rising + top, slope * top), (rising + top + EDGE, 0.0)]
+    return wave_of({"v(osc)": osc, "v(xdut.xblocks.vc0)": ramp,
+                    "v(en)": [(0.0, 0.0), (enable - EDGE / 2, 0.0), (enable + EDGE / 2, VDD)],
+                    "v(range)": [(0.0, 0.0), (change - EDGE / 2, 0.0), (change + EDGE / 2, VDD)]}, end=end)
+
+
+def test_transistor_run_known_answer():
+    print("a high range of 7 us whose first three periods are 10, 8 and 7.2 us, and a low range of 56 us")
+    result = model_fit.transistor_run(whole_run([10e-6, 8e-6, 7.2e-6, 7e-6], 56e-6))
+    assert result["periods"]["high"] == pytest.approx(7e-6, rel=1e-6)
+    assert result["periods"]["low"] == pytest.approx(56e-6, rel=1e-6)
+    assert result["slopes"]["high"] == pytest.approx(0.14, rel=1e-6)
+    assert result["slopes"]["low"] == pytest.approx(0.0175, rel=1e-6)
+    # 7.2 us lies within 5% of 7 us and 8 us does not, so settling ends at the third edge, 18 us after the first
+    assert result["settle_edges"] == 2
+    assert result["t_settle_us"] == pytest.approx(10 - 5 + 10 + 8, rel=1e-6)
+
+
+def test_transistor_run_settled_from_the_first_edge():
+    print("a high range settled from its first edge has no edge before settling")
+    result = model_fit.transistor_run(whole_run([7e-6], 56e-6))
+    assert result["settle_edges"] == 0
+    assert result["t_settle_us"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_transistor_run_without_range_fails():
+    print("a whole-circuit run without the range input fails")
+    wave = whole_run([7e-6], 56e-6)
+    del wave["v(range)"]
+    with pytest.raises(measure.MeasureError, match="no column"):
+        model_fit.transistor_run(wave)
+
+
+def test_transistor_run_stopped_low_range_fails():
+    print("a low range that stops long before the end of the run fails")
+    wave = whole_run([7e-6], 56e-6)
+    wave["v(osc)"] = [value if time < 350e-6 else 0.0 for time, value in zip(wave["time"], wave["v(osc)"])]
+    with pytest.raises(measure.MeasureError):
+        model_fit.transistor_run(wave)
 
 
 def test_reference_start_after_the_first_reset_fails():
@@ -340,3 +458,75 @@ def test_reference_start_after_the_first_reset_fails():
             "v(vc0)": [0.0, 0.0, 0.0, 0.1, 0.4]}
     with pytest.raises(measure.MeasureError, match="before the first reset"):
         model_fit.reference_start(wave, 0.14, 15e-6)
+
+
+def tran_lines(deck):
+    return [line for line in deck.splitlines() if line.split()[:1] == ["tran"]]
+
+
+@pytest.mark.parametrize("code", [0, 26, 63])
+def test_decks_take_the_step(monkeypatch, code):
+    print(f"a step of 7 ns reaches the block and whole-circuit decks at code {code}")
+    monkeypatch.setattr(model, "STEP_NS", 7)
+    block = model.block_deck("header.spice", "cells.spice", 1.8, 25.0, code)
+    whole = model.whole_deck("header.spice", "cells.spice", code, model.RUN_ENDS[code])
+    assert tran_lines(block) == [f"tran 7n {model.BLOCK_END:.9g}"]
+    assert tran_lines(whole) == [f"tran 7n {model.RUN_ENDS[code]:.9g}"]
+    assert f".param {' '.join(f'trim{bit}={code >> bit & 1}' for bit in range(6))}" in block
+
+
+def test_block_deck_saves_what_it_writes():
+    print("the block deck saves and writes the same nodes, at the given supply and temperature")
+    deck = model.block_deck("header.spice", "cells.spice", 2.0, 70.0, 26)
+    assert f"save {model.BLOCK_NODES}" in deck
+    assert f"wrdata block.txt {model.BLOCK_NODES}" in deck
+    assert "alterparam vdd=2" in deck and "option temp=70" in deck
+
+
+def test_whole_deck_without_its_transient_fails(monkeypatch):
+    print("a both-range deck whose transient line has changed fails")
+    monkeypatch.setattr(trim_code, "both_ranges_deck", lambda *arguments: "* deck\ntran 1n 700u\n.end\n")
+    with pytest.raises(measure.MeasureError, match="tran 5n"):
+        model.whole_deck("header.spice", "cells.spice", 26, model.MODEL_END)
+
+
+def test_block_schedule_gives_each_ramp_time_to_fire():
+    print("each ramp starts 30 us after the last reset and the low range's has at least 70 us")
+    high_to_phase1, high_to_phase0 = model.SELECTS["high"]
+    low_to_phase1, low_to_phase0 = model.SELECTS["low"]
+    assert high_to_phase0 - model.RESET_FIRST >= 30e-6
+    assert low_to_phase0 - high_to_phase1 >= 30e-6
+    assert low_to_phase1 - low_to_phase0 >= 70e-6
+    assert model.RANGE_LOW < low_to_phase0 and model.BLOCK_END > low_to_phase1 + model.PULSE
+
+
+def write_run(path, code, end):
+    """A run file that holds the trim inputs at code up to end (s)."""
+    signals = {"v(vdd)": [(0.0, VDD)]}
+    for bit in range(6):
+        signals[f"v(trim{bit})"] = [(0.0, VDD if code >> bit & 1 else 0.0)]
+    write(str(path), end, signals)
+
+
+def test_read_run_known_answer(tmp_path):
+    print("a run to 212 us at code 63 reads back")
+    write_run(tmp_path / "block.txt", 63, 212e-6)
+    wave = model.read_run(str(tmp_path / "block.txt"), 212e-6, "block_code_63", 63)
+    assert wave["time"][-1] == pytest.approx(212e-6)
+
+
+@pytest.mark.parametrize("code, end, error, match", [
+    (26, 212e-6, measure.MeasureError, "held code 26"),
+    (63, 150e-6, model.RunError, "ends at 150"),
+])
+def test_read_run_wrong_code_or_short_fails(tmp_path, code, end, error, match):
+    print(f"a run at code {code} to {end * 1e6:g} us fails where code 63 to 212 us is expected")
+    write_run(tmp_path / "block.txt", code, end)
+    with pytest.raises(error, match=match):
+        model.read_run(str(tmp_path / "block.txt"), 212e-6, "block_code_63", 63)
+
+
+def test_read_run_missing_file_fails(tmp_path):
+    print("a run that wrote no waveform fails")
+    with pytest.raises(measure.MeasureError, match="no such waveform"):
+        model.read_run(str(tmp_path / "block.txt"), 212e-6, "block_code_63", 63)
