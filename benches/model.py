@@ -171,16 +171,10 @@ def block_deck(header, netlist, supply, temperature, code):
 def whole_deck(header, netlist, code, end):
     """The both-range stimulus with the trim inputs tied to a code, run to end (s) into whole.txt."""
     try:
-        deck = trim_code.both_ranges_deck("cedwake whole circuit for the model comparison", header, netlist, code,
-                                          end, "whole.txt", WHOLE_NODES)
+        return trim_code.both_ranges_deck("cedwake whole circuit for the model comparison", header, netlist, code,
+                                          end, "whole.txt", WHOLE_NODES, STEP_NS)
     except ValueError as error:
         raise MeasureError(str(error)) from None
-
-    # Set the step of the shared stimulus's transient, which writes it at 5 ns
-    written = f"tran 5n {end:.9g}"
-    if deck.count(written) != 1:
-        raise MeasureError(f"the both-range deck must hold one line '{written}'")
-    return deck.replace(written, f"tran {STEP_NS}n {end:.9g}")
 
 
 def model_testbench(parameters, supply, temperature, code, end):

@@ -483,13 +483,6 @@ def test_block_deck_saves_what_it_writes():
     assert "alterparam vdd=2" in deck and "option temp=70" in deck
 
 
-def test_whole_deck_without_its_transient_fails(monkeypatch):
-    print("a both-range deck whose transient line has changed fails")
-    monkeypatch.setattr(trim_code, "both_ranges_deck", lambda *arguments: "* deck\ntran 1n 700u\n.end\n")
-    with pytest.raises(measure.MeasureError, match="tran 5n"):
-        model.whole_deck("header.spice", "cells.spice", 26, model.MODEL_END)
-
-
 def test_block_schedule_gives_each_ramp_time_to_fire():
     print("each ramp starts 30 us after the last reset and the low range's has at least 70 us")
     high_to_phase1, high_to_phase0 = model.SELECTS["high"]
