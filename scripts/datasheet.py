@@ -39,9 +39,11 @@ LABELS = {
     "mismatch": "mismatch sigma over mean, high range, 30 samples",
     "refstart": "reference start-up",
     "refstart_overshoot": "peak of the reference current at start-up, over its final value",
+    "refstart_collapse": "reference restart after a forced 2 us collapse",
     "powerup": "clean cycles after a 1 ms supply ramp with en tied high",
     "settle_edges": "osc edges before settling",
     "handover": "hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges",
+    "handover_first": "hand-over margin of the first hand-over each way in each range after enable",
     "lowrun": "clean cycles in a 2 ms low-range run from enable",
     "slowramp": "clean cycles after a 3 ms supply ramp with en tied high",
     "decision": "decision level Vtrig + dV of the drawn core, high-range slew",
@@ -52,6 +54,7 @@ LABELS = {
     "trim_gap": "largest gap between reachable copy ratios, 30 mismatch samples",
     "trim_step": "largest rise of the copy ratio from one code to the next, 30 mismatch samples",
     "model": "model period error against the transistors",
+    "model_codes": "model period error, worst of trim codes 0, 26 and 63",
     "qualifier_bench": "failed checks of the qualifier bench",
     "qualifier_reset": "unknown qualifier outputs after reset",
     "qualifier_route": "routing violations of the qualifier",
@@ -393,13 +396,21 @@ def figure_lines(figures, bench, names, corners, percent=()):
     return lines
 
 
-TRIM_FIGURES = ("code", "f_trim_khz", "err_trim_pct", "f_corner_high_khz", "err_corner_pct", "f_corner_low_khz",
-                "err_corner_low_pct", "step_min_pct", "step_max_pct", "gap_pct")
+TRIM_FIGURES = ("code", "codes_simulated", "f_trim_khz", "err_trim_pct", "f_corner_high_khz", "err_corner_pct",
+                "f_corner_low_khz", "err_corner_low_pct")
 MODEL_TRIM_FIGURES = ("trim_ratio_min", "trim_ratio_max", "trim_decision_min", "trim_decision_max",
-                      "period_err_code_00_pct", "period_err_pct", "period_err_code_63_pct")
+                      "trim_decision_low_min", "trim_decision_low_max", "period_err_code_00_pct", "period_err_pct",
+                      "period_err_code_63_pct", "period_err_codes_pct")
+MODEL_START_FIGURES = ("t_settle_code_00_us", "settle_edges_code_00", "t_settle_code_26_us", "settle_edges_code_26",
+                       "t_settle_code_63_us", "settle_edges_code_63")
 HANDOVER_FIGURES = ("margin_high_ns", "margin_low_ns", "d_peak_high_share", "d_peak_low_share",
                     "reset_to_close_ns", "close_to_open_ns", "open_to_release_ns")
 REFSTART_FIGURES = ("en_us", "ramp_us", "overshoot_en", "overshoot_ramp")
+MODEL_START_HEADER = [
+    "| corner | settling, code 0 (us) | edges before settling, code 0 | settling, code 26 (us) | "
+    "edges before settling, code 26 | settling, code 63 (us) | edges before settling, code 63 |",
+    "|---|---|---|---|---|---|---|",
+]
 
 
 # ---- plots ----
@@ -628,7 +639,9 @@ def main(argv=None):
         if len(trim_rows) != 2:
             raise DatasheetError("the configuration lacks the trim_gap or trim_step row")
         mismatch_lines = [f"| {row.label} | {row.at('tt')} | {row.limit} | {row.status} |" for row in trim_rows]
-        model_lines = figure_lines(bench_figures(run, "model"), "model", MODEL_TRIM_FIGURES, corners)
+        model = bench_figures(run, "model")
+        model_lines = figure_lines(model, "model", MODEL_TRIM_FIGURES, corners)
+        model_lines += [""] + MODEL_START_HEADER + figure_lines(model, "model", MODEL_START_FIGURES, corners)
 
         progress("drawing the plots")
         plot_startup(plt, startup_wave(arguments.startup, not arguments.no_startup_sim, arguments.signoff),
@@ -740,19 +753,22 @@ The weights are below binary, so several codes reach nearly the same ratio and t
 the code. Set the trim inputs before en rises and hold them static, because a change while the clock runs moves
 the period in progress.
 
-To trim a part, run it at 25 C and 1.8 V in the high range, measure the frequency at every code and keep the
-code nearest {number(target)} kHz. That target centres the trimmed high range over supply and temperature: a
+To trim a part, run it at 25 C and 1.8 V in the high range and keep the code whose frequency is nearest
+{number(target)} kHz. That target centres the trimmed high range over supply and temperature: a
 part trimmed there runs slower hot at the high supply and faster cold at the low supply, by about the same
 share. One copy ratio scales both ranges, so the low range keeps the untrimmed range ratio and has its own wider
 budget.
 
-The trim bench of `signoff run {CONFIG}` (extracted core) searches the same way at each corner's process and
-passives, with one run that steps through all codes, and then runs both ranges with the chosen code at the
-corner's own supply and temperature. Errors are magnitudes. The steps are from one code to the next and the gap
-is the widest stretch of frequency that no code reaches, both in percent of the nominal code's frequency.
+Because the frequency is not proportional to the unit count (the decision level rises with the slew), a pick
+by count alone can land two codes away. The trim bench of `signoff run {CONFIG}` (extracted core) therefore
+searches at each corner's process and passives: it runs the nominal code and the code that the nominal
+frequency predicts, corrects the prediction from the measured slope, and adds neighbours until two codes one
+unit apart bracket the target. It then runs both ranges with the chosen code at the corner's own supply and
+temperature. Errors are magnitudes. `make trim-sweep`, outside CI, runs every code at each corner and checks
+that the search picks a code of the same unit count as the whole sweep; doc/trim_sweep.md holds its record.
 
-| corner | code | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) | smallest step (%) | largest step (%) | gap (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
+| corner | code | codes simulated | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) |
+|---|---|---|---|---|---|---|---|---|
 {chr(10).join(trim_lines)}
 
 Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
@@ -763,14 +779,16 @@ mismatch samples at tt. The worst sample sets each figure. Half the largest gap 
 |---|---|---|---|
 {chr(10).join(mismatch_lines)}
 
-The real-number model takes the trim code on its trim port. It scales the ramp slope of both ranges by the copy
-ratio and the decision level by its shift with the slew, each linear in the count of conducting units between
-the values that its block runs measure at codes 0, {nominal} and 63. The model bench of the same run compares it
-with the whole circuit on the extracted core at those three codes. Only the nominal code's error is a row. The errors are the worse of
-the two ranges, in magnitude.
+The real-number model takes the trim code on its trim port. Its block runs measure the ramp slope, the decision
+level and the control's delay of each range at codes 0, {nominal} and 63, and the model takes each of them linear
+in the count of conducting units between those codes, so that the decision level's rise with the slew follows
+the code. The model bench of the same run compares it with the whole circuit on the extracted core at those
+three codes. The error at the nominal code and the worst error over the three codes are both rows. The errors
+are the worse of the two ranges, in magnitude. The decision columns are the high range's and the low range's
+decision level at the end codes over their own at code {nominal}.
 
-| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | error, code 0 (%) | error, code {nominal} (%) | error, code 63 (%) |
-|---|---|---|---|---|---|---|---|
+| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | decision low, code 0 | decision low, code 63 | error, code 0 (%) | error, code {nominal} (%) | error, code 63 (%) | worst error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
 {chr(10).join(model_lines)}
 
 ## Characteristics
