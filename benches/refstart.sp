@@ -1,8 +1,8 @@
 * cedwake reference start-up
 
-* en case: supply up in 10 ns, en driven high at 5 us
-* ramp case: supply ramped over 1 ms, en tied to it
-.param ramp=10n tie=1e12 drive=10k
+* en case: supply up in 10 ns, en driven high at 5 us, then a forced collapse of the loop at 150 us
+* ramp case: supply ramped over 1 ms, en tied to it, no collapse
+.param ramp=10n tie=1e12 drive=10k collapse=150u
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en_drive 0 pwl(0 0 5u 0 5.01u {vdd})
@@ -22,12 +22,28 @@ cw_en en 0 5f
 cw_pb pb 0 5f
 cw_pc pc 0 5f
 
+* Forced collapse: M1's gate a and M2's gate b pulled to vss and pb to vdd for 2 us
+* The pull on pb is driven from the vdd net, so that it stays off while the supply ramps
+vhold hold_drive 0 pwl(0 0 {collapse} 0 {collapse+10e-9} {vdd} {collapse+2e-6} {vdd} {collapse+2.01e-6} 0)
+rhold hold_drive hold 10k
+vholdb holdb_drive vdd pwl(0 0 {collapse} 0 {collapse+10e-9} {-vdd} {collapse+2e-6} {-vdd} {collapse+2.01e-6} 0)
+rholdb holdb_drive holdb 10k
+xholda xiref.a hold 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdb xiref.b hold 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xholdp pb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) i(vout)
-tran 5n 200u
-wrdata refstart_en.txt v(vdd) v(en) i(vout)
+save v(vdd) v(en) v(hold) i(vout) @m.xiref.xpk.msky130_fd_pr__pfet_01v8[id] @m.xiref.xpk1.msky130_fd_pr__pfet_01v8[id]
+tran 5n 850u
+wrdata refstart_en.txt v(vdd) v(en) v(hold) i(vout)
+
+* Print the start-up comparison copies' current just before the collapse
+let copies = abs(@m.xiref.xpk.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xiref.xpk1.msky130_fd_pr__pfet_01v8[id])
+meas tran copies_a find copies at=145u
+let copies_na = 1e9 * copies_a
+print copies_na
 
 * Print saturation margins at the end of the run
 let m2_margin_mv = 1000 * (abs(@m.xiref.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xiref.xm2.msky130_fd_pr__nfet_01v8[vdsat]))
@@ -42,6 +58,7 @@ destroy all
 alterparam ramp=1m
 alterparam tie=10k
 alterparam drive=1e12
+alterparam collapse=1
 reset
 save v(vdd) v(en) i(vout)
 tran 5n 1.3m

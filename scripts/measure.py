@@ -291,21 +291,56 @@ def tail_mean(wave, signal, share=0.1):
     return mean_between(time, column(wave, signal), start, time[-1])
 
 
+def window_of(wave, end):
+    """The samples of a waveform up to a time."""
+    count = sum(1 for moment in wave["time"] if moment <= end)
+    if count < 2:
+        raise MeasureError(f"fewer than two samples before {end:g} s")
+    return {name: values[:count] for name, values in wave.items()}
+
+
+def hold_window(wave, signal="v(hold)"):
+    """Start and end of the forced collapse, at half the supply on its switches' gate drive."""
+    start = first_crossing(wave, signal, 0.5)
+    end = first_crossing(wave, signal, 0.5, falling=True, after=start)
+    return start, end
+
+
+def measure_collapse(wave, start, end, final, signal="i(vout)"):
+    """Restart after a forced collapse: time from its end until the current stays within 5% of final."""
+    time = wave["time"]
+    current = column(wave, signal)
+    held = [value for moment, value in zip(time, current) if start <= moment <= end]
+    if not held or min(held) > 0.1 * final:
+        raise MeasureError("the forced collapse does not take the reference current below 10%")
+    # Judge the restart against the current before the collapse
+    restarted = tail_mean(wave, signal)
+    if abs(restarted - final) > SETTLE_TOLERANCE * final:
+        raise MeasureError("the reference does not restart after the forced collapse")
+    return reference_settle(wave, end, restarted, signal), peak(wave, signal, end)[1] / restarted
+
+
 def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
-    start_en = first_crossing(en_wave, "v(en)", 0.5)
-    final = tail_mean(en_wave, signal)
+    # Judge the start from en on the samples before the forced collapse
+    collapse_start, collapse_end = hold_window(en_wave)
+    start_wave = window_of(en_wave, collapse_start)
+    start_en = first_crossing(start_wave, "v(en)", 0.5)
+    if collapse_start <= start_en:
+        raise MeasureError("the forced collapse begins before en rises")
+    final = tail_mean(start_wave, signal)
     # Judge the current off over the second half of the wait, after the supply's own transient
-    before = mean_between(en_wave["time"], column(en_wave, signal), 0.5 * start_en, start_en)
+    before = mean_between(start_wave["time"], column(start_wave, signal), 0.5 * start_en, start_en)
     if final <= 0 or abs(before) > SETTLE_TOLERANCE * final:
         raise MeasureError("en does not start the reference current")
     start_ramp = supply_up_time(ramp_wave)
     final_ramp = tail_mean(ramp_wave, signal)
     if abs(final_ramp - final) > SETTLE_TOLERANCE * final:
         raise MeasureError("the supply ramp leaves the reference at another current")
-    en_time = reference_settle(en_wave, start_en, final, signal)
+    en_time = reference_settle(start_wave, start_en, final, signal)
     ramp_time = reference_settle(ramp_wave, start_ramp, final_ramp, signal)
+    collapse_time, overshoot_collapse = measure_collapse(en_wave, collapse_start, collapse_end, final, signal)
     # Peak of the current over its final value: after en in the first case, over the whole run in the second
-    overshoot_en = peak(en_wave, signal, start_en)[1] / final
+    overshoot_en = peak(start_wave, signal, start_en)[1] / final
     overshoot_ramp = peak(ramp_wave, signal, 0.0)[1] / final_ramp
     return {
         "en_us": en_time * 1e6,
@@ -315,6 +350,8 @@ def measure_refstart(en_wave, ramp_wave, signal="i(vout)"):
         "overshoot_en": overshoot_en,
         "overshoot_ramp": overshoot_ramp,
         "overshoot": max(overshoot_en, overshoot_ramp),
+        "collapse_us": collapse_time * 1e6,
+        "overshoot_collapse": overshoot_collapse,
     }
 
 
@@ -727,7 +764,7 @@ def main(argv=None):
             figures.update(measure_decision(read_wave(paths[1]), range_high=True))
         else:
             if len(paths) != 2:
-                raise MeasureError("refstart needs the en waveform and the supply-ramp waveform")
+                raise MeasureError("refstart needs the en and collapse waveform and the supply-ramp waveform")
             figures = measure_refstart(read_wave(paths[0]), read_wave(paths[1]))
     except MeasureError as error:
         print(f"measure {arguments.kind}: {error}", file=sys.stderr)

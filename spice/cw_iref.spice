@@ -46,24 +46,25 @@ Xk pc a vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * than ten times what M1 sinks, which is so from en until the loop nears its operating point, and holds its
 * preset level while both currents are zero. In power-down pc already sits at vss and pb at vdd, so en moves no
 * large gate: the loop starts from the tie alone, with the cascodes fully on.
-* J1 holds pc at vss. W/L 1/1.5 copy, uncascoded so that it still pulls J1 up when a starved cascode has left pb
-* near a; W/L 3/4 replica, a quarter of M1, sinks ten times the copy at the operating point
-Xpk1 j1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xjs1 j1 a vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* W/L 1/1 preset in power-down; 2 x 2 um MIM, about 8 fF, small so that J1 falls well before J
+* J1 holds pc at vss. W/L 1/4.5 copy, uncascoded so that it still pulls J1 up when a starved cascode has left pb
+* near a; W/L 1/4 replica, a twelfth of M1, sinks ten times the copy at the operating point. The copies are long so
+* that the two draw under 1 nA once started
+Xpk1 j1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xjs1 j1 a vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W/L 1/1 preset in power-down; 1.2 x 1.2 um MIM, about 4 fF, small so that J1 falls well before J
 Xjp1 j1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcj1 vdd j1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Xcj1 vdd j1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 * W/L 1/1 pull on pc behind an en switch: pc holds the cascode gates, so a strong pull moves no current by itself
 Xtc pc j1 x vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtce x en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * J holds the tie. Same comparison, with the copy cascoded on pc so that it measures the mirror as it will run;
-* the 7 x 7 um MIM, about 100 fF, makes J fall 24 to 28 us after J1 (tt, ss_cold, ff_hot), so that the tie holds b when
-* the release of pc couples into pb and b, and lets J follow a 1 ms supply ramp while the currents are zero
-Xpk dj pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the 4 x 4 um MIM, about 35 fF, makes J fall 9 to 15 us after J1 at half the supply (ff_hot to ss_cold), so that the tie
+* holds b when the release of pc couples into pb and b, and lets J follow a 1 ms supply ramp while the currents are zero
+Xpk dj pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xck j pc dj vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xjs j a vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xjs j a vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xjp j en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcj vdd j sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+Xcj vdd j sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * Tie: a W/L 1/1 diode from pb, then the switch on J and the en switch, into b. One threshold above b it stops
 * pulling pb, so holding it cannot drive the mirror past its operating point; at the operating point its source
 * sits below b and the switch's gate near vss, so it carries nothing

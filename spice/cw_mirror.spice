@@ -49,7 +49,8 @@ Xi5p t5n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 Xi5n t5n trim5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Copy cascode. W/L 40/1.5: equal to the reference's cascodes; at the highest code it carries 1.39 times the
-* reference current, which raises its Vsg by about 12 mV and so only widens the units' Vsd
+* reference current, and its larger Vsg lifts the units' drains and takes about 13 mV off their Vsd (153 to 140 mV
+* at ss_cold, codes 26 and 63)
 Xc m pc d vdd sky130_fd_pr__pfet_01v8 w=40 l=1.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Steering switches

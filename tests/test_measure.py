@@ -177,13 +177,25 @@ def test_powerdown_rejects_reversed_current(tmp_path):
 
 # ---- reference start-up ----
 
-def reference_wave(tmp_path, name, start, settle, final=50e-9, end=None, ramp=False):
-    """Current that is zero before start and reaches final at start + settle, tailing inside 1%."""
+def reference_wave(tmp_path, name, start, settle, final=50e-9, end=None, ramp=False, restart=30e-6):
+    """Current that is zero before start and reaches final at start + settle, tailing inside 1%.
+
+    The en case then has a forced collapse 100 us later, after which the current is zero for 2 us and restarts in
+    restart (never, for None), the same way."""
     points = [(0.0, 0.0), (start, 0.0), (start + settle, 0.96 * final), (start + settle + 1e-6, final)]
-    end = end or start + settle + 200e-6
-    supply = [(0.0, 0.0), (1e-3, VDD)] if ramp else constant(VDD)
-    en = supply if ramp else step(start)
-    return write(tmp_path / name, end, {"v(vdd)": supply, "v(en)": en, "i(vout)": points})
+    if ramp:
+        supply = [(0.0, 0.0), (1e-3, VDD)]
+        end = end or start + settle + 200e-6
+        return write(tmp_path / name, end, {"v(vdd)": supply, "v(en)": supply, "i(vout)": points})
+    collapse = start + settle + 100e-6
+    released = collapse + 2e-6
+    hold = [(0.0, 0.0), (collapse, 0.0), (collapse + EDGE, VDD), (released, VDD), (released + EDGE, 0.0)]
+    points += [(collapse, final), (collapse + 0.1e-6, 0.0), (released, 0.0)]
+    if restart is not None:
+        points += [(released + restart, 0.96 * final), (released + restart + 1e-6, final)]
+    end = end or released + (restart or 0.0) + 300e-6
+    return write(tmp_path / name, end, {"v(vdd)": constant(VDD), "v(en)": step(start), "v(hold)": hold,
+                                        "i(vout)": points})
 
 
 def test_refstart_ramp_timed_from_ramp_end(tmp_path):
@@ -210,9 +222,11 @@ def test_refstart_worst_in_both_orders(tmp_path):
 def test_refstart_overshoot_is_the_larger_peak(tmp_path):
     print("refstart: overshoot is the larger of the two peaks over the final current")
     final = 50e-9
-    en_points = [(0.0, 0.0), (10e-6, 0.0), (12e-6, 1.8 * final), (20e-6, final)]
-    en_wave = measure.read_wave(write(tmp_path / "en.txt", 220e-6, {"v(vdd)": constant(VDD), "v(en)": step(10e-6),
-                                                                   "i(vout)": en_points}))
+    en_points = [(0.0, 0.0), (10e-6, 0.0), (12e-6, 1.8 * final), (20e-6, final), (150e-6, final),
+                 (150.1e-6, 0.0), (152e-6, 0.0), (160e-6, 1.5 * final), (170e-6, final)]
+    hold = [(0.0, 0.0), (150e-6, 0.0), (150e-6 + EDGE, VDD), (152e-6, VDD), (152e-6 + EDGE, 0.0)]
+    en_wave = measure.read_wave(write(tmp_path / "en.txt", 400e-6, {"v(vdd)": constant(VDD), "v(en)": step(10e-6),
+                                                                   "v(hold)": hold, "i(vout)": en_points}))
     ramp_points = [(0.0, 0.0), (0.7e-3, 1.3 * final), (0.9e-3, final)]
     ramp_supply = [(0.0, 0.0), (1e-3, VDD)]
     ramp_wave = measure.read_wave(write(tmp_path / "ramp.txt", 1.3e-3, {"v(vdd)": ramp_supply, "v(en)": ramp_supply,
@@ -221,6 +235,7 @@ def test_refstart_overshoot_is_the_larger_peak(tmp_path):
     assert figures["overshoot_en"] == pytest.approx(1.8, rel=1e-3)
     assert figures["overshoot_ramp"] == pytest.approx(1.3, rel=1e-3)
     assert figures["overshoot"] == pytest.approx(1.8, rel=1e-3)
+    assert figures["overshoot_collapse"] == pytest.approx(1.5, rel=1e-3)
 
 
 def test_refstart_without_overshoot_gives_one(tmp_path):
@@ -240,12 +255,90 @@ def test_refstart_clips_at_zero(tmp_path):
 def test_refstart_rejects_current_that_never_starts(tmp_path):
     print("refstart: the ramp case never starts")
     en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    hold = [(0.0, 0.0), (1.1e-3, 0.0), (1.1e-3 + EDGE, VDD), (1.102e-3, VDD), (1.102e-3 + EDGE, 0.0)]
     dead = write(tmp_path / "dead.txt", 1.3e-3, {"v(vdd)": [(0.0, 0.0), (1e-3, VDD)],
-                                                 "v(en)": [(0.0, 0.0), (1e-3, VDD)], "i(vout)": constant(1e-12)})
+                                                 "v(en)": [(0.0, 0.0), (1e-3, VDD)], "v(hold)": hold,
+                                                 "i(vout)": constant(1e-12)})
     with pytest.raises(measure.MeasureError):
         measure.measure_refstart(en_wave, measure.read_wave(dead))
     with pytest.raises(measure.MeasureError):
         measure.measure_refstart(measure.read_wave(dead), measure.read_wave(dead))
+
+
+def test_refstart_collapse_known_restart(tmp_path):
+    print("refstart: restart 60 us after the end of the forced collapse, en case unchanged")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6, restart=60e-6))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    figures = measure.measure_refstart(en_wave, ramp_wave)
+    # Timed from the hold's falling edge at half the supply, half an edge after the release
+    assert figures["collapse_us"] == pytest.approx(60 * 0.95 / 0.96 - 0.5 * EDGE * 1e6, rel=1e-4)
+    assert figures["en_us"] == pytest.approx(40 * 0.95 / 0.96, rel=1e-3)
+    assert figures["overshoot_collapse"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_refstart_slow_restart_is_a_value(tmp_path):
+    print("refstart: a restart of 440 us is measured, not refused")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6, restart=440e-6))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    figures = measure.measure_refstart(en_wave, ramp_wave)
+    assert figures["collapse_us"] == pytest.approx(440 * 0.95 / 0.96, rel=1e-3)
+    assert figures["collapse_us"] > 200
+
+
+def test_refstart_rejects_missing_restart(tmp_path):
+    print("refstart: a reference that stays collapsed gives no figure")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6, restart=None))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    with pytest.raises(measure.MeasureError, match="does not restart"):
+        measure.measure_refstart(en_wave, ramp_wave)
+
+
+def test_refstart_rejects_collapse_that_holds_current(tmp_path):
+    print("refstart: a collapse that leaves the current flowing is refused")
+    final = 50e-9
+    points = [(0.0, 0.0), (10e-6, 0.0), (20e-6, final)]
+    hold = [(0.0, 0.0), (150e-6, 0.0), (150e-6 + EDGE, VDD), (152e-6, VDD), (152e-6 + EDGE, 0.0)]
+    en_wave = measure.read_wave(write(tmp_path / "en.txt", 400e-6, {"v(vdd)": constant(VDD), "v(en)": step(10e-6),
+                                                                   "v(hold)": hold, "i(vout)": points}))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    with pytest.raises(measure.MeasureError, match="below 10%"):
+        measure.measure_refstart(en_wave, ramp_wave)
+
+
+def test_refstart_rejects_hold_that_never_ends(tmp_path):
+    print("refstart: a collapse held to the end of the run is refused")
+    hold = [(0.0, 0.0), (150e-6, 0.0), (150e-6 + EDGE, VDD)]
+    points = [(0.0, 0.0), (10e-6, 0.0), (20e-6, 50e-9), (150e-6, 50e-9), (150.1e-6, 0.0)]
+    en_wave = measure.read_wave(write(tmp_path / "en.txt", 400e-6, {"v(vdd)": constant(VDD), "v(en)": step(10e-6),
+                                                                   "v(hold)": hold, "i(vout)": points}))
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    with pytest.raises(measure.MeasureError, match="never falls"):
+        measure.measure_refstart(en_wave, ramp_wave)
+
+
+def test_refstart_needs_hold_column(tmp_path):
+    print("refstart: an en waveform without the collapse's gate drive is refused")
+    en_wave = measure.read_wave(reference_wave(tmp_path, "en.txt", 10e-6, 40e-6))
+    del en_wave["v(hold)"]
+    ramp_wave = measure.read_wave(reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True))
+    with pytest.raises(measure.MeasureError, match="v\\(hold\\)"):
+        measure.measure_refstart(en_wave, ramp_wave)
+
+
+def test_refstart_command_line_fails_on_ragged_collapse(tmp_path, capsys):
+    print("refstart: a ragged row in the en and collapse waveform exits 1 and prints no figure")
+    reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True)
+    ragged = os.path.join(CASES, "refstart_collapse_ragged.txt")
+    assert measure.main(["refstart", ragged, str(tmp_path / "ramp.txt")]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_refstart_command_line_prints_collapse(tmp_path, capsys):
+    reference_wave(tmp_path, "en.txt", 10e-6, 40e-6, restart=60e-6)
+    reference_wave(tmp_path, "ramp.txt", 1e-3, 30e-6, ramp=True)
+    assert measure.main(["refstart", "en.txt", "ramp.txt", "--dir", str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["collapse_us"]) == pytest.approx(60 * 0.95 / 0.96, rel=1e-3)
 
 
 # ---- decision ----
