@@ -74,6 +74,24 @@ reference settles in 14 to 35 us (10 to 12 us before, with the kick), well insid
 **The kit's nfet_01v8 has no usable model at W 0.42 with L 20 at ss, nor at L 50 or 100.** ngspice gives NaN at the
 operating point or finds no model. Long start-up devices are built from W 1, L 20 pieces.
 
+**The start-up comparison copies drew 2.6 nA once started.** At ff_hot, Xpk and Xpk1 (W/L 1/1.5) carried 1.30 and
+1.34 nA 120 us after en, against a budget of under 1 nA for the start-up circuit once started. The copies are now
+W/L 1/4.5 and the replicas W/L 1/4 (a twelfth of M1), a third of their old sizes, so the comparison keeps its
+ratio. The MIM capacitors on J1 and J were cut to about a third as well (1.2 and 4 um square), so that the hold
+timing stays close to what it was. The two copies draw 0.76 nA at ff_hot and 0.81 nA at tt and ss_cold, which the
+refstart bench prints as copies_na. J now falls 9 to 15 us after J1 at half the supply (10 to 12 us before). The
+reference settles in 8.7, 29.1 and 47.9 us at ff_hot, tt and ss_cold (15.8, 24.2 and 42.3 us before), and its
+peak stays at 1.09 to 1.18 of its final current.
+
+**The collapse guard restarts a collapsed loop slowly at ss_cold.** The refstart bench holds a and b at vss and pb
+at vdd for 2 us at 150 us, and the loop then takes 469 us to return within 5% at ss_cold (91 us at tt), against
+200 us. With a held near vss by the resistor, only M2's nanoamp or so discharges pb, and the guard's current
+into b falls to tens of picoamps within 100 us as pb - b nears two thresholds. Three stronger diode stacks were
+simulated (doc/attempts/refstart_collapse_*.md). The widest, W/L 4/1 diodes, still took 278 us at ss_cold and
+already carried 22.5 pA in the running loop at ff_hot, against 5 pA. A guard on the voltage between pb and b
+cannot meet both limits, because the running loop holds 0.59 V across it at ff_hot while the collapsed loop at
+ss_cold leaves 0.9 to 1.1 V. The guard is unchanged and the refstart_collapse row is not met at ss_cold.
+
 ## Trim (cw_mirror, benches/trim.py, benches/trimgap.sp)
 
 **Binary groups of the old unit leave gaps of about 5%.** Cutting the 60 um2 copy into 47 units of 1.28 um2 in
