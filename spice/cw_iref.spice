@@ -58,13 +58,14 @@ Xcj1 vdd j1 sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 Xtc pc j1 x vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtce x en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * J holds the tie. Same comparison, with the copy cascoded on pc so that it measures the mirror as it will run;
-* the 4 x 4 um MIM, about 35 fF, makes J fall 9 to 15 us after J1 at half the supply (ff_hot to ss_cold), so that the tie
-* holds b when the release of pc couples into pb and b, and lets J follow a 1 ms supply ramp while the currents are zero
+* the 3 x 3 um MIM, about 20 fF, makes J fall 8 to 9 us after J1 at half the supply (tt, ss_cold, ff_hot), so that the
+* tie holds b when the release of pc couples into pb and b, and lets J follow a 1 ms supply ramp while the currents
+* are zero; at 4 x 4 um the tie held on too long at ff_passives_high and the current peaked at 1.6 times its final value
 Xpk dj pb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xck j pc dj vdd sky130_fd_pr__pfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xjs j a vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xjp j en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcj vdd j sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+Xcj vdd j sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Tie: a W/L 1/1 diode from pb, then the switch on J and the en switch, into b. One threshold above b it stops
 * pulling pb, so holding it cannot drive the mirror past its operating point; at the operating point its source
 * sits below b and the switch's gate near vss, so it carries nothing

@@ -6,7 +6,7 @@ Row: refstart_collapse (restart of the reference after a forced 2 us collapse, a
 
 The second diode of the collapse guard (Xst2) went from W/L 1/4 to W/L 1/1. The first diode (Xst1, W/L 1/4)
 and the en switch (Xste) were kept. The start-up comparison copies and replicas had their final sizes (copies
-W/L 1/4.5, replicas W/L 1/4).
+W/L 1/4.5, replicas W/L 1/4), and J's capacitor was 4 x 4 um (3 x 3 um in the final cell).
 
 ## Runs
 
