@@ -1,7 +1,8 @@
 * cedwake in the low range from enable, 2 ms
 
 * The latch race stalled the low range at ff_hot after 19 cycles (904 us). 2 ms holds 27 to 46 low-range
-* periods over the corners, 1.4 to 2.4 times the cycles that the race needed, at the 5 ns step of the other benches.
+* periods over the corners, 1.4 to 2.4 times the cycles that the race needed. The step is capped at 100 ns, where
+* the count of clean cycles agreed with a 5 ns run within one at every corner (design notes, "CI time").
 .include ../spice/cedwake.spice
 
 vdd vdd 0 {vdd}
@@ -19,7 +20,7 @@ cload osc 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(osc)
-tran 5n 2.005m
+tran 100n 2.005m
 wrdata lowrun.txt v(vdd) v(en) v(osc)
 .endc
 .end

@@ -16,7 +16,7 @@ cload osc 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(osc) i(vdd)
+save v(vdd) v(en) i(vdd)
 tran 5n 210u
 wrdata powerdown.txt v(vdd) v(en) i(vdd)
 .endc

@@ -31,9 +31,9 @@ RANGE_ARM = 1700
 # The run goes on AFTER_STOP us past the arm time, more than a high-range period.
 STOP_DELAY_NS = 300
 AFTER_STOP = 30
-# Limit the step to 10 ns, against 5 ns in the other benches, to keep the range run at tt within about four
-# minutes. The settled period moves by under 0.2%, and the first period at ff_hot, 5% short, by 0.2 points.
-STEP_NS = 10
+# Cap the step at 20 ns, against 5 ns in the frequency benches: the stop figures agreed with a 5 ns run within a
+# tenth of their margin, and at 50 ns they did not (design notes, "CI time").
+STEP_NS = 20
 
 DECK = """\
 * cedwake with cedwake_qual through d_cosim

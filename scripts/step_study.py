@@ -184,9 +184,13 @@ def chosen_steps(results, rows):
         reference = {run["corner"]: run["figures"] for run in runs if run["step"] == REFERENCE_NS}
         steps = sorted({run["step"] for run in runs})
         chosen = REFERENCE_NS
-        cells = {}
+        cells, missing = {}, set()
+        corners = set().union(*(entry["corners"] for entry in limits.values())) or {"tt"}
         for step in steps:
-            agree = True
+            # A step agrees only where it was run at every corner where a row judges the bench
+            agree = corners <= {run["corner"] for run in runs if run["step"] == step}
+            if not agree:
+                missing.add(step)
             for run in (run for run in runs if run["step"] == step):
                 if step == REFERENCE_NS:
                     cells[(step, run["corner"])] = ("reference", run["seconds"])
@@ -202,7 +206,7 @@ def chosen_steps(results, rows):
                 continue
             if agree and chosen == steps[steps.index(step) - 1]:
                 chosen = step
-        verdicts[bench] = {"chosen": chosen, "cells": cells, "steps": steps}
+        verdicts[bench] = {"chosen": chosen, "cells": cells, "steps": steps, "missing": missing}
     return verdicts
 
 
@@ -228,7 +232,12 @@ def table(verdicts):
                     agree = agree and share <= 1.0
                     value = "no value" if share == float("inf") else f"{share:.2f}"
                     cells.append(f"{figure} {value}, {seconds:.0f} s")
-            mark = "" if step == REFERENCE_NS else ("yes" if agree else "no")
+            if step == REFERENCE_NS:
+                mark = ""
+            elif step in verdict["missing"]:
+                mark = "not run at every corner" if agree else "no"
+            else:
+                mark = "yes" if agree else "no"
             if step == verdict["chosen"]:
                 mark += " (chosen)"
             lines.append(f"| {bench} | {step:g} ns | " + " | ".join(cells) + f" | {mark.strip()} |")
@@ -256,9 +265,15 @@ def main():
     parser.add_argument("--out", default="build/steps")
     parser.add_argument("--results", default="doc/step_study.csv", help="results file, appended to by each run")
     parser.add_argument("--table", help="write the table of every result between the markers of this file")
+    parser.add_argument("--rerun-reference", action="store_true",
+                        help="run the 5 ns reference again where the results file holds one already")
     args = parser.parse_args()
     benches, rows = load_config(CONFIG)
     path = os.path.join(ROOT, args.results)
+    recorded = set()
+    if os.path.isfile(path) and not args.rerun_reference:
+        recorded = {(run["bench"], run["corner"]) for run in read_results(path)
+                    if run["step"] == REFERENCE_NS and run["figures"]}
 
     # Run each bench at each step and corner where a row judges it
     steps = [REFERENCE_NS] + [float(each) for each in args.steps.split(",") if float(each) != REFERENCE_NS]
@@ -269,7 +284,8 @@ def main():
         corners = set().union(*(entry["corners"] for entry in judged(rows, name).values())) or {"tt"}
         for corner in args.corners.split(","):
             if corner in corners:
-                jobs += [(benches[name], step, corner) for step in steps]
+                jobs += [(benches[name], step, corner) for step in steps
+                         if step != REFERENCE_NS or (name, corner) not in recorded]
     if jobs:
         out = os.path.join(ROOT, args.out)
         os.makedirs(out, exist_ok=True)
