@@ -2,6 +2,8 @@
 
 * en case: supply up in 10 ns, en driven high at 5 us, then a forced collapse of the loop at 150 us
 * ramp case: supply ramped over 1 ms, en tied to it, no collapse
+* The step is capped at 20 ns, where every judged figure agreed with a 5 ns run at every corner; at 50 ns the
+* collapse time moved by more than its tolerance at ff_hot (design notes, "CI time").
 .param ramp=10n tie=1e12 drive=10k collapse=150u
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -36,7 +38,7 @@ xholdp pb holdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(hold) i(vout) @m.xiref.xpk.msky130_fd_pr__pfet_01v8[id] @m.xiref.xpk1.msky130_fd_pr__pfet_01v8[id]
-tran 5n 850u
+tran 20n 850u
 wrdata refstart_en.txt v(vdd) v(en) v(hold) i(vout)
 
 * Print the start-up comparison copies' current just before the collapse
@@ -61,7 +63,7 @@ alterparam drive=1e12
 alterparam collapse=1
 reset
 save v(vdd) v(en) i(vout)
-tran 5n 1.3m
+tran 20n 1.3m
 wrdata refstart_ramp.txt v(vdd) v(en) i(vout)
 .endc
 .end

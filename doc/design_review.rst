@@ -5,7 +5,9 @@ The plan was reviewed by reading it against the specification before any design 
 fixed in the plan. A second reading of the plan added three more cases (13 to 15), and a reading of the drawn
 core, the qualifier in the loop and the model added five (16 to 20). A review of the signed-off design, which read
 its cells and waveforms and simulated cases that the benches did not run, added seven (21 to 26, 30 to 32 in
-part), and a reading of the plan for the parts beyond the specification added the rest (27 to 32). Each row names
+part), a reading of the plan for the parts beyond the specification added 27 to 32, and a reading of the landed
+hand-over, start-up, stop and trim work and of the plan for CI time added 33 to 37, 40 and 41 (38, 39 and 42 belong
+to the drawn bias and mirror, and are not in this table until those blocks are drawn). Each row names
 the test or run that covers it in this project; a row marked "not yet built" names the part that will bring its
 fix and test.
 
@@ -260,3 +262,62 @@ fix and test.
        budget of +-7%.
      - The trim bench at every corner (rows trim_point, trim_corner and trim_corner_low), and the same bench and
        rows at the crossings of `make crossings`.
+   * - 33
+     - The model misses 3% at a trim code that a part can be set to: 3.29% at ff_hot with code 63, while only the
+       nominal code's error was a row.
+     - medium
+     - The model's slew-dependent terms, the decision level and the control's delay against I/C, are taken from
+       block runs at codes 0, 26 and 63, each at the code where it is used. The whole-circuit runs at the end
+       codes start from en and print their settling time and edges before settling as well.
+     - The model bench at every corner (project row model_codes: the worst of codes 0, 26 and 63, worse range,
+       at most 3%, beside the locked row at the nominal code).
+   * - 34
+     - The start-up comparison copies Xpk and Xpk1 draw 2.6 nA at ff_hot once started, against a budget below
+       1 nA.
+     - low
+     - Copies of W/L 1/4.5 and replicas of W/L 1/4, a third of their old sizes, so that the ten-to-one comparison
+       keeps its ratio; J1's and J's MIM capacitors cut to 1.2 and 3 um square so that the hold timing stays
+       close to what it was.
+     - The refstart bench at every corner (project row refstart_copies, at most 1 nA, beside the overshoot,
+       settling and collapse rows), and refstart at the nine crossings of `make crossings`.
+   * - 35
+     - A collapsed reference (a and b at vss, pb at vdd, en high) restarts only about 440 us later at ss_cold,
+       against the 200 us start-up limit.
+     - low
+     - Four changes to the collapse guard were simulated (doc/attempts, refstart_collapse 1 to 4); none met the
+       limit at ss_cold without breaking the guard's leakage budget in the running loop at ff_hot, and the guard
+       is unchanged.
+     - The refstart bench forces the collapse through kit transistors driven by the bench at 150 us, at every
+       corner (project row refstart_collapse, at most 200 us). It is not met at ss_cold (469 us) and stands in
+       the pending list with its four attempts.
+   * - 36
+     - A comment in cw_mirror says that the copy cascode's larger Vsg at the highest code widens the units' Vsd,
+       where it takes about 13 mV off it.
+     - low
+     - The comment is corrected.
+     - Reading the cell.
+   * - 37
+     - A trim search that picks the code by unit count misses at ss_cold and ff_hot, because frequency is not
+       proportional to the unit count.
+     - high
+     - The trim bench simulates the nominal code and the code that its frequency predicts, corrects the prediction
+       from the measured local slope, and adds neighbours until two simulated codes one unit apart bracket the
+       target; it fails if its pick lies at the edge of the codes that it simulated.
+     - The trim rows at every corner, and `make trim-sweep`, which runs all 64 codes at each corner and asserts
+       that the search picks a code of the same unit count (doc/trim_sweep.md, with the run that made it).
+   * - 40
+     - A budget in CPU-minutes alone does not hold CI within 30 minutes, because signoff runs the spec phase, then
+       the fault phase, and one long job sets a phase's end.
+     - medium
+     - Each phase has its own CPU budget and no job may run over 6 minutes on an unloaded machine; the step of each
+       bench is set by the step study, sweeps run one point a run, and each fault aims at the shortest bench that
+       catches it (reset_from_raw_q at handover_first).
+     - The clean-clone run of .ci/run, with each phase's time and its longest jobs in the README's notes on CI.
+   * - 41
+     - A time step shown at one corner against a tenth of the loosest margin proves little where a figure sits at
+       its limit at another corner.
+     - low
+     - The step of a bench is the largest at which every judged figure agrees with a 5 ns run within the smaller
+       of a tenth of its margin and 0.2% of its value (one count for a count), at every corner where a row judges
+       it.
+     - The step table in the design notes ("CI time"), written by scripts/step_study.py from doc/step_study.csv.

@@ -40,6 +40,7 @@ LABELS = {
     "refstart": "reference start-up",
     "refstart_overshoot": "peak of the reference current at start-up, over its final value",
     "refstart_collapse": "reference restart after a forced 2 us collapse",
+    "refstart_copies": "current of the start-up comparison copies, reference settled",
     "powerup": "clean cycles after a 1 ms supply ramp with en tied high",
     "settle_edges": "osc edges before settling",
     "handover": "hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges",
@@ -258,7 +259,7 @@ def status_of(report, name, stretch):
     if item["status"] == "pass":
         return "met"
     if item.get("pending"):
-        return "open"
+        return "not met, pending"
     return "not met"
 
 

@@ -134,12 +134,17 @@ def run_one(out, bench, step, corner):
                                 cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     seconds = time.monotonic() - started
     run = os.path.join(folder, "build", "signoff", f"cedwake.sim.{bench['name']}", "spec", bench["name"], corner)
-    log = os.path.join(run, "post.log" if "deck" in bench else "command.log")
-    figures = read_figures(log) if os.path.isfile(log) else {}
-    if status != 0 or not figures:
+    # A deck prints figures of its own (meas, print) into ngspice's log, and its post script the rest
+    logs = ("run.log", "post.log") if "deck" in bench else ("command.log",)
+    figures = {}
+    for log in logs:
+        if os.path.isfile(os.path.join(run, log)):
+            figures.update(read_figures(os.path.join(run, log)))
+    if not figures:
         progress(f"{bench['name']} at {corner}, {step:g} ns: no figures (exit {status}), see {folder}/sim.log")
     else:
-        progress(f"{bench['name']} at {corner}, {step:g} ns: done in {seconds:.0f} s")
+        # signoff sim exits 1 where a row is missed, which is a result like any other here
+        progress(f"{bench['name']} at {corner}, {step:g} ns: done in {seconds:.0f} s (exit {status})")
     return {"bench": bench["name"], "step": step, "corner": corner, "seconds": seconds, "figures": figures}
 
 
@@ -174,7 +179,7 @@ def share_of_tolerance(result, reference, limits):
 
 
 def chosen_steps(results, rows):
-    """Each bench's largest step at which it and every smaller step agree with the 5 ns run at every corner."""
+    """Each bench's largest step that agrees with the 5 ns run at every corner, below any that did not."""
     by_bench = {}
     for result in results:
         by_bench.setdefault(result["bench"], []).append(result)
@@ -183,7 +188,7 @@ def chosen_steps(results, rows):
         limits = judged(rows, bench)
         reference = {run["corner"]: run["figures"] for run in runs if run["step"] == REFERENCE_NS}
         steps = sorted({run["step"] for run in runs})
-        chosen = REFERENCE_NS
+        chosen, failed = REFERENCE_NS, False
         cells, missing = {}, set()
         corners = set().union(*(entry["corners"] for entry in limits.values())) or {"tt"}
         for step in steps:
@@ -191,6 +196,7 @@ def chosen_steps(results, rows):
             agree = corners <= {run["corner"] for run in runs if run["step"] == step}
             if not agree:
                 missing.add(step)
+            complete = agree
             for run in (run for run in runs if run["step"] == step):
                 if step == REFERENCE_NS:
                     cells[(step, run["corner"])] = ("reference", run["seconds"])
@@ -204,7 +210,11 @@ def chosen_steps(results, rows):
                     agree = False
             if step == REFERENCE_NS:
                 continue
-            if agree and chosen == steps[steps.index(step) - 1]:
+            # The chosen step agrees at every corner, and no smaller step that was run at every corner disagreed;
+            # a step run at some corners only neither counts nor stops the search
+            if complete and not agree:
+                failed = True
+            elif agree and not failed:
                 chosen = step
         verdicts[bench] = {"chosen": chosen, "cells": cells, "steps": steps, "missing": missing}
     return verdicts

@@ -432,3 +432,24 @@ def test_every_run_takes_the_bench_step(monkeypatch):
         assert len(trans) == 1 and trans[0].startswith("tran 7n ")
     assert "save v(vdd) v(osc)" in decks[0].splitlines()
     assert "rtrim0 vdd trim0 10k" in decks[0] and "rtrim2 0 trim2 10k" in decks[0]
+
+
+def test_both_ranges_deck_takes_step_and_commands():
+    print("trim: the both-range deck runs its commands before the save and the one tran line at the step given")
+    deck = trim_code.both_ranges_deck("title", "h.spice", "c.spice", 26, 700e-6, "out.txt", "v(vdd) v(osc)",
+                                      step_ns=20, commands=["option temp=70"]).splitlines()
+    trans = [line for line in deck if line.startswith("tran")]
+    assert trans == ["tran 20n 0.0007"]
+    assert deck.index("option temp=70") < deck.index("save v(vdd) v(osc)") < deck.index(trans[0])
+    assert "set num_threads=1" in deck
+
+
+def test_sweep_points_set_temperature_or_supply():
+    print("trim: a drift point sets the temperature, and a supply point the supply and a reset")
+    import sweep
+    assert sweep.point_commands("drift", 42) == ["option temp=42"]
+    assert sweep.point_commands("supply", 1.6) == ["alterparam vdd=1.6", "reset"]
+    assert set(sweep.SWEEPS["drift"]["points"]) >= {0, 25, 70}
+    assert set(sweep.SWEEPS["supply"]["points"]) >= {1.6, 1.8, 2.0}
+    for name in sweep.SWEEPS:
+        assert sweep.SWEEPS[name]["reference"] in sweep.SWEEPS[name]["points"]

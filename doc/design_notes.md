@@ -90,7 +90,16 @@ into b falls to tens of picoamps within 100 us as pb - b nears two thresholds. T
 simulated (doc/attempts/refstart_collapse_*.md). The widest, W/L 4/1 diodes, still took 278 us at ss_cold and
 already carried 22.5 pA in the running loop at ff_hot, against 5 pA. A guard on the voltage between pb and b
 cannot meet both limits, because the running loop holds 0.59 V across it at ff_hot while the collapsed loop at
-ss_cold leaves 0.9 to 1.1 V. The guard is unchanged and the refstart_collapse row is not met at ss_cold.
+ss_cold leaves 0.9 to 1.1 V. A fourth attempt passed part of the guard's current into J through a PMOS gated by b,
+so that the tie would restart the loop as after en; at ss_cold the node between the guard's diodes sits below the
+PMOS's threshold and J never reached the tie switch's threshold (471 to 496 us). The guard is unchanged, and the
+refstart_collapse row stands in the pending list, not met at ss_cold with 469 us (91 us at tt, 25 us at ff_hot).
+
+**The tie held on too long at high passives.** With J's capacitor 4 x 4 um, J fell 9 to 15 us after J1, and with
+fast devices and high passives the tie still held b while the loop had reached its current, which peaked at 1.6
+times its final value. J's capacitor is now 3 x 3 um (about 20 fF), J falls 8 to 9 us after J1 at tt, ss_cold and
+ff_hot, and the refstart bench gives a peak of 1.10, 1.13 and 1.03 of the final current and a settling time of 29.1,
+47.9 and 9.9 us at tt, ss_cold and ff_hot (schematic).
 
 ## Trim (cw_mirror, benches/trim.py, benches/trimgap.sp)
 
@@ -118,7 +127,7 @@ vc0 40 us after en, so at ss_cold the two halves of its ramp from 50 to 200 mV d
 refused it. The reset is released 80 us after en, and the decision levels came out as before (422, 495 and
 540 mV at ff_hot, tt and ss_cold).
 
-## Thyristor core (cw_core)## Thyristor core (cw_core)
+## Thyristor core (cw_core)
 
 **The output inverter draws shunt current while x falls.** An inverter NMOS of 0.42/0.5 drew 0.5 to 1 uA while x0
 sat between 0.65 and 0.9 V. The NMOS is now 0.42/0.15, which loads x0 less and moves the switching point, and the
@@ -372,7 +381,7 @@ on pb the whole circuit settles later (the startup bench's 40 us at ss_cold agai
 high-range run of the noise bench held only three periods, the last two 1.44% apart, so the jitter script
 refused them. The run is 100 us.
 
-## Measurement## Measurement
+## Measurement
 
 **The datasheet found no value of the sampled trim rows.** signoff lists a row that every mismatch sample must
 hold once a sample ("tt sample 7"), where the mismatch row's statistic has one value, so the datasheet script
@@ -382,3 +391,82 @@ on samples of a row with no bound.
 **The supply's own power-up transient looked like a running reference.** The refstart script checked that en
 really starts the current by averaging the current before en, and the 10 ns supply step at the start of the run
 filled that average. It now averages over the second half of the wait before en.
+
+## CI time (benches, scripts/step_study.py)
+
+**A 5 ns step everywhere took CI to 49 to 53 minutes.** Every deck capped ngspice's step at 5 ns, so the 3 ms slow
+ramp alone held at least 600,000 points and ran 10 to 11 minutes at each corner. scripts/step_study.py runs a bench
+at larger steps beside a 5 ns run, each in a copied tree of its own, and a step is taken only where every figure
+that a row judges agrees with the 5 ns run within the smaller of a tenth of its margin and 0.2% of its value (one
+count for a count), at every corner where a row judges it, below the first step that did not. A step run at some
+corners only is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
+change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns, powerup
+and startup 10 ns. Studied and kept at 5 ns: freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap
+(its largest step by 2.9 at 20 ns, against a tolerance of 0.2% of a 1.6% step), mc (its frequency by 3.1 at 20 ns;
+10 ns was not run) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: drift, supply, trim and model,
+which judge frequencies and periods to 0.2% of their value as freq does, handover_first, and power, powerdown and
+noise, which run one to two minutes a corner. No run length, ramp, corner or sample count changed.
+
+**A fault on the trim switches took the whole sampled row.** trim_switches_swapped was aimed at trim_step, whose 30
+mismatch samples ran one after another in the fault phase and set its 8.5 minutes in a clean-clone run. The swapped groups add three units from code 3 to code 4 with or without mismatch (4.7% of the
+nominal copy), so the fault now aims at trim_step_typical, the same bench and limit at tt without mismatch (1.62%),
+one run of about 20 seconds; the sampled rows are unchanged.
+
+**At a 50 ns step the control latch stopped half-way.** In the powerup bench at ff_hot, at 1210.26 us, vc0 decides,
+osc pulses for about 10 ns, and cw_ctl's Q stops at 0.77 V and stays there for 3.0 us with d0, d1, r0 and r1 at
+the rails, so phase 0 ramps again and that period is 47% short; the next decision completes Q. Q and its
+complement form a cross-coupled pair whose inputs are then at the rails, so 0.77 V is its unstable equilibrium,
+and an implicit integrator that steps far beyond the pair's regeneration time damps the unstable mode and holds
+it there. The circuit's own margin is the hand-over bench's, which resolves each hand-over at 50 ps or less
+(3.2 ns at tt), so the stall is not a race of the circuit; it is why 50 ns was not taken for powerup, which takes
+the 10 ns that agreed at every corner.
+
+<!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
+
+| bench | step | tt | ss_cold | ff_hot | agrees |
+|---|---|---|---|---|---|
+| freq | 5 ns | 5 ns run, 96 s | 5 ns run, 90 s | 5 ns run, 98 s | (chosen) |
+| freq | 10 ns | ratio 0.52, 49 s | ratio 0.22, 49 s | ratio 3.52, 44 s | no |
+| freq | 20 ns | ratio 1.10, 28 s | ratio 2.20, 29 s | ratio 2.41, 24 s | no |
+| handover | 5 ns | 5 ns run, 238 s |  |  | (chosen) |
+| handover | 10 ns | margin_ns 1.14, 271 s |  |  | no |
+| handover | 20 ns | margin_ns (no value) no value, 338 s |  |  | no |
+| handover | 50 ns | margin_ns (no value) no value, 203 s |  |  | no |
+| handover | 100 ns | margin_ns (no value) no value, 178 s |  |  | no |
+| lowrun | 5 ns | 5 ns run, 365 s | 5 ns run, 289 s | 5 ns run, 276 s |  |
+| lowrun | 10 ns | clean_cycles 0.00, 237 s |  |  | not run at every corner |
+| lowrun | 20 ns | clean_cycles 0.00, 74 s | clean_cycles 0.00, 71 s | clean_cycles 1.00, 78 s | yes |
+| lowrun | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 27 s | clean_cycles 1.00, 40 s | yes |
+| lowrun | 100 ns | clean_cycles 0.00, 19 s | clean_cycles 0.00, 15 s | clean_cycles 1.00, 21 s | yes (chosen) |
+| mc | 5 ns | 5 ns run, 23 s |  |  | (chosen) |
+| mc | 20 ns | f_high_khz 3.14, 8 s |  |  | no |
+| mc | 50 ns | f_high_khz 1.28, 5 s |  |  | no |
+| mc | 100 ns | f_high_khz 7.26, 4 s |  |  | no |
+| powerup | 5 ns | 5 ns run, 175 s | 5 ns run, 221 s | 5 ns run, 240 s |  |
+| powerup | 10 ns | clean_cycles 0.00, 91 s | clean_cycles 0.00, 180 s | clean_cycles 1.00, 209 s | yes (chosen) |
+| powerup | 20 ns | clean_cycles 1.00, 49 s | clean_cycles 1.00, 58 s | clean_cycles 2.00, 47 s | no |
+| powerup | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 34 s | clean_cycles 37.00, 50 s | no |
+| powerup | 100 ns | clean_cycles (no value) no value, 27 s | clean_cycles 0.00, 23 s | clean_cycles 1.00, 77 s | no |
+| refstart | 5 ns | 5 ns run, 103 s | 5 ns run, 96 s | 5 ns run, 92 s |  |
+| refstart | 20 ns | collapse_us 0.11, 28 s | t_us 0.16, 26 s | t_us 0.96, 24 s | yes (chosen) |
+| refstart | 50 ns | t_us 0.75, 15 s | t_us 0.61, 14 s | collapse_us 1.02, 11 s | no |
+| refstart | 100 ns | t_us 1.23, 5 s | t_us 1.08, 6 s | collapse_us 2.30, 5 s | no |
+| slowramp | 5 ns | 5 ns run, 570 s | 5 ns run, 628 s | 5 ns run, 664 s |  |
+| slowramp | 10 ns | clean_cycles 1.00, 378 s |  |  | not run at every corner |
+| slowramp | 20 ns | clean_cycles 0.00, 157 s | clean_cycles 1.00, 228 s | clean_cycles 1.00, 286 s | yes (chosen) |
+| slowramp | 50 ns | clean_cycles 1.00, 100 s | clean_cycles 1.00, 66 s | clean_cycles 7.00, 141 s | no |
+| slowramp | 100 ns | clean_cycles 1.00, 74 s | clean_cycles 0.00, 50 s | clean_cycles 1.00, 134 s | yes |
+| startup | 5 ns | 5 ns run, 63 s | 5 ns run, 65 s | 5 ns run, 65 s |  |
+| startup | 10 ns | f_khz 0.47, 42 s | f_khz 0.76, 40 s | t_settle_us 0.23, 35 s | yes (chosen) |
+| startup | 20 ns | f_khz 4.89, 24 s | f_khz 1.06, 27 s | f_khz 5.60, 21 s | no |
+| system | 5 ns | 5 ns run, 298 s | 5 ns run, 77 s | 5 ns run, 71 s |  |
+| system | 10 ns | stop_periods 0.00, 195 s |  |  | not run at every corner |
+| system | 20 ns | stop_periods 0.07, 138 s | stop_periods 0.28, 43 s | stop_periods 0.98, 31 s | yes (chosen) |
+| system | 50 ns | stop_periods 5.27, 46 s |  |  | no |
+| system | 100 ns | bad_pulses (no value) no value, 51 s |  |  | no |
+| trimgap | 5 ns | 5 ns run, 21 s |  |  | (chosen) |
+| trimgap | 20 ns | step_max_pct 2.93, 7 s |  |  | no |
+| trimgap | 50 ns | gap_pct 3.29, 4 s |  |  | no |
+| trimgap | 100 ns | step_max_pct 1.69, 3 s |  |  | no |
+
+<!-- End of the step table. -->
