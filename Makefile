@@ -73,9 +73,10 @@ trim-sweep: layout
 
 # Run benches at larger transient steps against the 5 ns run, outside CI, and tabulate every result on record:
 # make step-study BENCHES="startup freq" STEPS=10,20,50 CORNERS=tt,ss_cold,ff_hot JOBS=4
+# At crossings: make step-study CONFIG=crossings/crossings.toml BENCHES=startup STEPS=10 CORNERS=ff_hot_lv
 step-study: layout
 	$(PYTHON) scripts/step_study.py $(foreach bench,$(BENCHES),--bench $(bench)) --steps $(STEPS) \
-	  --corners $(CORNERS) --jobs $(JOBS) --table doc/design_notes.md
+	  --corners $(CORNERS) --jobs $(JOBS) $(if $(CONFIG),--config $(CONFIG)) --table doc/design_notes.md
 
 # Write doc/datasheet.md and its plots from the reports of whole runs of both configurations
 datasheet: $(VENV)/bin/pytest

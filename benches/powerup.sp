@@ -1,6 +1,7 @@
 * cedwake start-up from a supply ramp with en tied high
-* The step is capped at 10 ns; at 20 ns the count of clean cycles moved by 2 at ff_hot, and at 50 ns a step far
-* above the control latch's regeneration time held its Q at its unstable mid-point for 3 us (design notes, "CI time").
+* The step is capped at 5 ns: at 10 ns the count of clean cycles agreed with it at the three corners but fell to 4
+* at ff, 70 C and 1.6 V, and at 50 ns the control latch's Q stopped at its unstable mid-point for 3 us at ff_hot
+* (design notes, "CI time").
 
 .include ../spice/cedwake.spice
 
@@ -18,7 +19,7 @@ cload osc 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(osc)
-tran 10n 1.3m uic
+tran 5n 1.3m uic
 wrdata powerup.txt v(vdd) v(en) v(osc)
 .endc
 .end

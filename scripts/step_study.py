@@ -13,6 +13,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/cedwake.toml"
+# Crossings of process, passives, supply and temperature, run outside CI; a step that a bench takes must agree at
+# any of them where it was run as well
+CROSSINGS = "crossings/crossings.toml"
 REFERENCE_NS = 5
 CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
@@ -23,7 +26,7 @@ MARGIN_SHARE = 0.1
 # Figures that count events, which must agree within one count
 COUNTS = ("clean_cycles", "settle_edges", "qualified_cycles", "bad_pulses", "code")
 # Tree parts that a run needs, copied into each run's own folder
-PARTS = ("benches", "scripts", "spice", "signoff", "model", "rtl", "layout", "Makefile")
+PARTS = ("benches", "scripts", "spice", "signoff", "crossings", "model", "rtl", "layout", "Makefile")
 TABLE_START = "<!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->"
 TABLE_END = "<!-- End of the step table. -->"
 
@@ -38,17 +41,27 @@ def progress(text):
 
 def load_config(path):
     """Benches and rows of a configuration with its included files."""
+    benches, rows, _ = load_config_corners(path)
+    return benches, rows
+
+
+def load_config_corners(path):
+    """Benches, rows and corner names of a configuration with its included files."""
     with open(os.path.join(ROOT, path), "rb") as handle:
         config = tomllib.load(handle)
     rows = list(config.get("spec", []))
     benches = {bench["name"]: bench for bench in config.get("bench", [])}
-    for included in config.get("include", []):
-        with open(os.path.join(ROOT, included), "rb") as handle:
-            rows += tomllib.load(handle).get("spec", [])
-    return benches, rows
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        with open(os.path.join(ROOT, name), "rb") as handle:
+            part = tomllib.load(handle)
+        rows += part.get("spec", [])
+        corners += [corner["name"] for corner in part.get("corner", [])]
+    return benches, rows, corners
 
 
-def judged(rows, bench):
+def judged(rows, bench, default_corners=CORNERS):
     """Figures of a bench that rows judge, each with its limits and the corners where it is judged."""
     figures = {}
     for row in rows:
@@ -61,7 +74,7 @@ def judged(rows, bench):
                 value = row[bound]
                 old = entry[bound]
                 entry[bound] = value if old is None else (max(old, value) if bound == "min" else min(old, value))
-        entry["corners"].update(row.get("corners", CORNERS))
+        entry["corners"].update(row.get("corners", default_corners))
     return figures
 
 
@@ -122,7 +135,7 @@ def read_figures(path):
     return figures
 
 
-def run_one(out, bench, step, corner):
+def run_one(out, bench, step, corner, config=CONFIG):
     """One bench at one corner and one step, in its own copied tree. Returns figures and wall seconds."""
     folder = os.path.join(out, f"{bench['name']}_{step:g}ns_{corner}")
     copy_tree(folder)
@@ -130,10 +143,11 @@ def run_one(out, bench, step, corner):
     progress(f"{bench['name']} at {corner}, {step:g} ns")
     started = time.monotonic()
     with open(os.path.join(folder, "sim.log"), "w") as handle:
-        status = subprocess.run(["signoff", "sim", CONFIG, bench["name"], "--corner", corner, "--samples", "0"],
+        status = subprocess.run(["signoff", "sim", config, bench["name"], "--corner", corner, "--samples", "0"],
                                 cwd=folder, stdout=handle, stderr=subprocess.STDOUT).returncode
     seconds = time.monotonic() - started
-    run = os.path.join(folder, "build", "signoff", f"cedwake.sim.{bench['name']}", "spec", bench["name"], corner)
+    name = os.path.splitext(os.path.basename(config))[0]
+    run = os.path.join(folder, "build", "signoff", f"{name}.sim.{bench['name']}", "spec", bench["name"], corner)
     # A deck prints figures of its own (meas, print) into ngspice's log, and its post script the rest
     logs = ("run.log", "post.log") if "deck" in bench else ("command.log",)
     figures = {}
@@ -168,7 +182,8 @@ def share_of_tolerance(result, reference, limits):
     """Worst change of a judged figure over its tolerance, with that figure; None where no row judges here."""
     worst, worst_figure = None, ""
     for figure, entry in sorted(limits.items()):
-        if result["corner"] not in entry["corners"]:
+        # A crossing is judged on every figure that a row judges at some corner
+        if result["corner"] in CORNERS and result["corner"] not in entry["corners"]:
             continue
         if figure not in reference or figure not in result["figures"]:
             return float("inf"), f"{figure} (no value)"
@@ -179,7 +194,8 @@ def share_of_tolerance(result, reference, limits):
 
 
 def chosen_steps(results, rows):
-    """Each bench's largest step that agrees with the 5 ns run at every corner, below any that did not."""
+    """Each bench's largest step that agrees with the 5 ns run at every judged corner and at every crossing where it
+    was run, below the first step that disagreed at a judged corner."""
     by_bench = {}
     for result in results:
         by_bench.setdefault(result["bench"], []).append(result)
@@ -196,7 +212,7 @@ def chosen_steps(results, rows):
             agree = corners <= {run["corner"] for run in runs if run["step"] == step}
             if not agree:
                 missing.add(step)
-            complete = agree
+            judged_agree = True
             for run in (run for run in runs if run["step"] == step):
                 if step == REFERENCE_NS:
                     cells[(step, run["corner"])] = ("reference", run["seconds"])
@@ -208,11 +224,13 @@ def chosen_steps(results, rows):
                 cells[(step, run["corner"])] = (share, figure, run["seconds"])
                 if share is not None and share > 1.0:
                     agree = False
+                    if run["corner"] in corners:
+                        judged_agree = False
             if step == REFERENCE_NS:
                 continue
-            # The chosen step agrees at every corner, and no smaller step that was run at every corner disagreed;
-            # a step run at some corners only neither counts nor stops the search
-            if complete and not agree:
+            # A step is taken where it was run at every judged corner and agrees there and at every crossing where
+            # it was run; a disagreement at a judged corner stops every larger step
+            if not judged_agree:
                 failed = True
             elif agree and not failed:
                 chosen = step
@@ -222,14 +240,16 @@ def chosen_steps(results, rows):
 
 def table(verdicts):
     """A table a bench and step: at each corner the worst figure's change over its tolerance and the run's seconds."""
+    crossings = sorted({corner for verdict in verdicts.values() for (_, corner) in verdict["cells"]} - set(CORNERS))
+    columns = list(CORNERS) + crossings
     lines = [TABLE_START, "",
-             "| bench | step | " + " | ".join(CORNERS) + " | agrees |",
-             "|---|---|" + "---|" * len(CORNERS) + "---|"]
+             "| bench | step | " + " | ".join(columns) + " | agrees |",
+             "|---|---|" + "---|" * len(columns) + "---|"]
     for bench in sorted(verdicts):
         verdict = verdicts[bench]
         for step in verdict["steps"]:
             cells, agree = [], True
-            for corner in CORNERS:
+            for corner in columns:
                 cell = verdict["cells"].get((step, corner))
                 if cell is None:
                     cells.append("")
@@ -271,6 +291,8 @@ def main():
     parser.add_argument("--bench", action="append", default=[], help="bench to run; repeat for more")
     parser.add_argument("--steps", default="10,20,50", help="steps (ns) to try beside the 5 ns reference")
     parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--config", default=CONFIG,
+                        help=f"configuration whose benches and corners to run ({CONFIG} or {CROSSINGS})")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/steps")
     parser.add_argument("--results", default="doc/step_study.csv", help="results file, appended to by each run")
@@ -278,7 +300,8 @@ def main():
     parser.add_argument("--rerun-reference", action="store_true",
                         help="run the 5 ns reference again where the results file holds one already")
     args = parser.parse_args()
-    benches, rows = load_config(CONFIG)
+    benches, rows, config_corners = load_config_corners(args.config)
+    _, main_rows = load_config(CONFIG)
     path = os.path.join(ROOT, args.results)
     recorded = set()
     if os.path.isfile(path) and not args.rerun_reference:
@@ -290,8 +313,8 @@ def main():
     jobs = []
     for name in args.bench:
         if name not in benches:
-            raise StudyError(f"{name}: no such bench in {CONFIG}")
-        corners = set().union(*(entry["corners"] for entry in judged(rows, name).values())) or {"tt"}
+            raise StudyError(f"{name}: no such bench in {args.config}")
+        corners = set().union(*(entry["corners"] for entry in judged(rows, name, config_corners).values())) or {"tt"}
         for corner in args.corners.split(","):
             if corner in corners:
                 jobs += [(benches[name], step, corner) for step in steps
@@ -300,7 +323,7 @@ def main():
         out = os.path.join(ROOT, args.out)
         os.makedirs(out, exist_ok=True)
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            results = list(pool.map(lambda job: run_one(out, *job), jobs))
+            results = list(pool.map(lambda job: run_one(out, *job, config=args.config), jobs))
         new = not os.path.isfile(path)
         with open(path, "a", newline="") as handle:
             writer = csv.writer(handle)
@@ -315,7 +338,7 @@ def main():
                                      repr(value)])
 
     # Tabulate every result on record
-    verdicts = chosen_steps(read_results(path), rows)
+    verdicts = chosen_steps(read_results(path), main_rows)
     text = table(verdicts)
     print(text)
     for bench, verdict in sorted(verdicts.items()):

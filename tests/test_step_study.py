@@ -58,3 +58,30 @@ def test_missing_figure_disagrees():
     results = reference() + [run(20, corner, 40, 30.0) for corner in ("tt", "ss_cold")]
     results.append({"bench": "bench", "step": 20, "corner": "ff_hot", "seconds": 1.0, "figures": {"t_us": 30.0}})
     assert step_study.chosen_steps(results, ROWS)["bench"]["chosen"] == 5
+
+
+def test_crossing_run_that_disagrees_stops_the_step():
+    print("step study: a step that agrees at the three corners but not at a crossing where it was run is not taken")
+    results = reference() + [run(10, corner, 40, 30.0) for corner in step_study.CORNERS]
+    assert step_study.chosen_steps(results, ROWS)["bench"]["chosen"] == 10
+    results += [run(5, "ff_hot_lv", 48, 29.7),
+                {"bench": "bench", "step": 10, "corner": "ff_hot_lv", "seconds": 1.0, "figures": {}}]
+    verdict = step_study.chosen_steps(results, ROWS)["bench"]
+    assert verdict["chosen"] == 5
+    assert "ff_hot_lv" in step_study.table({"bench": verdict})
+
+
+def test_crossing_disagreement_does_not_stop_a_larger_step():
+    print("step study: a step that disagrees only at a crossing is not taken, and a larger one that agrees everywhere is")
+    results = reference() + [run(5, "ff_hot_lv", 48, 29.7)]
+    results += [run(10, corner, 40, 30.0) for corner in step_study.CORNERS]
+    results.append({"bench": "bench", "step": 10, "corner": "ff_hot_lv", "seconds": 1.0, "figures": {}})
+    results += [run(20, corner, 40, 30.0) for corner in step_study.CORNERS] + [run(20, "ff_hot_lv", 48, 29.7)]
+    assert step_study.chosen_steps(results, ROWS)["bench"]["chosen"] == 20
+
+
+def test_judged_disagreement_at_a_partial_step_stops_larger_steps():
+    print("step study: a disagreement at a judged corner stops larger steps even where the step ran at one corner")
+    results = reference() + [run(10, "tt", 45, 30.0)]
+    results += [run(20, corner, 40, 30.0) for corner in step_study.CORNERS]
+    assert step_study.chosen_steps(results, ROWS)["bench"]["chosen"] == 5

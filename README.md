@@ -34,8 +34,10 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone, where both gave SIGNOFF PASS: every row is met at every corner. signoff/pending
-lists two items that no row judges and that are not met: a stop with osc held high in the qualifier's own
+`make test` on a clean clone. cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
+row is met at every corner but one, refstart_collapse, the reference's restart after a forced collapse, which
+takes 469 us at ss_cold against 200 us and stands in signoff/pending with four recorded attempts. The pending list
+also holds two items that no row judges and that are not met: a stop with osc held high in the qualifier's own
 testbench, where en waits for osc to fall, and the IP's total standby at ff_hot, which is over 5 nA until the
 qualifier's rail is switched off. `make datasheet` writes this table and the datasheet
 from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
@@ -93,7 +95,13 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 103 nA, cw_mirror 47 nA, cw_core 18 nA and
 cw_ctl 58 nA. The startup bench (extracted core) counts two osc edges before settling at tt, the row's limit, and one at
 ss_cold and ff_hot: the first periods run while the reference makes its final approach, which the trim
-mirror's larger gate area on pb has slowed (settled 30 us after en at tt against 14 us before). The refstart bench
+mirror's larger gate area on pb has slowed (settled 30 us after en at tt against 14 us before). The model bench's
+whole-circuit runs start from en at codes 0, 26 and 63 and print their start-up as well (extracted core, 5 ns
+step): at tt they settle in 35.5, 30.7 and 32.5 us with 2, 2 and 3 edges before settling, at ss_cold in 44.2, 40.8
+and 51.3 us with 1, 1 and 3, and at ff_hot in 11.3, 10.5 and 9.7 us with one edge each. A part trimmed to the
+highest code therefore settles well within 200 us, but at tt and ss_cold it gives three edges before settling,
+one more than the settle_edges row allows at the nominal code and still fewer than the four edges that
+cedwake_qual discards; no row judges the end codes' edges. The refstart bench
 (schematic) also prints the saturation margin (Vds less Vdsat) of M2 and of the mirror devices, which at ss_cold
 are 297 mV for M2 and 115 mV for the mirror devices.
 
@@ -160,7 +168,11 @@ make test
 ```
 
 While you design, `make bench BENCH=freq CORNER=ss_cold` runs one bench at one corner, and `make layout` redraws
-build/gds/cw_core.gds. `make crossings` runs the crossing table, which took about 50 minutes on 8 cores.
+build/gds/cw_core.gds. Three longer runs are make targets outside CI, each with its result committed:
+`make crossings` runs the crossing table (doc/crossings.md), `make trim-sweep` simulates all 64 trim codes at
+each corner and asserts that the trim bench's search picks a code of the same unit count (doc/trim_sweep.md and
+doc/trim_sweep.csv), and `make step-study BENCHES="startup freq" STEPS=10,20` runs benches at larger transient
+steps beside a 5 ns run and writes the step table of the design notes (doc/step_study.csv holds every run).
 `make datasheet` writes `doc/datasheet.md` and its plots from the reports that `make test` leaves in
 build/signoff/, and runs the start-up simulation that its first plot needs.
 
@@ -180,15 +192,20 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 | `scripts/jitter.py` | the period jitter estimate from the noise bench's spectra |
 | `scripts/datasheet.py` | writes `doc/datasheet.md` and its plots |
 | `scripts/crossings_table.py` | writes `doc/crossings.md` from the crossing run |
+| `scripts/trim_sweep.py` | compares the sweep of every trim code with the trim bench's search and writes `doc/trim_sweep.md` and `doc/trim_sweep.csv` |
+| `scripts/step_study.py` | runs benches at larger transient steps beside a 5 ns run and writes the step table of the design notes from `doc/step_study.csv` |
 | `signoff/` | the sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, which CI does not run |
+| `sweeps/` | the configuration of the sweep of every trim code, which CI does not run |
 | `tests/` | tests of the measurement, trim, model-fit and jitter scripts, their input cases and the planted faults |
 | `doc/` | the datasheet and its plots, the design review table, the design notes, the crossing table and the layout picture |
 
 ## Testbenches
 
 Every bench drives en, range and the trim inputs through 10 kohm with 10 ns edges and loads osc with 20 fF. Every
-bench but trim and trimgap holds the nominal trim code 26. The measurement script
+bench but trim and trimgap holds the nominal trim code 26. Each caps ngspice's step at 5 ns, except where the step study
+of the design notes ("CI time") found a larger step whose figures agree with the 5 ns run at every judged corner:
+lowrun 100 ns, slowramp, refstart and system 20 ns. The measurement script
 reads the waveforms that the bench writes and prints `name = number`.
 
 | bench | what it runs | figures |
@@ -198,17 +215,18 @@ reads the waveforms that the bench writes and prints `name = number`.
 | lowrun | whole circuit from en in the low range for 2 ms, 26 to 46 periods, 1.4 to 2.4 times the 19 cycles before the stall of the design review's finding 21 | the same as startup |
 | slowramp | supply ramped over 3 ms with en tied high through 10 kohm and every node from 0 V, then 300 us, so that about 200 high-range hand-overs happen at a rising supply | the same as powerup |
 | handover | whole circuit in each range at a 5 ns step, then a rerun with a step of 50 ps or less around the first six high-range and four low-range crossings of Q, centred again on the rerun's own crossings (at most three reruns) when they move more than 20 ns | margin_ns (Q past 90% of the supply, 10% falling, to the peak of the fired d), d's peak, and the order margins of the drivers |
+| handover_first | as handover, but only the first hand-over each way in each range after en, which run on the starting reference | margin_ns |
 | power | whole circuit, supply split by block, mean over the last ten periods | p_uw and each block's current |
 | powerdown | whole circuit running, then en low, mean of the supply current from 60 to 100 us later | i_na |
 | freq | high range to 150 us, then low range | f_high_khz, f_low_khz, ratio |
 | drift | freq at 0, 14, 25, 42, 56 and 70 C | high_pct, low_pct |
 | supply | freq at 1.6, 1.7, 1.8, 1.9 and 2.0 V | high_pct, low_pct |
 | mc | high range, one mismatch sample a run | f_high_khz |
-| refstart | cw_iref and cw_mirror from en, and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value) and saturation margins |
+| refstart | cw_iref and cw_mirror from en, with a forced 2 us collapse at 150 us (a and b pulled to vss and pb to vdd through kit transistors driven by the bench), and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value), collapse_us (end of the collapse to within 5% of final), copies_na (the start-up comparison copies' current at 145 us) and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
-| trim | whole circuit at 25 C and 1.8 V with the corner's process and passives, stepping through the 64 codes one every 40 us from 120 us after en, then both ranges with the code nearest the 140.7 kHz target at the corner's own supply and temperature | code, err_trim_pct, err_corner_pct, err_corner_low_pct, the smallest and largest step, the gap and f_code_NN_khz of every code |
+| trim | the trim search at 25 C and 1.8 V with the corner's process and passives: a run of its own for the nominal code and for the code that its frequency predicts, a prediction corrected from the measured local slope, and neighbours until two codes one unit apart bracket the 140.7 kHz target (it fails if its pick lies at the edge of the codes simulated); then both ranges with the picked code at the corner's own supply and temperature | code, err_trim_pct, err_corner_pct, err_corner_low_pct, the codes simulated and f_code_NN_khz of each |
 | trimgap | cw_iref and cw_mirror into vck held at 0.3 V, stepping through the 64 codes one every 4 us, one mismatch sample a run | gap_pct, step_max_pct, step_min_pct, ratio_min, ratio_max, i_nominal_na |
-| model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points at the nominal trim code and at the corner's point at codes 0 and 63, then the model in Icarus and the whole circuit in both ranges at each of the three codes | period_err_pct at the nominal code, period_err_code_00_pct and period_err_code_63_pct, the copy ratios and decision levels of the end codes, the model's and the transistors' periods, slopes, decision levels and delays |
+| model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points at the nominal trim code and at the corner's point at codes 0 and 63, then the model in Icarus and the whole circuit in both ranges at each of the three codes, each from en | period_err_pct at the nominal code, period_err_codes_pct (worst of codes 0, 26 and 63) with each code's error, t_settle_code_NN_us and settle_edges_code_NN of each code's whole-circuit run, the copy ratios and decision levels of the end codes, the model's and the transistors' periods, slopes, decision levels and delays |
 | system | whole circuit with cedwake_qual in the loop through d_cosim, from en_req, ending in a stop request 300 ns after an osc rise, and at tt one range change each way | qualified_cycles, bad_pulses, stop_periods |
 | qual | the qualifier's testbench around the model at three typed parameter sets, with start, range and stop cases, and its reset test, in Icarus | failures, unknown_outputs, and apart late_stops_osc_held_high and unknown_outputs_without_reset |
 | flow | the stock OpenROAD flow on cedwake_qual at the slow and fast corners with a 5% derate, and the routed netlist's standby current in ngspice at each corner's own supply and temperature | violations, setup_slack_ns, hold_slack_ns, standby_CORNER_na |

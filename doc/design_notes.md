@@ -265,6 +265,16 @@ model scales both ranges' decision levels by it, and the end codes then come wit
 the low range at code 63 at ff_hot, where the low range's slope moves about 2% more with the code than the high
 range's that the model takes for both.
 
+**The model still missed 3% at code 63 at ff_hot.** With the decision level scaled from the end codes' block runs
+and the control's delay taken at the nominal code, the period error at code 63 was 3.29% at ff_hot and 1.84% at
+tt, while only the nominal code's error was a row. Both the decision level and the control's delay move with the
+slew, so the model now takes the slope, the decision level and the control's delay at codes 0 and 63, in each
+range, from the block run at that code, and interpolates them linearly in the conducting units between code 0,
+the nominal code and code 63. The worst of codes 0, 26 and 63 is
+now a row at every corner (model_codes, at most 3%): 1.43% at tt (code 0), 1.01% at ss_cold (code 63) and 2.39% at
+ff_hot (code 0), against 1.39%, 0.99% and 2.28% at the nominal code. ff_hot's error is mostly the low range's
+shortfall of the nominal code, whose cause is given above.
+
 **The start-up fit read a later ramp.** With the larger gate area on pb the reference starts later, and at tt the
 first ramp had not risen by the first reset, 14 us after en, so the fit took the ramp after that reset and gave a
 delay of 44 us with no time constant (ss_cold gave the same before the trim). The first reset now comes 59 us
@@ -398,10 +408,11 @@ filled that average. It now averages over the second half of the wait before en.
 ramp alone held at least 600,000 points and ran 10 to 11 minutes at each corner. scripts/step_study.py runs a bench
 at larger steps beside a 5 ns run, each in a copied tree of its own, and a step is taken only where every figure
 that a row judges agrees with the 5 ns run within the smaller of a tenth of its margin and 0.2% of its value (one
-count for a count), at every corner where a row judges it, below the first step that did not. A step run at some
-corners only is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
-change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns, powerup
-and startup 10 ns. Studied and kept at 5 ns: freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap
+count for a count), at every corner where a row judges it and at every crossing where it was run, below the first
+step that disagreed at a judged corner. A step not run at every judged corner is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
+change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns.
+Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv, below),
+freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap
 (its largest step by 2.9 at 20 ns, against a tolerance of 0.2% of a 1.6% step), mc (its frequency by 3.1 at 20 ns;
 10 ns was not run) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: drift, supply, trim and model,
 which judge frequencies and periods to 0.2% of their value as freq does, handover_first, and power, powerdown and
@@ -417,56 +428,71 @@ osc pulses for about 10 ns, and cw_ctl's Q stops at 0.77 V and stays there for 3
 the rails, so phase 0 ramps again and that period is 47% short; the next decision completes Q. Q and its
 complement form a cross-coupled pair whose inputs are then at the rails, so 0.77 V is its unstable equilibrium,
 and an implicit integrator that steps far beyond the pair's regeneration time damps the unstable mode and holds
-it there. The circuit's own margin is the hand-over bench's, which resolves each hand-over at 50 ps or less
-(3.2 ns at tt), so the stall is not a race of the circuit; it is why 50 ns was not taken for powerup, which takes
-the 10 ns that agreed at every corner.
+it there. At 5 ns the same bench settles with every decision complete, and the hand-over bench, which resolves
+each hand-over at 50 ps or less, gives 2.2 ns of margin at ff_hot, so the stall comes from the step and not from a
+race of the circuit; 50 ns was not taken for powerup.
+
+**At 10 ns the control latch let go at a crossing that the three corners did not show.** The crossings, run at
+the steps taken from the three corners, met every row but startup and powerup at ff, 70 C and 1.6 V (ff_hot_lv):
+startup's last period was off its settled period and powerup counted 4 clean cycles. In the startup run at 10 ns,
+47 of cw_ctl's 75 rises of Q lasted 4 ns: Q rose as d0 fired and fell back once d0's 14 ns pulse ended, so phase 0
+ramped again and osc lost edges. The same run at 5 ns and at 2 ns has no Q pulse shorter than 3.7 us and the same
+figures within 0.25% (t_settle 29.69 and 29.61 us, 48 clean cycles, 134.06 and 133.94 kHz, two edges before
+settling), and the hand-over bench, which steps each hand-over at 50 ps or less, gives 3.8 ns of margin at that
+crossing; the 10 ns step, not the circuit, fails to carry the latch through its regeneration within d0's pulse.
+slowramp at 10 ns at the same crossing gave no settled period for the same reason (54 of the 67 rises of Q after
+the ramp lasted 4 ns), while its 5 ns and 20 ns runs there agree. startup and powerup therefore keep 5 ns, slowramp
+keeps 20 ns, and the step study runs at crossings as well (make step-study CONFIG=crossings/crossings.toml): a step
+is not taken where it disagrees at a crossing where it was run.
 
 <!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
 
-| bench | step | tt | ss_cold | ff_hot | agrees |
-|---|---|---|---|---|---|
-| freq | 5 ns | 5 ns run, 96 s | 5 ns run, 90 s | 5 ns run, 98 s | (chosen) |
-| freq | 10 ns | ratio 0.52, 49 s | ratio 0.22, 49 s | ratio 3.52, 44 s | no |
-| freq | 20 ns | ratio 1.10, 28 s | ratio 2.20, 29 s | ratio 2.41, 24 s | no |
-| handover | 5 ns | 5 ns run, 238 s |  |  | (chosen) |
-| handover | 10 ns | margin_ns 1.14, 271 s |  |  | no |
-| handover | 20 ns | margin_ns (no value) no value, 338 s |  |  | no |
-| handover | 50 ns | margin_ns (no value) no value, 203 s |  |  | no |
-| handover | 100 ns | margin_ns (no value) no value, 178 s |  |  | no |
-| lowrun | 5 ns | 5 ns run, 365 s | 5 ns run, 289 s | 5 ns run, 276 s |  |
-| lowrun | 10 ns | clean_cycles 0.00, 237 s |  |  | not run at every corner |
-| lowrun | 20 ns | clean_cycles 0.00, 74 s | clean_cycles 0.00, 71 s | clean_cycles 1.00, 78 s | yes |
-| lowrun | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 27 s | clean_cycles 1.00, 40 s | yes |
-| lowrun | 100 ns | clean_cycles 0.00, 19 s | clean_cycles 0.00, 15 s | clean_cycles 1.00, 21 s | yes (chosen) |
-| mc | 5 ns | 5 ns run, 23 s |  |  | (chosen) |
-| mc | 20 ns | f_high_khz 3.14, 8 s |  |  | no |
-| mc | 50 ns | f_high_khz 1.28, 5 s |  |  | no |
-| mc | 100 ns | f_high_khz 7.26, 4 s |  |  | no |
-| powerup | 5 ns | 5 ns run, 175 s | 5 ns run, 221 s | 5 ns run, 240 s |  |
-| powerup | 10 ns | clean_cycles 0.00, 91 s | clean_cycles 0.00, 180 s | clean_cycles 1.00, 209 s | yes (chosen) |
-| powerup | 20 ns | clean_cycles 1.00, 49 s | clean_cycles 1.00, 58 s | clean_cycles 2.00, 47 s | no |
-| powerup | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 34 s | clean_cycles 37.00, 50 s | no |
-| powerup | 100 ns | clean_cycles (no value) no value, 27 s | clean_cycles 0.00, 23 s | clean_cycles 1.00, 77 s | no |
-| refstart | 5 ns | 5 ns run, 103 s | 5 ns run, 96 s | 5 ns run, 92 s |  |
-| refstart | 20 ns | collapse_us 0.11, 28 s | t_us 0.16, 26 s | t_us 0.96, 24 s | yes (chosen) |
-| refstart | 50 ns | t_us 0.75, 15 s | t_us 0.61, 14 s | collapse_us 1.02, 11 s | no |
-| refstart | 100 ns | t_us 1.23, 5 s | t_us 1.08, 6 s | collapse_us 2.30, 5 s | no |
-| slowramp | 5 ns | 5 ns run, 570 s | 5 ns run, 628 s | 5 ns run, 664 s |  |
-| slowramp | 10 ns | clean_cycles 1.00, 378 s |  |  | not run at every corner |
-| slowramp | 20 ns | clean_cycles 0.00, 157 s | clean_cycles 1.00, 228 s | clean_cycles 1.00, 286 s | yes (chosen) |
-| slowramp | 50 ns | clean_cycles 1.00, 100 s | clean_cycles 1.00, 66 s | clean_cycles 7.00, 141 s | no |
-| slowramp | 100 ns | clean_cycles 1.00, 74 s | clean_cycles 0.00, 50 s | clean_cycles 1.00, 134 s | yes |
-| startup | 5 ns | 5 ns run, 63 s | 5 ns run, 65 s | 5 ns run, 65 s |  |
-| startup | 10 ns | f_khz 0.47, 42 s | f_khz 0.76, 40 s | t_settle_us 0.23, 35 s | yes (chosen) |
-| startup | 20 ns | f_khz 4.89, 24 s | f_khz 1.06, 27 s | f_khz 5.60, 21 s | no |
-| system | 5 ns | 5 ns run, 298 s | 5 ns run, 77 s | 5 ns run, 71 s |  |
-| system | 10 ns | stop_periods 0.00, 195 s |  |  | not run at every corner |
-| system | 20 ns | stop_periods 0.07, 138 s | stop_periods 0.28, 43 s | stop_periods 0.98, 31 s | yes (chosen) |
-| system | 50 ns | stop_periods 5.27, 46 s |  |  | no |
-| system | 100 ns | bad_pulses (no value) no value, 51 s |  |  | no |
-| trimgap | 5 ns | 5 ns run, 21 s |  |  | (chosen) |
-| trimgap | 20 ns | step_max_pct 2.93, 7 s |  |  | no |
-| trimgap | 50 ns | gap_pct 3.29, 4 s |  |  | no |
-| trimgap | 100 ns | step_max_pct 1.69, 3 s |  |  | no |
+| bench | step | tt | ss_cold | ff_hot | ff_hot_lv | agrees |
+|---|---|---|---|---|---|---|
+| freq | 5 ns | 5 ns run, 96 s | 5 ns run, 90 s | 5 ns run, 98 s |  | (chosen) |
+| freq | 10 ns | ratio 0.52, 49 s | ratio 0.22, 49 s | ratio 3.52, 44 s |  | no |
+| freq | 20 ns | ratio 1.10, 28 s | ratio 2.20, 29 s | ratio 2.41, 24 s |  | no |
+| handover | 5 ns | 5 ns run, 238 s |  |  |  | (chosen) |
+| handover | 10 ns | margin_ns 1.14, 271 s |  |  |  | no |
+| handover | 20 ns | margin_ns (no value) no value, 338 s |  |  |  | no |
+| handover | 50 ns | margin_ns (no value) no value, 203 s |  |  |  | no |
+| handover | 100 ns | margin_ns (no value) no value, 178 s |  |  |  | no |
+| lowrun | 5 ns | 5 ns run, 365 s | 5 ns run, 289 s | 5 ns run, 276 s | 5 ns run, 228 s |  |
+| lowrun | 10 ns | clean_cycles 0.00, 237 s |  |  | clean_cycles 0.00, 126 s | not run at every corner |
+| lowrun | 20 ns | clean_cycles 0.00, 74 s | clean_cycles 0.00, 71 s | clean_cycles 1.00, 78 s | clean_cycles 1.00, 60 s | yes |
+| lowrun | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 27 s | clean_cycles 1.00, 40 s |  | yes |
+| lowrun | 100 ns | clean_cycles 0.00, 19 s | clean_cycles 0.00, 15 s | clean_cycles 1.00, 21 s | clean_cycles 1.00, 15 s | yes (chosen) |
+| mc | 5 ns | 5 ns run, 23 s |  |  |  | (chosen) |
+| mc | 20 ns | f_high_khz 3.14, 8 s |  |  |  | no |
+| mc | 50 ns | f_high_khz 1.28, 5 s |  |  |  | no |
+| mc | 100 ns | f_high_khz 7.26, 4 s |  |  |  | no |
+| powerup | 5 ns | 5 ns run, 175 s | 5 ns run, 221 s | 5 ns run, 240 s | 5 ns run, 168 s | (chosen) |
+| powerup | 10 ns | clean_cycles 0.00, 91 s | clean_cycles 0.00, 180 s | clean_cycles 1.00, 209 s | clean_cycles 36.00, 90 s | no |
+| powerup | 20 ns | clean_cycles 1.00, 49 s | clean_cycles 1.00, 58 s | clean_cycles 2.00, 47 s | clean_cycles 1.00, 50 s | no |
+| powerup | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 34 s | clean_cycles 37.00, 50 s |  | no |
+| powerup | 100 ns | clean_cycles (no value) no value, 27 s | clean_cycles 0.00, 23 s | clean_cycles 1.00, 77 s | clean_cycles 0.00, 24 s | no |
+| refstart | 5 ns | 5 ns run, 103 s | 5 ns run, 96 s | 5 ns run, 92 s | 5 ns run, 83 s |  |
+| refstart | 10 ns |  |  |  | t_us 0.12, 45 s | not run at every corner |
+| refstart | 20 ns | collapse_us 0.11, 28 s | t_us 0.16, 26 s | t_us 0.96, 24 s | t_us 0.41, 26 s | yes (chosen) |
+| refstart | 50 ns | t_us 0.75, 15 s | t_us 0.61, 14 s | collapse_us 1.02, 11 s |  | no |
+| refstart | 100 ns | t_us 1.23, 5 s | t_us 1.08, 6 s | collapse_us 2.30, 5 s | t_us 1.06, 6 s | no |
+| slowramp | 5 ns | 5 ns run, 570 s | 5 ns run, 628 s | 5 ns run, 664 s | 5 ns run, 358 s |  |
+| slowramp | 10 ns | clean_cycles 1.00, 378 s |  |  | clean_cycles (no value) no value, 214 s | no |
+| slowramp | 20 ns | clean_cycles 0.00, 157 s | clean_cycles 1.00, 228 s | clean_cycles 1.00, 286 s | clean_cycles 1.00, 126 s | yes (chosen) |
+| slowramp | 50 ns | clean_cycles 1.00, 100 s | clean_cycles 1.00, 66 s | clean_cycles 7.00, 141 s |  | no |
+| slowramp | 100 ns | clean_cycles 1.00, 74 s | clean_cycles 0.00, 50 s | clean_cycles 1.00, 134 s | clean_cycles 1.00, 69 s | yes |
+| startup | 5 ns | 5 ns run, 63 s | 5 ns run, 65 s | 5 ns run, 65 s | 5 ns run, 57 s | (chosen) |
+| startup | 10 ns | f_khz 0.47, 42 s | f_khz 0.76, 40 s | t_settle_us 0.23, 35 s | clean_cycles (no value) no value, 36 s | no |
+| startup | 20 ns | f_khz 4.89, 24 s | f_khz 1.06, 27 s | f_khz 5.60, 21 s | f_khz 4.42, 18 s | no |
+| startup | 100 ns |  |  |  | f_khz 8.81, 10 s | no |
+| system | 5 ns | 5 ns run, 298 s | 5 ns run, 77 s | 5 ns run, 71 s |  |  |
+| system | 10 ns | stop_periods 0.00, 195 s |  |  |  | not run at every corner |
+| system | 20 ns | stop_periods 0.07, 138 s | stop_periods 0.28, 43 s | stop_periods 0.98, 31 s |  | yes (chosen) |
+| system | 50 ns | stop_periods 5.27, 46 s |  |  |  | no |
+| system | 100 ns | bad_pulses (no value) no value, 51 s |  |  |  | no |
+| trimgap | 5 ns | 5 ns run, 21 s |  |  |  | (chosen) |
+| trimgap | 20 ns | step_max_pct 2.93, 7 s |  |  |  | no |
+| trimgap | 50 ns | gap_pct 3.29, 4 s |  |  |  | no |
+| trimgap | 100 ns | step_max_pct 1.69, 3 s |  |  |  | no |
 
 <!-- End of the step table. -->
