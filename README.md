@@ -205,7 +205,7 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 Every bench drives en, range and the trim inputs through 10 kohm with 10 ns edges and loads osc with 20 fF. Every
 bench but trim and trimgap holds the nominal trim code 26. Each caps ngspice's step at 5 ns, except where the step study
 of the design notes ("CI time") found a larger step whose figures agree with the 5 ns run at every judged corner:
-lowrun 100 ns, slowramp, refstart and system 20 ns. The measurement script
+lowrun 100 ns, slowramp, refstart and system 20 ns, mc 10 ns. The measurement script
 reads the waveforms that the bench writes and prints `name = number`.
 
 | bench | what it runs | figures |

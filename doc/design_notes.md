@@ -79,7 +79,10 @@ operating point or finds no model. Long start-up devices are built from W 1, L 2
 W/L 1/4.5 and the replicas W/L 1/4 (a twelfth of M1), a third of their old sizes, so the comparison keeps its
 ratio. The MIM capacitors on J1 and J were cut to about a third as well (1.2 and 4 um square), so that the hold
 timing stays close to what it was. The two copies draw 0.76 nA at ff_hot and 0.81 nA at tt and ss_cold, which the
-refstart bench prints as copies_na. J now falls 9 to 15 us after J1 at half the supply (10 to 12 us before). The
+refstart bench prints as copies_na and the refstart_copies row holds below 1 nA. At the crossings they draw 0.55
+to 0.95 nA, except with slow devices and low passives at 0 C and 1.6 V (ss_passives_low), where the low resistance
+raises the reference current and they draw 1.12 nA; no row judges the crossings' copies, and the copies were not shrunk
+further. J now falls 9 to 15 us after J1 at half the supply (10 to 12 us before). The
 reference settles in 8.7, 29.1 and 47.9 us at ff_hot, tt and ss_cold (15.8, 24.2 and 42.3 us before), and its
 peak stays at 1.09 to 1.18 of its final current.
 
@@ -410,13 +413,13 @@ at larger steps beside a 5 ns run, each in a copied tree of its own, and a step 
 that a row judges agrees with the 5 ns run within the smaller of a tenth of its margin and 0.2% of its value (one
 count for a count), at every corner where a row judges it and at every crossing where it was run, below the first
 step that disagreed at a judged corner. A step not run at every judged corner is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
-change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns.
-Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv, below),
-freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap
-(its largest step by 2.9 at 20 ns, against a tolerance of 0.2% of a 1.6% step), mc (its frequency by 3.1 at 20 ns;
-10 ns was not run) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: drift, supply, trim and model,
-which judge frequencies and periods to 0.2% of their value as freq does, handover_first, and power, powerdown and
-noise, which run one to two minutes a corner. No run length, ramp, corner or sample count changed.
+change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns, mc
+10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
+below), freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap (its gap by 4.2 at 10 ns, against a
+tolerance of 0.2% of a 1.6% gap), powerdown (its current by 3.8 at 20 ns at ss_cold), noise (at 20 ns the jitter
+script found no settled ramp at tt) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: drift,
+supply, trim and model, which judge frequencies and periods to 0.2% of their value as freq does, handover_first,
+and power, which runs under a minute. No run length, ramp, corner or sample count changed.
 
 **A fault on the trim switches took the whole sampled row.** trim_switches_swapped was aimed at trim_step, whose 30
 mismatch samples ran one after another in the fault phase and set its 8.5 minutes in a clean-clone run. The swapped groups add three units from code 3 to code 4 with or without mismatch (4.7% of the
@@ -462,10 +465,17 @@ is not taken where it disagrees at a crossing where it was run.
 | lowrun | 20 ns | clean_cycles 0.00, 74 s | clean_cycles 0.00, 71 s | clean_cycles 1.00, 78 s | clean_cycles 1.00, 60 s | yes |
 | lowrun | 50 ns | clean_cycles 0.00, 32 s | clean_cycles 0.00, 27 s | clean_cycles 1.00, 40 s |  | yes |
 | lowrun | 100 ns | clean_cycles 0.00, 19 s | clean_cycles 0.00, 15 s | clean_cycles 1.00, 21 s | clean_cycles 1.00, 15 s | yes (chosen) |
-| mc | 5 ns | 5 ns run, 23 s |  |  |  | (chosen) |
+| mc | 5 ns | 5 ns run, 23 s |  |  |  |  |
+| mc | 10 ns | f_high_khz 0.92, 13 s |  |  |  | yes (chosen) |
 | mc | 20 ns | f_high_khz 3.14, 8 s |  |  |  | no |
 | mc | 50 ns | f_high_khz 1.28, 5 s |  |  |  | no |
 | mc | 100 ns | f_high_khz 7.26, 4 s |  |  |  | no |
+| noise | 5 ns | 5 ns run, 91 s | 5 ns run, 100 s | 5 ns run, 92 s |  | (chosen) |
+| noise | 20 ns | current_noise_share_resistors (no value) no value, 37 s | current_noise_share_resistors 0.00, 39 s | current_noise_share_resistors 0.00, 37 s |  | no |
+| noise | 50 ns | current_noise_share_resistors 0.00, 26 s | current_noise_share_resistors (no value) no value, 33 s | current_noise_share_resistors (no value) no value, 29 s |  | no |
+| powerdown | 5 ns | 5 ns run, 26 s | 5 ns run, 24 s | 5 ns run, 23 s |  | (chosen) |
+| powerdown | 20 ns | i_na 1.24, 7 s | i_na 3.79, 8 s | i_na 2.00, 9 s |  | no |
+| powerdown | 50 ns | i_na 0.74, 4 s | i_na 0.08, 5 s | i_na 1.40, 5 s |  | no |
 | powerup | 5 ns | 5 ns run, 175 s | 5 ns run, 221 s | 5 ns run, 240 s | 5 ns run, 168 s | (chosen) |
 | powerup | 10 ns | clean_cycles 0.00, 91 s | clean_cycles 0.00, 180 s | clean_cycles 1.00, 209 s | clean_cycles 36.00, 90 s | no |
 | powerup | 20 ns | clean_cycles 1.00, 49 s | clean_cycles 1.00, 58 s | clean_cycles 2.00, 47 s | clean_cycles 1.00, 50 s | no |
@@ -491,6 +501,7 @@ is not taken where it disagrees at a crossing where it was run.
 | system | 50 ns | stop_periods 5.27, 46 s |  |  |  | no |
 | system | 100 ns | bad_pulses (no value) no value, 51 s |  |  |  | no |
 | trimgap | 5 ns | 5 ns run, 21 s |  |  |  | (chosen) |
+| trimgap | 10 ns | gap_pct 4.17, 9 s |  |  |  | no |
 | trimgap | 20 ns | step_max_pct 2.93, 7 s |  |  |  | no |
 | trimgap | 50 ns | gap_pct 3.29, 4 s |  |  |  | no |
 | trimgap | 100 ns | step_max_pct 1.69, 3 s |  |  |  | no |
