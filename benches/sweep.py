@@ -16,8 +16,15 @@ SWEEPS = {
     "supply": {"points": (1.6, 1.7, 1.8, 1.9, 2.0), "reference": 1.8},
 }
 END = 700e-6
-STEP_NS = 5
+# Transient step of each sweep (ns), from the step study (design notes, "CI time"): drift's spreads agreed with a
+# 5 ns run at 10 ns; supply's did not, its last high-range period at 2.0 V running 1.3% long
+STEP_NS_DRIFT = 10
+STEP_NS_SUPPLY = 5
 NODES = "v(vdd) v(en) v(range) v(osc)"
+
+
+def step_ns(sweep):
+    return {"drift": STEP_NS_DRIFT, "supply": STEP_NS_SUPPLY}[sweep]
 
 
 def point_commands(sweep, point):
@@ -42,7 +49,7 @@ def main():
         name = f"{sweep}_{point:g}"
         decks[name] = trim_code.both_ranges_deck(
             f"cedwake both ranges, {sweep} point {point:g}", header, netlist, trim_code.NOMINAL, END,
-            f"{name}.txt", NODES, STEP_NS, point_commands(sweep, point))
+            f"{name}.txt", NODES, step_ns(sweep), point_commands(sweep, point))
     print(f"{sweep}: running {len(decks)} points to {END * 1e6:g} us", file=sys.stderr, flush=True)
     folders = run_decks(folder, decks)
 

@@ -98,8 +98,14 @@ def set_step(folder, bench, step):
         script = next((word for word in bench["command"].split() if word.endswith(".py")), None)
         if script is None:
             raise StudyError(f"{bench['name']}: no Python script in its command")
-        path, pattern = os.path.join(folder, script), SCRIPT_STEP
-        replace = lambda match: f"STEP_NS = {step:g}"  # noqa: E731
+        path = os.path.join(folder, script)
+        # A script that serves several benches names each bench's step (STEP_NS_DRIFT); others have one STEP_NS
+        own = f"STEP_NS_{bench['name'].upper()}"
+        with open(path) as handle:
+            named = re.search(rf"^{own} = [0-9.]+$", handle.read(), re.MULTILINE)
+        pattern = re.compile(rf"^{own} = [0-9.]+$", re.MULTILINE) if named else SCRIPT_STEP
+        name = own if named else "STEP_NS"
+        replace = lambda match: f"{name} = {step:g}"  # noqa: E731
     with open(path) as handle:
         text = handle.read()
     text, count = pattern.subn(replace, text)

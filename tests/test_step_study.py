@@ -85,3 +85,11 @@ def test_judged_disagreement_at_a_partial_step_stops_larger_steps():
     results = reference() + [run(10, "tt", 45, 30.0)]
     results += [run(20, corner, 40, 30.0) for corner in step_study.CORNERS]
     assert step_study.chosen_steps(results, ROWS)["bench"]["chosen"] == 5
+
+
+def test_shared_script_takes_the_bench_own_step(tmp_path):
+    print("step study: a script that serves two benches gets the step of the bench studied, and the other keeps its own")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "sweep.py").write_text("STEP_NS_DRIFT = 10\nSTEP_NS_SUPPLY = 5\n")
+    step_study.set_step(str(tmp_path), {"name": "supply", "command": "python3 benches/sweep.py supply"}, 20)
+    assert (tmp_path / "benches" / "sweep.py").read_text() == "STEP_NS_DRIFT = 10\nSTEP_NS_SUPPLY = 20\n"

@@ -453,3 +453,11 @@ def test_sweep_points_set_temperature_or_supply():
     assert set(sweep.SWEEPS["supply"]["points"]) >= {1.6, 1.8, 2.0}
     for name in sweep.SWEEPS:
         assert sweep.SWEEPS[name]["reference"] in sweep.SWEEPS[name]["points"]
+
+
+def test_sweeps_take_their_own_steps(monkeypatch):
+    print("trim: the drift and supply sweeps each write their own step into every point's tran line")
+    import sweep
+    monkeypatch.setattr(sweep, "STEP_NS_DRIFT", 11)
+    monkeypatch.setattr(sweep, "STEP_NS_SUPPLY", 3)
+    assert sweep.step_ns("drift") == 11 and sweep.step_ns("supply") == 3

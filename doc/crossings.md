@@ -32,36 +32,36 @@ simulated: "extracted core" means cw_core extracted from its layout with the oth
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| self-biased reference to within 5% of its final current, the later of: from en rising, and from the end of a 1 ms supply ramp with en high | at most 100 | 36.991 | us | ss_cold_lv | 6.4771 | 36.991 | met on the schematic |
+| self-biased reference to within 5% of its final current, the later of: from en rising, and from the end of a 1 ms supply ramp with en high | at most 100 | 41.668 | us | ss_cold_lv | 9.2045 | 41.668 | met on the schematic |
 | full-swing periods within 5% of settled, after start-up, whole circuit from enable | at least 16 | 40 |  | ff_passives_high | 40 | 70 | met on the schematic |
-| settled high-range frequency of the whole circuit, within a factor of 2 of 140 kHz | at least 70, at most 280 | 106.01 | kHz | ff_passives_high | 106.01 | 192.49 | met on the schematic |
-| enable to the first oscillator period within 5% of settled, before qualification, high range | at most 200 | 35.191 | us | ss_cold_lv | 10.304 | 35.191 | met on the schematic |
-| high-range over low-range frequency: 8 within 15% | at least 6.8, at most 9.2 | 8.5457 |  | ss_cold_hv | 7.4693 | 8.5457 | met on the schematic |
-| untrimmed high-range frequency | at least 110, at most 180 | 192.59 | kHz | ss_passives_low | 106.01 | 192.59 | missed on the schematic (stretch) |
+| settled high-range frequency of the whole circuit, within a factor of 2 of 140 kHz | at least 70, at most 280 | 106.02 | kHz | ff_passives_high | 106.02 | 192.53 | met on the schematic |
+| enable to the first oscillator period within 5% of settled, before qualification, high range | at most 200 | 35.669 | us | ss_cold_lv | 10.37 | 35.669 | met on the schematic |
+| high-range over low-range frequency: 8 within 15% | at least 6.8, at most 9.2 | 8.5424 |  | ss_cold_hv | 7.4676 | 8.5424 | met on the schematic |
+| untrimmed high-range frequency | at least 110, at most 180 | 192.57 | kHz | ss_passives_low | 105.99 | 192.57 | missed on the schematic (stretch) |
 | full-swing periods within 5% of settled after a 1 ms supply ramp with en tied high, every node from 0 V | at least 16 | 31 |  | ff_passives_high | 31 | 57 | met on the schematic |
-| least time from Q crossing 90% of the supply (10% for a falling Q) to the peak of the fired thyristor's d, where its reset turns it down, in both ranges, at a step of 50 ps or less around each hand-over | at least 1 | 1.9967 | ns | ff_cold_hv | 1.9967 | 5.3806 | met on the schematic |
+| least time from Q crossing 90% of the supply (10% for a falling Q) to the peak of the fired thyristor's d, where its reset turns it down, in both ranges, at a step of 50 ps or less around each hand-over | at least 1 | 1.9959 | ns | ff_cold_hv | 1.9959 | 5.383 | met on the schematic |
 | full-swing periods within 5% of settled in a 2 ms low-range run from enable | at least 16 | 27 |  | ff_passives_high | 27 | 45 | met on the schematic |
-| full-swing periods within 5% of settled after a 3 ms supply ramp with en tied high, every node from 0 V | at least 16 | 31 |  | ff_passives_high | 31 | 58 | met on the schematic |
-| peak of the reference's output current over its final value, after en rising and during a 1 ms supply ramp with en high; at most 2, set from the loop's own start on a slow supply ramp, which peaks at 1.1 to 1.6 of the final current, so that the start-up circuit never drives the loop far past its operating point | at most 2 | 1.1842 |  | ss_cold_lv | 1.0808 | 1.1842 | met on the schematic |
-| magnitude of the high range's error from the trim target (140.7 kHz) at 25 C and 1.8 V, with the code that the trim search picks at the crossing's process and passives | at most 1.2 | 0.59194 | % | sf | 0.093868 | 0.59194 | met on the schematic |
-| magnitude of the trimmed high range's error from 140 kHz at the crossing's own supply and temperature | at most 4 | 3.1179 | % | ff_passives_high | 0.073731 | 3.1179 | met on the schematic |
-| magnitude of the trimmed low range's error from 17.5 kHz at the crossing's own supply and temperature | at most 7 | 5.2576 | % | ff_hot_lv | 0.83778 | 5.2576 | met on the schematic |
+| full-swing periods within 5% of settled after a 3 ms supply ramp with en tied high, every node from 0 V | at least 16 | 31 |  | ff_passives_high | 31 | 57 | met on the schematic |
+| peak of the reference's output current over its final value, after en rising and during a 1 ms supply ramp with en high; at most 2, set from the loop's own start on a slow supply ramp, which peaks at 1.1 to 1.6 of the final current, so that the start-up circuit never drives the loop far past its operating point | at most 2 | 1.1273 |  | ff_passives_high | 1.023 | 1.1273 | met on the schematic |
+| magnitude of the high range's error from the trim target (140.7 kHz) at 25 C and 1.8 V, with the code that the trim search picks at the crossing's process and passives | at most 1.2 | 0.58165 | % | ff_hot_lv | 0.070086 | 0.58165 | met on the schematic |
+| magnitude of the trimmed high range's error from 140 kHz at the crossing's own supply and temperature | at most 4 | 3.127 | % | ff_passives_high | 0.045292 | 3.127 | met on the schematic |
+| magnitude of the trimmed low range's error from 17.5 kHz at the crossing's own supply and temperature | at most 7 | 5.2552 | % | ff_hot_lv | 0.83744 | 5.2552 | met on the schematic |
 
 ## Values
 
 | row | ss_cold_lv | ss_cold_hv | ff_hot_lv | ff_cold_lv | ff_cold_hv | sf | fs | ff_passives_high | ss_passives_low | source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| refstart | 36.991 us | 24.8741 us | 24.984 us | 31.951 us | 23.1077 us | 25.3916 us | 25.6943 us | 6.47715 us | 31.6729 us | schematic |
-| function | 52 | 53 | 50 | 50 | 52 | 52 | 51 | 40 | 70 | extracted core |
-| function_freq | 147.226 kHz | 147.138 kHz | 134.061 kHz | 139.933 kHz | 139.37 kHz | 141.87 kHz | 140.786 kHz | 106.006 kHz | 192.487 kHz | extracted core |
-| startup | 35.1907 us | 28.7755 us | 22.2086 us | 30.3547 us | 21.6252 us | 23.89 us | 30.1027 us | 10.304 us | 30.1376 us | extracted core |
-| ratio | 8.43592 | 8.54573 | 7.46931 | 8.37027 | 8.43406 | 8.06512 | 8.3502 | 7.51027 | 8.31211 | extracted core |
-| f_high | 147.256 kHz | 147.221 kHz | 134.081 kHz | 139.847 kHz | 139.39 kHz | 141.924 kHz | 140.796 kHz | 106.013 kHz | 192.585 kHz | extracted core |
-| powerup | 43 | 44 | 39 | 41 | 41 | 42 | 42 | 31 | 57 | extracted core |
-| handover | 5.3744 ns | 2.72135 ns | 3.80698 ns | 3.80965 ns | 1.99674 ns | 3.22156 ns | 3.13955 ns | 2.20485 ns | 5.38063 ns | extracted core |
-| lowrun | 34 | 33 | 35 | 32 | 32 | 34 | 33 | 27 | 45 | extracted core |
-| slowramp | 44 | 43 | 40 | 41 | 41 | 42 | 42 | 31 | 58 | extracted core |
-| refstart_overshoot | 1.18423 | 1.17756 | 1.08083 | 1.16419 | 1.17421 | 1.11993 | 1.13347 | 1.08827 | 1.17473 | schematic |
-| trim_point | 0.171434 % | 0.171434 % | 0.580993 % | 0.580993 % | 0.580993 % | 0.591942 % | 0.0938682 % | 0.167581 % | 0.113404 % | extracted core |
-| trim_corner | 2.18002 % | 2.08429 % | 1.60497 % | 2.81875 % | 2.42028 % | 0.0737305 % | 0.568286 % | 3.11793 % | 1.71237 % | extracted core |
-| trim_corner_low | 3.10825 % | 4.3633 % | 5.25762 % | 1.82942 % | 2.91281 % | 0.837777 % | 3.64942 % | 2.06618 % | 2.11 % | extracted core |
+| refstart | 41.6683 us | 29.0957 us | 26.9238 us | 35.2816 us | 25.4153 us | 26.9003 us | 30.999 us | 9.20455 us | 35.5802 us | schematic |
+| function | 52 | 53 | 48 | 50 | 51 | 51 | 51 | 40 | 70 | extracted core |
+| function_freq | 147.188 kHz | 147.18 kHz | 134.057 kHz | 139.915 kHz | 139.403 kHz | 141.894 kHz | 140.74 kHz | 106.015 kHz | 192.534 kHz | extracted core |
+| startup | 35.6687 us | 29.3694 us | 29.6873 us | 30.8502 us | 29.1255 us | 31.2214 us | 30.5476 us | 10.3702 us | 30.5305 us | extracted core |
+| ratio | 8.43473 | 8.54235 | 7.46755 | 8.37239 | 8.43607 | 8.06185 | 8.35188 | 7.50663 | 8.31069 | extracted core |
+| f_high | 147.231 kHz | 147.163 kHz | 134.045 kHz | 139.883 kHz | 139.372 kHz | 141.873 kHz | 140.817 kHz | 105.99 kHz | 192.566 kHz | extracted core |
+| powerup | 43 | 43 | 40 | 42 | 41 | 41 | 41 | 31 | 57 | extracted core |
+| handover | 5.37249 ns | 2.72542 ns | 3.81835 ns | 3.80567 ns | 1.9959 ns | 3.22756 ns | 3.14571 ns | 2.20243 ns | 5.38297 ns | extracted core |
+| lowrun | 33 | 33 | 34 | 32 | 32 | 34 | 32 | 27 | 45 | extracted core |
+| slowramp | 43 | 44 | 39 | 41 | 41 | 42 | 41 | 31 | 57 | extracted core |
+| refstart_overshoot | 1.12514 | 1.12043 | 1.02304 | 1.10738 | 1.11523 | 1.07384 | 1.08682 | 1.12725 | 1.11305 | schematic |
+| trim_point | 0.219761 % | 0.219761 % | 0.581653 % | 0.581653 % | 0.581653 % | 0.571758 % | 0.0700865 % | 0.166456 % | 0.11832 % | extracted core |
+| trim_corner | 2.20565 % | 2.1173 % | 1.65305 % | 2.83506 % | 2.42029 % | 0.0452918 % | 0.583722 % | 3.12701 % | 1.66366 % | extracted core |
+| trim_corner_low | 3.10096 % | 4.36537 % | 5.2552 % | 1.82986 % | 2.89916 % | 0.83744 % | 3.65411 % | 2.07421 % | 2.11904 % | extracted core |

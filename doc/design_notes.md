@@ -414,12 +414,13 @@ that a row judges agrees with the 5 ns run within the smaller of a tenth of its 
 count for a count), at every corner where a row judges it and at every crossing where it was run, below the first
 step that disagreed at a judged corner. A step not run at every judged corner is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
 change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns, mc
-10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
+and drift 10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
 below), freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap (its gap by 4.2 at 10 ns, against a
 tolerance of 0.2% of a 1.6% gap), powerdown (its current by 3.8 at 20 ns at ss_cold), noise (at 20 ns the jitter
-script found no settled ramp at tt) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: drift,
-supply, trim and model, which judge frequencies and periods to 0.2% of their value as freq does, handover_first,
-and power, which runs under a minute. No run length, ramp, corner or sample count changed.
+script found no settled ramp at tt), supply (at 10 ns the last high-range period at 2.0 V ran 1.3% long, with no
+edge lost, so the sweep gave no value) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: trim and
+model, which judge frequencies and periods to 0.2% of their value as freq does, handover_first, and power, which
+runs under a minute. No run length, ramp, corner or sample count changed.
 
 **A fault on the trim switches took the whole sampled row.** trim_switches_swapped was aimed at trim_step, whose 30
 mismatch samples ran one after another in the fault phase and set its 8.5 minutes in a clean-clone run. The swapped groups add three units from code 3 to code 4 with or without mismatch (4.7% of the
@@ -452,6 +453,8 @@ is not taken where it disagrees at a crossing where it was run.
 
 | bench | step | tt | ss_cold | ff_hot | ff_hot_lv | agrees |
 |---|---|---|---|---|---|---|
+| drift | 5 ns | 5 ns run, 207 s |  |  |  |  |
+| drift | 10 ns | low_pct 0.98, 151 s |  |  |  | yes (chosen) |
 | freq | 5 ns | 5 ns run, 96 s | 5 ns run, 90 s | 5 ns run, 98 s |  | (chosen) |
 | freq | 10 ns | ratio 0.52, 49 s | ratio 0.22, 49 s | ratio 3.52, 44 s |  | no |
 | freq | 20 ns | ratio 1.10, 28 s | ratio 2.20, 29 s | ratio 2.41, 24 s |  | no |
@@ -495,6 +498,8 @@ is not taken where it disagrees at a crossing where it was run.
 | startup | 10 ns | f_khz 0.47, 42 s | f_khz 0.76, 40 s | t_settle_us 0.23, 35 s | clean_cycles (no value) no value, 36 s | no |
 | startup | 20 ns | f_khz 4.89, 24 s | f_khz 1.06, 27 s | f_khz 5.60, 21 s | f_khz 4.42, 18 s | no |
 | startup | 100 ns |  |  |  | f_khz 8.81, 10 s | no |
+| supply | 5 ns | 5 ns run, 196 s |  |  |  | (chosen) |
+| supply | 10 ns | high_pct (no value) no value, 145 s |  |  |  | no |
 | system | 5 ns | 5 ns run, 298 s | 5 ns run, 77 s | 5 ns run, 71 s |  |  |
 | system | 10 ns | stop_periods 0.00, 195 s |  |  |  | not run at every corner |
 | system | 20 ns | stop_periods 0.07, 138 s | stop_periods 0.28, 43 s | stop_periods 0.98, 31 s |  | yes (chosen) |
