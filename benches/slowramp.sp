@@ -2,9 +2,9 @@
 
 * The latch race stalled the oscillator during a 3 ms ramp at ff_hot (vdd near 1.8 V). Over a slower ramp the
 * loop runs about 200 high-range periods with a supply still rising, each a hand-over at a new supply. 300 us
-* after the ramp holds over 30 settled periods at the slowest corner. The step is capped at 20 ns, where the count
-* of clean cycles agreed with a 5 ns run within one at every corner; at 50 ns it moved by 7 at ff_hot (design
-* notes, "CI time").
+* after the ramp holds over 30 settled periods at the slowest corner. The step is capped at 5 ns: at 20 ns a
+* decision at ff_hot left the control latch half-way and the count of clean cycles fell from 52 to 25, and at 10 ns
+* the same happened at ff, 70 C and 1.6 V (design notes, "CI time").
 .include ../spice/cedwake.spice
 
 * Every node starts at 0 V, x0 and x1 included, so no reset has armed either thyristor
@@ -21,7 +21,7 @@ cload osc 0 20f
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(en) v(osc)
-tran 20n 3.3m uic
+tran 5n 3.3m uic
 wrdata slowramp.txt v(vdd) v(en) v(osc)
 .endc
 .end

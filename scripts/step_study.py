@@ -11,6 +11,9 @@ import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from datasheet import read_log_figures as read_figures  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/cedwake.toml"
 # Crossings of process, passives, supply and temperature, run outside CI; a step that a bench takes must agree at
@@ -18,7 +21,6 @@ CONFIG = "signoff/cedwake.toml"
 CROSSINGS = "crossings/crossings.toml"
 REFERENCE_NS = 5
 CORNERS = ("tt", "ss_cold", "ff_hot")
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 DECK_STEP = re.compile(r"^(\s*tran\s+)([0-9.]+)n(\s)", re.MULTILINE)
 SCRIPT_STEP = re.compile(r"^STEP_NS = [0-9.]+$", re.MULTILINE)
 SHARE = 0.002
@@ -129,16 +131,6 @@ def copy_tree(folder):
     if not os.path.isfile(gds):
         raise StudyError("build/gds/cw_core.gds is missing: run make layout first")
     shutil.copy2(gds, os.path.join(folder, "build", "gds"))
-
-
-def read_figures(path):
-    figures = {}
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-    return figures
 
 
 def run_one(out, bench, step, corner, config=CONFIG):

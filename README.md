@@ -53,32 +53,36 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 <!-- The results table is written by scripts/datasheet.py (make datasheet). Do not edit it by hand. -->
 | figure | run | source | tt (1.8 V, 25 C) | ss_cold (1.6 V, 0 C) | ff_hot (2.0 V, 70 C) | limit | status |
 |---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 29.97 us | 40.25 us | 13.1 us | at most 200 us | met |
+| start-up, enable to within 5% of settled, high range | startup, signoff/cedwake.toml | extracted core | 30.71 us | 40.82 us | 10.46 us | at most 200 us | met |
 | clean cycles after start-up | startup, signoff/cedwake.toml | extracted core | 51 | 41 | 66 | at least 16 | met |
-| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.9 kHz | 70 to 280 kHz | met |
+| settled frequency after start-up, high range | startup, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.8 kHz | 70 to 280 kHz | met |
 | frequency, high range | freq, signoff/cedwake.toml | extracted core | 141.3 kHz | 116.4 kHz | 173.8 kHz | 110 to 180 kHz (stretch) | met (stretch) |
 | frequency, low range | freq, signoff/cedwake.toml | extracted core | 17.19 kHz | 13.64 kHz | 23.23 kHz | none (17.5 nominal) | no row |
-| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.218 | 8.537 | 7.481 | 6.8 to 9.2 | met |
-| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.4063 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
-| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.2338 nA | 0.1862 nA | 0.379 nA | at most 5 nA | met |
-| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.691 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.777 % | (tt only) | (tt only) | at most 12 % at tt | met |
-| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.3751 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.319 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.01489 | (tt only) | (tt only) | at most 0.05 at tt | met |
-| reference start-up | refstart, signoff/cedwake.toml | schematic | 24.18 us | 42.32 us | 15.84 us | at most 100 us | met |
-| peak of the reference current at start-up, over its final value | refstart, signoff/cedwake.toml | schematic | 1.146 | 1.189 | 1.094 | at most 2 | met |
-| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 42 | 34 | 52 | at least 16 | met |
+| range ratio, high over low frequency | freq, signoff/cedwake.toml | extracted core | 8.217 | 8.536 | 7.482 | 6.8 to 9.2 | met |
+| supply power, high range | power, signoff/cedwake.toml | extracted core | 0.402 uW | (tt only) | (tt only) | at most 1 uW at tt | met |
+| power-down current, en low | powerdown, signoff/cedwake.toml | extracted core | 0.2332 nA | 0.1863 nA | 0.3761 nA | at most 5 nA | met |
+| drift from 0 to 70 C, high range | drift, signoff/cedwake.toml | extracted core | 4.69 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| drift from 0 to 70 C, low range | drift, signoff/cedwake.toml | extracted core | 5.808 % | (tt only) | (tt only) | at most 12 % at tt | met |
+| change from 1.6 to 2.0 V, high range | supply, signoff/cedwake.toml | extracted core | 0.3703 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| change from 1.6 to 2.0 V, low range | supply, signoff/cedwake.toml | extracted core | 1.315 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| mismatch sigma over mean, high range, 30 samples | mc, signoff/cedwake.toml | extracted core | 0.01508 | (tt only) | (tt only) | at most 0.05 at tt | met |
+| reference start-up | refstart, signoff/cedwake.toml | schematic | 29.08 us | 47.88 us | 9.861 us | at most 100 us | met |
+| peak of the reference current at start-up, over its final value | refstart, signoff/cedwake.toml | schematic | 1.095 | 1.133 | 1.027 | at most 2 | met |
+| reference restart after a forced 2 us collapse | refstart, signoff/cedwake.toml | schematic | 91.29 us | 469.1 us | 25.07 us | at most 200 us | not met, pending |
+| current of the start-up comparison copies, reference settled | refstart, signoff/cedwake.toml | schematic | 0.8094 nA | 0.8156 nA | 0.7632 nA | at most 1 nA | met |
+| clean cycles after a 1 ms supply ramp with en tied high | powerup, signoff/cedwake.toml | extracted core | 41 | 34 | 51 | at least 16 | met |
 | osc edges before settling | startup, signoff/cedwake.toml | extracted core | 2 | 1 | 1 | at most 2 | met |
-| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.222 ns | 5.362 ns | 2.215 ns | at least 1 ns | met |
-| clean cycles in a 2 ms low-range run from enable | lowrun, signoff/cedwake.toml | extracted core | 33 | 26 | 46 | at least 16 | met |
-| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 41 | 35 | 52 | at least 16 | met |
-| trimmed error from the target at 25 C and 1.8 V, high range | trim, signoff/cedwake.toml | extracted core | 0.3939 % | 0.166 % | 0.4946 % | at most 1.2 % | met |
-| trimmed error from 140 kHz at the corner's own supply and temperature, high range | trim, signoff/cedwake.toml | extracted core | 0.9192 % | 1.994 % | 1.647 % | at most 4 % | met |
-| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | trim, signoff/cedwake.toml | extracted core | 1.76 % | 4.481 % | 6.107 % | at most 7 % | met |
-| largest gap between reachable copy ratios, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.963 % | (tt only) | (tt only) | at most 2.4 % at tt | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.963 % | (tt only) | (tt only) | at most 3 % at tt | met |
-| model period error against the transistors | model, signoff/cedwake.toml | model | 1.388 % | 0.9907 % | 2.262 % | at most 3 % | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.219 ns | 5.365 ns | 2.211 ns | at least 1 ns | met |
+| hand-over margin of the first hand-over each way in each range after enable | handover_first, signoff/cedwake.toml | extracted core | 3.219 ns | 5.373 ns | 2.211 ns | at least 1 ns | met |
+| clean cycles in a 2 ms low-range run from enable | lowrun, signoff/cedwake.toml | extracted core | 33 | 26 | 45 | at least 16 | met |
+| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 41 | 34 | 25 | at least 16 | met |
+| trimmed error from the target at 25 C and 1.8 V, high range | trim, signoff/cedwake.toml | extracted core | 0.3941 % | 0.1447 % | 0.4947 % | at most 1.2 % | met |
+| trimmed error from 140 kHz at the corner's own supply and temperature, high range | trim, signoff/cedwake.toml | extracted core | 0.9033 % | 1.988 % | 1.676 % | at most 4 % | met |
+| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | trim, signoff/cedwake.toml | extracted core | 1.758 % | 4.487 % | 6.097 % | at most 7 % | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.962 % | (tt only) | (tt only) | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.962 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| model period error against the transistors | model, signoff/cedwake.toml | model | 1.387 % | 0.9923 % | 2.282 % | at most 3 % | met |
+| model period error, worst of trim codes 0, 26 and 63 | model, signoff/cedwake.toml | model | 1.434 % | 1.009 % | 2.392 % | at most 3 % | met |
 | failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | unknown qualifier outputs after reset | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
 | routing violations of the qualifier | flow, signoff/cedwake.toml | routed qualifier | 0 | (run once) | (run once) | at most 0 | met |
@@ -86,8 +90,9 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | qualifier hold slack, slow and fast corners | flow, signoff/cedwake.toml | routed qualifier | 0.1751 ns | (run once) | (run once) | at least 0 ns | met |
 | settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 17 | 21 | 21 | at least 16 | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
-| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4633 | 0.4469 | at most 1 | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4635 | 0.4458 | at most 1 | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.09946 | 0.09321 | 0.1107 | at least 0.001 | met |
+| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | trimgap, signoff/cedwake.toml | schematic | 1.621 % | (tt only) | (tt only) | at most 3 % at tt | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.1 mV | 539.6 mV | 421.8 mV | 390 to 570 mV | met |
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
@@ -181,6 +186,33 @@ steps beside a 5 ns run and writes the step table of the design notes (doc/step_
 `make datasheet` writes `doc/datasheet.md` and its plots from the reports that `make test` leaves in
 build/signoff/, and runs the start-up simulation that its first plot needs.
 
+## Notes on CI
+
+`.ci/run` installs what it needs, checks the machine's tools and runs `make test`: the script tests, the layout,
+`signoff run` on each configuration in signoff/ in turn, and the pending list. signoff runs a configuration's
+spec phase, then its fault phase, so the wall time is set by each phase's CPU over the machine's cores and by its
+longest job. Budgets, on an unloaded 8-core machine: the macro's spec phase at most 120 CPU-minutes with no job
+over 6 minutes, its fault phase at most 30 CPU-minutes with no fault over 6 minutes, every other configuration
+within 2 minutes, and the whole of .ci/run on a clean clone within 30 minutes.
+
+The clean-clone run that made the results above (commit @@COMMIT@@, empty HOME, 8 cores, nothing else running):
+
+@@CITABLE@@
+
+CPU-minutes are the CPU of `signoff run signoff/cedwake.toml` and of the children it had waited for, read from
+/proc every 2 s while the run went on, at the moment that each phase printed its result; the spec phase includes
+the configuration's layout checks and extraction, which take seconds. Job times are the span of each job's run
+folder, from its first file to its last. The drift and supply sweeps, the model, trim and hand-over benches run
+several ngspice processes side by side inside one job, so their CPU is larger than their time. Each command
+bench's `minutes` is at least three times its time in this run.
+
+The steps that keep the benches within these budgets come from the step study in the design notes ("CI time"):
+each bench takes the largest step whose judged figures agree with a 5 ns run at every judged corner and at every
+crossing where it was run. A 10 ns step let cw_ctl's latch fall back after a decision at ff, 70 C and 1.6 V,
+which the three corners did not show, so startup and powerup keep 5 ns. Faults aim at the shortest bench that
+catches them: reset_from_raw_q at the first hand-overs (handover_first), and trim_switches_swapped at one
+typical run of the trim step (trim_step_typical) rather than its 30 mismatch samples.
+
 ## Layout of the repository
 
 | path | contents |
@@ -210,7 +242,7 @@ build/signoff/, and runs the start-up simulation that its first plot needs.
 Every bench drives en, range and the trim inputs through 10 kohm with 10 ns edges and loads osc with 20 fF. Every
 bench but trim and trimgap holds the nominal trim code 26. Each caps ngspice's step at 5 ns, except where the step study
 of the design notes ("CI time") found a larger step whose figures agree with the 5 ns run at every judged corner:
-lowrun 100 ns, slowramp, refstart and system 20 ns, mc and drift 10 ns. The measurement script
+lowrun 100 ns, refstart and system 20 ns, mc and drift 10 ns. The measurement script
 reads the waveforms that the bench writes and prints `name = number`.
 
 | bench | what it runs | figures |

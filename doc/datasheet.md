@@ -10,10 +10,8 @@ and settles within tens of microseconds of enable. A six-bit production trim sca
 it both ranges, so that a code found once at test brings the high range to its target. The clock qualifier cedwake_qual, a small block of sky130hd standard cells, holds the clock back
 until it has settled.
 
-Every figure below comes from `signoff run signoff/cedwake.toml` (verdict PASS) and
+Every figure below comes from `signoff run signoff/cedwake.toml` (verdict OPEN) and
 `signoff run signoff/cw_core.toml` (verdict PASS), signoff 1.6c.
-
-Note that these inputs have changed since that run, so the figures below may not describe them: `spice/cw_mirror.spice`, `tests/faults/mirror_output_narrow.patch`, `tests/faults/trim_switches_swapped.patch`.
 
 ## Pins
 
@@ -79,22 +77,25 @@ The weights are below binary, so several codes reach nearly the same ratio and t
 the code. Set the trim inputs before en rises and hold them static, because a change while the clock runs moves
 the period in progress.
 
-To trim a part, run it at 25 C and 1.8 V in the high range, measure the frequency at every code and keep the
-code nearest 140.7 kHz. That target centres the trimmed high range over supply and temperature: a
+To trim a part, run it at 25 C and 1.8 V in the high range and keep the code whose frequency is nearest
+140.7 kHz. That target centres the trimmed high range over supply and temperature: a
 part trimmed there runs slower hot at the high supply and faster cold at the low supply, by about the same
 share. One copy ratio scales both ranges, so the low range keeps the untrimmed range ratio and has its own wider
 budget.
 
-The trim bench of `signoff run signoff/cedwake.toml` (extracted core) searches the same way at each corner's process and
-passives, with one run that steps through all codes, and then runs both ranges with the chosen code at the
-corner's own supply and temperature. Errors are magnitudes. The steps are from one code to the next and the gap
-is the widest stretch of frequency that no code reaches, both in percent of the nominal code's frequency.
+Because the frequency is not proportional to the unit count (the decision level rises with the slew), a pick
+by count alone can land two codes away. The trim bench of `signoff run signoff/cedwake.toml` (extracted core) therefore
+searches at each corner's process and passives: it runs the nominal code and the code that the nominal
+frequency predicts, corrects the prediction from the measured slope, and adds neighbours until two codes one
+unit apart bracket the target. It then runs both ranges with the chosen code at the corner's own supply and
+temperature. Errors are magnitudes. `make trim-sweep`, outside CI, runs every code at each corner and checks
+that the search picks a code of the same unit count as the whole sweep; doc/trim_sweep.md holds its record.
 
-| corner | code | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) | smallest step (%) | largest step (%) | gap (%) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 26 | 141.3 | 0.3939 | 141.3 | 0.9192 | 17.19 | 1.76 | -2.913 | 1.529 | 1.48 |
-| ss_cold | 51 | 140.5 | 0.166 | 142.8 | 1.994 | 16.72 | 4.481 | -2.893 | 1.48 | 1.48 |
-| ff_hot | 5 | 141.4 | 0.4946 | 137.7 | 1.647 | 18.57 | 6.107 | -2.867 | 1.54 | 1.539 |
+| corner | code | codes simulated | at 25 C, 1.8 V (kHz) | error from target (%) | high range at the corner (kHz) | error from 140 kHz (%) | low range at the corner (kHz) | error from 17.5 kHz (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 26 | 3 | 141.3 | 0.3941 | 141.3 | 0.9033 | 17.19 | 1.758 |
+| ss_cold | 51 | 5 | 140.5 | 0.1447 | 142.8 | 1.988 | 16.71 | 4.487 |
+| ff_hot | 5 | 5 | 141.4 | 0.4947 | 137.7 | 1.676 | 18.57 | 6.097 |
 
 Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
 cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code in 30 fixed-seed
@@ -102,20 +103,28 @@ mismatch samples at tt. The worst sample sets each figure. Half the largest gap 
 
 | figure | worst of 30 samples | limit | status |
 |---|---|---|---|
-| largest gap between reachable copy ratios, 30 mismatch samples | 1.963 % | at most 2.4 % at tt | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | 1.963 % | at most 3 % at tt | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | 1.962 % | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | 1.962 % | at most 3 % at tt | met |
 
-The real-number model takes the trim code on its trim port. It scales the ramp slope of both ranges by the copy
-ratio and the decision level by its shift with the slew, each linear in the count of conducting units between
-the values that its block runs measure at codes 0, 26 and 63. The model bench of the same run compares it
-with the whole circuit on the extracted core at those three codes. Only the nominal code's error is a row. The errors are the worse of
-the two ranges, in magnitude.
+The real-number model takes the trim code on its trim port. Its block runs measure the ramp slope, the decision
+level and the control's delay of each range at codes 0, 26 and 63, and the model takes each of them linear
+in the count of conducting units between those codes, so that the decision level's rise with the slew follows
+the code. The model bench of the same run compares it with the whole circuit on the extracted core at those
+three codes. The error at the nominal code and the worst error over the three codes are both rows. The errors
+are the worse of the two ranges, in magnitude. The decision columns are the high range's and the low range's
+decision level at the end codes over their own at code 26.
 
-| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | error, code 0 (%) | error, code 26 (%) | error, code 63 (%) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.6924 | 1.369 | 0.9534 | 1.014 | 0.8283 | 1.388 | 1.842 |
-| ss_cold | 0.6911 | 1.361 | 0.956 | 1.005 | 0.6865 | 0.9907 | 1.241 |
-| ff_hot | 0.7008 | 1.371 | 0.954 | 1.027 | 0.9299 | 2.262 | 3.294 |
+| corner | copy ratio, code 0 | copy ratio, code 63 | decision, code 0 | decision, code 63 | decision low, code 0 | decision low, code 63 | error, code 0 (%) | error, code 26 (%) | error, code 63 (%) | worst error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.6924 | 1.369 | 0.9533 | 1.014 | 0.9646 | 1.035 | 1.434 | 1.387 | 1.361 | 1.434 |
+| ss_cold | 0.6911 | 1.361 | 0.9556 | 1.005 | 0.9732 | 1.028 | 0.9734 | 0.9923 | 1.009 | 1.009 |
+| ff_hot | 0.7007 | 1.371 | 0.953 | 1.026 | 0.9453 | 1.054 | 2.392 | 2.282 | 2.155 | 2.392 |
+
+| corner | settling, code 0 (us) | edges before settling, code 0 | settling, code 26 (us) | edges before settling, code 26 | settling, code 63 (us) | edges before settling, code 63 |
+|---|---|---|---|---|---|---|
+| tt | 35.53 | 2 | 30.71 | 2 | 32.48 | 3 |
+| ss_cold | 44.18 | 1 | 40.82 | 1 | 51.34 | 3 |
+| ff_hot | 11.28 | 1 | 10.46 | 1 | 9.689 | 1 |
 
 ## Characteristics
 
@@ -127,32 +136,36 @@ or maximum, and the qualifier's rows run once.
 
 | figure | min | typical | max | unit | limit | source | run | status |
 |---|---|---|---|---|---|---|---|---|
-| start-up, enable to within 5% of settled, high range | 13.1 | 29.97 | 40.25 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
+| start-up, enable to within 5% of settled, high range | 10.46 | 30.71 | 40.82 | us | at most 200 us | extracted core | startup, signoff/cedwake.toml | met |
 | clean cycles after start-up | 41 | 51 | 66 |  | at least 16 | extracted core | startup, signoff/cedwake.toml | met |
-| settled frequency after start-up, high range | 116.4 | 141.3 | 173.9 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
+| settled frequency after start-up, high range | 116.4 | 141.3 | 173.8 | kHz | 70 to 280 kHz | extracted core | startup, signoff/cedwake.toml | met |
 | frequency, high range | 116.4 | 141.3 | 173.8 | kHz | 110 to 180 kHz (stretch) | extracted core | freq, signoff/cedwake.toml | met (stretch) |
 | frequency, low range | 13.64 | 17.19 | 23.23 | kHz | none (17.5 nominal) | extracted core | freq, signoff/cedwake.toml | no row |
-| range ratio, high over low frequency | 7.481 | 8.218 | 8.537 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
-| supply power, high range | (tt only) | 0.4063 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
-| power-down current, en low | 0.1862 | 0.2338 | 0.379 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, high range | (tt only) | 4.691 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| drift from 0 to 70 C, low range | (tt only) | 5.777 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, high range | (tt only) | 0.3751 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| change from 1.6 to 2.0 V, low range | (tt only) | 1.319 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
-| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.01489 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
-| reference start-up | 15.84 | 24.18 | 42.32 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
-| peak of the reference current at start-up, over its final value | 1.094 | 1.146 | 1.189 |  | at most 2 | schematic | refstart, signoff/cedwake.toml | met |
-| clean cycles after a 1 ms supply ramp with en tied high | 34 | 42 | 52 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
+| range ratio, high over low frequency | 7.482 | 8.217 | 8.536 |  | 6.8 to 9.2 | extracted core | freq, signoff/cedwake.toml | met |
+| supply power, high range | (tt only) | 0.402 | (tt only) | uW | at most 1 uW at tt | extracted core | power, signoff/cedwake.toml | met |
+| power-down current, en low | 0.1863 | 0.2332 | 0.3761 | nA | at most 5 nA | extracted core | powerdown, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, high range | (tt only) | 4.69 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| drift from 0 to 70 C, low range | (tt only) | 5.808 | (tt only) | % | at most 12 % at tt | extracted core | drift, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, high range | (tt only) | 0.3703 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| change from 1.6 to 2.0 V, low range | (tt only) | 1.315 | (tt only) | % | at most 3 % at tt | extracted core | supply, signoff/cedwake.toml | met |
+| mismatch sigma over mean, high range, 30 samples | (tt only) | 0.01508 | (tt only) |  | at most 0.05 at tt | extracted core | mc, signoff/cedwake.toml | met |
+| reference start-up | 9.861 | 29.08 | 47.88 | us | at most 100 us | schematic | refstart, signoff/cedwake.toml | met |
+| peak of the reference current at start-up, over its final value | 1.027 | 1.095 | 1.133 |  | at most 2 | schematic | refstart, signoff/cedwake.toml | met |
+| reference restart after a forced 2 us collapse | 25.07 | 91.29 | 469.1 | us | at most 200 us | schematic | refstart, signoff/cedwake.toml | not met, pending |
+| current of the start-up comparison copies, reference settled | 0.7632 | 0.8094 | 0.8156 | nA | at most 1 nA | schematic | refstart, signoff/cedwake.toml | met |
+| clean cycles after a 1 ms supply ramp with en tied high | 34 | 41 | 51 |  | at least 16 | extracted core | powerup, signoff/cedwake.toml | met |
 | osc edges before settling | 1 | 2 | 2 |  | at most 2 | extracted core | startup, signoff/cedwake.toml | met |
-| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.215 | 3.222 | 5.362 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
-| clean cycles in a 2 ms low-range run from enable | 26 | 33 | 46 |  | at least 16 | extracted core | lowrun, signoff/cedwake.toml | met |
-| clean cycles after a 3 ms supply ramp with en tied high | 35 | 41 | 52 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
-| trimmed error from the target at 25 C and 1.8 V, high range | 0.166 | 0.3939 | 0.4946 | % | at most 1.2 % | extracted core | trim, signoff/cedwake.toml | met |
-| trimmed error from 140 kHz at the corner's own supply and temperature, high range | 0.9192 | 0.9192 | 1.994 | % | at most 4 % | extracted core | trim, signoff/cedwake.toml | met |
-| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | 1.76 | 1.76 | 6.107 | % | at most 7 % | extracted core | trim, signoff/cedwake.toml | met |
-| largest gap between reachable copy ratios, 30 mismatch samples | (tt only) | 1.963 | (tt only) | % | at most 2.4 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | (tt only) | 1.963 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
-| model period error against the transistors | 0.9907 | 1.388 | 2.262 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
+| hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.211 | 3.219 | 5.365 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
+| hand-over margin of the first hand-over each way in each range after enable | 2.211 | 3.219 | 5.373 | ns | at least 1 ns | extracted core | handover_first, signoff/cedwake.toml | met |
+| clean cycles in a 2 ms low-range run from enable | 26 | 33 | 45 |  | at least 16 | extracted core | lowrun, signoff/cedwake.toml | met |
+| clean cycles after a 3 ms supply ramp with en tied high | 25 | 41 | 41 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
+| trimmed error from the target at 25 C and 1.8 V, high range | 0.1447 | 0.3941 | 0.4947 | % | at most 1.2 % | extracted core | trim, signoff/cedwake.toml | met |
+| trimmed error from 140 kHz at the corner's own supply and temperature, high range | 0.9033 | 0.9033 | 1.988 | % | at most 4 % | extracted core | trim, signoff/cedwake.toml | met |
+| trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | 1.758 | 1.758 | 6.097 | % | at most 7 % | extracted core | trim, signoff/cedwake.toml | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | (tt only) | 1.962 | (tt only) | % | at most 2.4 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | (tt only) | 1.962 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| model period error against the transistors | 0.9923 | 1.387 | 2.282 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
+| model period error, worst of trim codes 0, 26 and 63 | 1.009 | 1.434 | 2.392 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
 | failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | unknown qualifier outputs after reset | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
 | routing violations of the qualifier | (run once) | 0 | (run once) |  | at most 0 | routed qualifier | flow, signoff/cedwake.toml | met |
@@ -160,8 +173,9 @@ or maximum, and the qualifier's rows run once.
 | qualifier hold slack, slow and fast corners | (run once) | 0.1751 | (run once) | ns | at least 0 ns | routed qualifier | flow, signoff/cedwake.toml | met |
 | settled osc cycles before the first clk_out pulse, with cedwake_qual in the loop | 17 | 17 | 21 |  | at least 16 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
-| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4469 | 0.4562 | 0.4633 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
+| stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4458 | 0.4562 | 0.4635 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | 0.09321 | 0.09946 | 0.1107 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
+| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | (tt only) | 1.621 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | 421.8 | 495.1 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
 
@@ -176,9 +190,9 @@ closing to the opening switch, and from the opening switch to the release of the
 
 | corner | margin, high range (ns) | margin, low range (ns) | d peak, high range | d peak, low range | reset to close (ns) | close to open (ns) | open to release (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 3.26 | 3.222 | 0.6416 | 0.4586 | 3.507 | 3.601 | 2.626 |
-| ss_cold | 5.546 | 5.362 | 0.6928 | 0.4785 | 5.468 | 6.125 | 4.309 |
-| ff_hot | 2.301 | 2.215 | 0.9403 | 0.4964 | 2.585 | 2.401 | 1.877 |
+| tt | 3.274 | 3.219 | 0.6648 | 0.4585 | 3.507 | 3.6 | 2.626 |
+| ss_cold | 5.541 | 5.365 | 0.689 | 0.4784 | 5.468 | 6.126 | 4.312 |
+| ff_hot | 2.298 | 2.211 | 0.9401 | 0.4966 | 2.585 | 2.4 | 1.877 |
 
 The refstart bench of the same run (schematic of cw_iref and cw_mirror) starts the reference once from en and
 once from a 1 ms supply ramp with en high, and gives each case's settling time and the peak of the reference's
@@ -187,9 +201,9 @@ cases.
 
 | corner | from en (us) | after the ramp (us) | peak over final, en | peak over final, ramp |
 |---|---|---|---|---|
-| tt | 24.18 | 0 | 1.04 | 1.146 |
-| ss_cold | 42.32 | 0 | 1.189 | 1.179 |
-| ff_hot | 15.84 | 0 | 1.094 | 1.041 |
+| tt | 29.08 | 0 | 1.027 | 1.095 |
+| ss_cold | 47.88 | 0 | 1.133 | 1.125 |
+| ff_hot | 9.861 | 0 | 1.027 | 1.022 |
 
 ## Standby current
 
@@ -201,9 +215,9 @@ with en_req, osc and range_req low and por_n high.
 
 | corner | macro, en low (nA) | qualifier, en_req low (nA) | total (nA) |
 |---|---|---|---|
-| tt (1.8 V, 25 C) | 0.2338 | 0.18 | 0.4138 |
-| ss_cold (1.6 V, 0 C) | 0.1862 | 0.029 | 0.2152 |
-| ff_hot (2.0 V, 70 C) | 0.379 | 25.8 | 26.18 |
+| tt (1.8 V, 25 C) | 0.2332 | 0.18 | 0.4132 |
+| ss_cold (1.6 V, 0 C) | 0.1863 | 0.029 | 0.2153 |
+| ff_hot (2.0 V, 70 C) | 0.3761 | 25.8 | 26.18 |
 
 At ff_hot the total is 26.18 nA, over the macro's own power-down limit of 5 nA. The qualifier's leakage dominates it, and its rail is not switched off yet.
 
@@ -224,9 +238,9 @@ resistors their thermal noise.
 
 | corner | high range (ns rms) | high range (ppm) | low range (ns rms) | low range (ppm) | resistor share at 1 kHz |
 |---|---|---|---|---|---|
-| tt | 6.007 | 848.4 | 27.53 | 473.2 | 9.9% |
-| ss_cold | 6.078 | 707.8 | 30.08 | 410.2 | 9.3% |
-| ff_hot | 6.387 | 1111 | 25.36 | 589 | 11.1% |
+| tt | 5.931 | 838.1 | 27.52 | 473.1 | 9.9% |
+| ss_cold | 6.02 | 700.9 | 30.07 | 410.1 | 9.3% |
+| ff_hot | 6.263 | 1089 | 25.34 | 588.5 | 11.1% |
 
 ## Plots
 
@@ -247,7 +261,7 @@ Frequency against supply in both ranges at tt, from the supply bench of `signoff
 ![frequency against trim code](datasheet_trim.png)
 
 High-range frequency against trim code at 25 C and 1.8 V with each corner's process and passives, from the
-trim bench of `signoff run signoff/cedwake.toml` (extracted core).
+sweep of every code that `make trim-sweep` runs and records in doc/trim_sweep.csv (extracted core).
 
 ![cw_core layout](cw_core_layout.png)
 

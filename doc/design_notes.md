@@ -413,9 +413,9 @@ at larger steps beside a 5 ns run, each in a copied tree of its own, and a step 
 that a row judges agrees with the 5 ns run within the smaller of a tenth of its margin and 0.2% of its value (one
 count for a count), at every corner where a row judges it and at every crossing where it was run, below the first
 step that disagreed at a judged corner. A step not run at every judged corner is not taken. The table below holds every run on record (doc/step_study.csv), with the worst figure's
-change over its tolerance and the run's seconds. Taken: lowrun 100 ns, slowramp, refstart and system 20 ns, mc
-and drift 10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
-below), freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap (its gap by 4.2 at 10 ns, against a
+change over its tolerance and the run's seconds. Taken: lowrun 100 ns, refstart and system 20 ns, mc and drift
+10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
+below), slowramp (below), freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap (its gap by 4.2 at 10 ns, against a
 tolerance of 0.2% of a 1.6% gap), powerdown (its current by 3.8 at 20 ns at ss_cold), noise (at 20 ns the jitter
 script found no settled ramp at tt), supply (at 10 ns the last high-range period at 2.0 V ran 1.3% long, with no
 edge lost, so the sweep gave no value) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: trim and
@@ -445,9 +445,18 @@ figures within 0.25% (t_settle 29.69 and 29.61 us, 48 clean cycles, 134.06 and 1
 settling), and the hand-over bench, which steps each hand-over at 50 ps or less, gives 3.8 ns of margin at that
 crossing; the 10 ns step, not the circuit, fails to carry the latch through its regeneration within d0's pulse.
 slowramp at 10 ns at the same crossing gave no settled period for the same reason (54 of the 67 rises of Q after
-the ramp lasted 4 ns), while its 5 ns and 20 ns runs there agree. startup and powerup therefore keep 5 ns, slowramp
-keeps 20 ns, and the step study runs at crossings as well (make step-study CONFIG=crossings/crossings.toml): a step
-is not taken where it disagrees at a crossing where it was run.
+the ramp lasted 4 ns), while its 5 ns and 20 ns runs there agree. startup and powerup therefore keep 5 ns, and the
+step study runs at crossings as well (make step-study CONFIG=crossings/crossings.toml): a step is not taken where it
+disagrees at a crossing where it was run.
+
+**slowramp's 20 ns step stopped agreeing once J's capacitor changed.** The step study's slowramp runs were made
+before J's capacitor went from 4 x 4 to 3 x 3 um, and 20 ns then agreed at every corner. The clean-clone run after
+the change counted 25 clean cycles at ff_hot, one osc period 2.93 us long (half a period) about 25 periods after
+the ramp, against 52 in a 5 ns run of the same circuit, which has no such period; rerun at both steps, the study
+gave the same. It is the latch's fall-back of the entries above, so slowramp keeps 5 ns, 332 to 364 s a corner. The
+other runs made before that change (lowrun at every step, powerup, handover and system at tt) were not repeated;
+lowrun's counts at 100 ns in the clean-clone run (33, 26 and 45 at tt, ss_cold and ff_hot) are within one of its
+5 ns counts in the last whole run before the change (33, 26 and 46).
 
 <!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
 
@@ -489,11 +498,11 @@ is not taken where it disagrees at a crossing where it was run.
 | refstart | 20 ns | collapse_us 0.11, 28 s | t_us 0.16, 26 s | t_us 0.96, 24 s | t_us 0.41, 26 s | yes (chosen) |
 | refstart | 50 ns | t_us 0.75, 15 s | t_us 0.61, 14 s | collapse_us 1.02, 11 s |  | no |
 | refstart | 100 ns | t_us 1.23, 5 s | t_us 1.08, 6 s | collapse_us 2.30, 5 s | t_us 1.06, 6 s | no |
-| slowramp | 5 ns | 5 ns run, 570 s | 5 ns run, 628 s | 5 ns run, 664 s | 5 ns run, 358 s |  |
+| slowramp | 5 ns | 5 ns run, 350 s | 5 ns run, 332 s | 5 ns run, 364 s | 5 ns run, 358 s | (chosen) |
 | slowramp | 10 ns | clean_cycles 1.00, 378 s |  |  | clean_cycles (no value) no value, 214 s | no |
-| slowramp | 20 ns | clean_cycles 0.00, 157 s | clean_cycles 1.00, 228 s | clean_cycles 1.00, 286 s | clean_cycles 1.00, 126 s | yes (chosen) |
-| slowramp | 50 ns | clean_cycles 1.00, 100 s | clean_cycles 1.00, 66 s | clean_cycles 7.00, 141 s |  | no |
-| slowramp | 100 ns | clean_cycles 1.00, 74 s | clean_cycles 0.00, 50 s | clean_cycles 1.00, 134 s | clean_cycles 1.00, 69 s | yes |
+| slowramp | 20 ns | clean_cycles 0.00, 117 s | clean_cycles 0.00, 106 s | clean_cycles 27.00, 127 s | clean_cycles 1.00, 126 s | no |
+| slowramp | 50 ns | clean_cycles 1.00, 100 s | clean_cycles 0.00, 66 s | clean_cycles 7.00, 141 s |  | no |
+| slowramp | 100 ns | clean_cycles 1.00, 74 s | clean_cycles 1.00, 50 s | clean_cycles 1.00, 134 s | clean_cycles 1.00, 69 s | yes |
 | startup | 5 ns | 5 ns run, 63 s | 5 ns run, 65 s | 5 ns run, 65 s | 5 ns run, 57 s | (chosen) |
 | startup | 10 ns | f_khz 0.47, 42 s | f_khz 0.76, 40 s | t_settle_us 0.23, 35 s | clean_cycles (no value) no value, 36 s | no |
 | startup | 20 ns | f_khz 4.89, 24 s | f_khz 1.06, 27 s | f_khz 5.60, 21 s | f_khz 4.42, 18 s | no |
