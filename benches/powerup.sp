@@ -15,6 +15,10 @@ rrange range_drive range 10k
 xdut vdd 0 en range osc trim0 trim1 trim2 trim3 trim4 trim5 cedwake
 cload osc 0 20f
 
+* KLU in place of the default Sparse 1.3 solver: 7 to 10% less time at the same 5 ns step, the same counts of clean
+* cycles and frequencies within 0.05% at tt, ss_cold, ff_hot and ff, 70 C, 1.6 V (design notes, "CI time")
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

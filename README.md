@@ -97,8 +97,8 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
 
-The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 103 nA, cw_mirror 47 nA, cw_core 18 nA and
-cw_ctl 58 nA. The startup bench (extracted core) counts two osc edges before settling at tt, the row's limit, and one at
+The supply current of the power bench at tt in the same run (extracted core) splits as follows: cw_iref 101 nA, cw_mirror 47 nA, cw_core 18 nA and
+cw_ctl 57 nA. The startup bench (extracted core) counts two osc edges before settling at tt, the row's limit, and one at
 ss_cold and ff_hot: the first periods run while the reference makes its final approach, which the trim
 mirror's larger gate area on pb has slowed (settled 30 us after en at tt against 14 us before). The model bench's
 whole-circuit runs start from en at codes 0, 26 and 63 and print their start-up as well (extracted core, 5 ns
@@ -131,8 +131,12 @@ ff_cold_lv) and 31 to 116 us at the others, and the start-up copies draw 1.12 nA
 The reference starts without a kick. In power-down its cascode gate sits at vss and its mirror gate at vdd, so
 en moves no large gate; a diode tie into b starts the loop, and both the tie and the hold of the cascode gate end
 on the loop's own branch currents, with a 0.6 pF capacitor on b pacing the regeneration. The reference's output
-current peaks at 1.15 (tt), 1.19 (ss_cold) and 1.09 (ff_hot) times its final value, against a limit of 2, and
-settles within 16 to 42 us (the refstart bench, schematic).
+current peaks at 1.10 (tt), 1.13 (ss_cold) and 1.03 (ff_hot) times its final value, against a limit of 2, and
+settles within 9.9 to 47.9 us (the refstart bench, schematic). The start-up comparison copies then draw 0.76 to
+0.82 nA together, below the start-up circuit's 1 nA budget (row refstart_copies). After a forced 2 us collapse
+with en high the loop restarts within 91 us at tt and 25 us at ff_hot, but only after 469 us at ss_cold, against
+200 us: the refstart_collapse row is not met and stands in signoff/pending with four recorded attempts at a
+stronger collapse guard (doc/attempts).
 
 The datasheet also gives the standby current of the macro and the qualifier side by side, the qualifier's from
 its routed netlist in ngspice at each corner's own supply and temperature (flow bench). At ff_hot the
@@ -209,7 +213,9 @@ bench's `minutes` is at least three times its time in this run.
 The steps that keep the benches within these budgets come from the step study in the design notes ("CI time"):
 each bench takes the largest step whose judged figures agree with a 5 ns run at every judged corner and at every
 crossing where it was run. A 10 ns step let cw_ctl's latch fall back after a decision at ff, 70 C and 1.6 V,
-which the three corners did not show, so startup and powerup keep 5 ns. Faults aim at the shortest bench that
+which the three corners did not show, so startup and powerup keep 5 ns. slowramp and powerup, the longest decks,
+solve with KLU in place of ngspice's default Sparse 1.3, for 7 to 10% less time with the same figures; device
+bypass, which would have saved more, moved the frequency by about 1% and was not taken. Faults aim at the shortest bench that
 catches them: reset_from_raw_q at the first hand-overs (handover_first), and trim_switches_swapped at one
 typical run of the trim step (trim_step_typical) rather than its 30 mismatch samples.
 

@@ -458,6 +458,18 @@ other runs made before that change (lowrun at every step, powerup, handover and 
 lowrun's counts at 100 ns in the clean-clone run (33, 26 and 45 at tt, ss_cold and ff_hot) are within one of its
 5 ns counts in the last whole run before the change (33, 26 and 46).
 
+**The longest deck ran over 6 minutes at 5 ns, and device bypass moved the frequency.** slowramp at 5 ns took 336 to
+375 s a corner in a clean-clone run, against 6 minutes a job, and its 20 ns step is ruled out above. ngspice 45 here
+solves with Sparse 1.3 unless a deck asks for KLU. Run side by side at ff_hot, the deck took 416 s with Sparse 1.3,
+381 s with KLU, 338 s with device bypass and 302 s with both. Bypass kept the counts of clean cycles within one but
+moved every frequency by about 1% (tt 141.20 to 139.89 kHz, ss_cold 116.42 to 114.92, ff_hot 173.89 to 172.15,
+ff_hot_lv 134.00 to 132.62). Bypass reuses a device's last evaluation where its voltages moved by less than the
+tolerances; which devices carry the shift was not traced. A 1% shift in a frequency that the trim sets to 3% is not
+a numerical detail, so bypass was not taken. KLU gave the same counts (41, 34, 52 and 40 clean cycles at tt, ss_cold, ff_hot and ff_hot_lv) and
+frequencies within 0.06% of Sparse 1.3, so slowramp takes it. powerup, the next longest deck, gave with KLU the
+same counts (41, 34, 51, 40) and frequencies within 0.05%, in 7 to 10% less time, and takes it too. The other decks
+keep the default solver; noise must, since KLU breaks .noise.
+
 <!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
 
 | bench | step | tt | ss_cold | ff_hot | ff_hot_lv | agrees |
