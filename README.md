@@ -34,12 +34,13 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone. cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
+`make test` on a clean clone of 0bf1a5e (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
 row is met at every corner but one, refstart_collapse, the reference's restart after a forced collapse, which
 takes 469 us at ss_cold against 200 us and stands in signoff/pending with four recorded attempts. The pending list
-also holds two items that no row judges and that are not met: a stop with osc held high in the qualifier's own
-testbench, where en waits for osc to fall, and the IP's total standby at ff_hot, which is over 5 nA until the
-qualifier's rail is switched off. `make datasheet` writes this table and the datasheet
+also holds items that no row judges and that are not met: a stop with osc held high in the qualifier's own
+testbench, where en waits for osc to fall; the IP's total standby at ff_hot, which is over 5 nA until the
+qualifier's rail is switched off; the start-up copies' current at one crossing; and the spec phase's CPU and
+slowramp's run time against the CI budgets. `make datasheet` writes this table and the datasheet
 from the same two reports, so the two agree figure for figure. In every bench of the macro's configuration,
 cw_core is the netlist that Magic extracts from the drawn core (capacitance only), built from `layout/cw_core.py`
 in the same run, and cw_iref, cw_mirror and cw_ctl are their SPICE netlists with junction areas and estimated wire
@@ -75,7 +76,7 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | handover, signoff/cedwake.toml | extracted core | 3.219 ns | 5.365 ns | 2.211 ns | at least 1 ns | met |
 | hand-over margin of the first hand-over each way in each range after enable | handover_first, signoff/cedwake.toml | extracted core | 3.219 ns | 5.373 ns | 2.211 ns | at least 1 ns | met |
 | clean cycles in a 2 ms low-range run from enable | lowrun, signoff/cedwake.toml | extracted core | 33 | 26 | 45 | at least 16 | met |
-| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 41 | 34 | 25 | at least 16 | met |
+| clean cycles after a 3 ms supply ramp with en tied high | slowramp, signoff/cedwake.toml | extracted core | 41 | 34 | 52 | at least 16 | met |
 | trimmed error from the target at 25 C and 1.8 V, high range | trim, signoff/cedwake.toml | extracted core | 0.3941 % | 0.1447 % | 0.4947 % | at most 1.2 % | met |
 | trimmed error from 140 kHz at the corner's own supply and temperature, high range | trim, signoff/cedwake.toml | extracted core | 0.9033 % | 1.988 % | 1.676 % | at most 4 % | met |
 | trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | trim, signoff/cedwake.toml | extracted core | 1.758 % | 4.487 % | 6.097 % | at most 7 % | met |
@@ -199,9 +200,24 @@ longest job. Budgets, on an unloaded 8-core machine: the macro's spec phase at m
 over 6 minutes, its fault phase at most 30 CPU-minutes with no fault over 6 minutes, every other configuration
 within 2 minutes, and the whole of .ci/run on a clean clone within 30 minutes.
 
-The clean-clone run that made the results above (commit @@COMMIT@@, empty HOME, 8 cores, nothing else running):
+The clean-clone run that made the results above (commit 0bf1a5e, empty HOME, 8 cores, nothing else running):
 
-@@CITABLE@@
+| part | wall time | CPU | longest jobs | budget | met |
+|---|---|---|---|---|---|
+| cedwake, spec phase | 982 s (16.4 min) | 127.6 CPU-min | slowramp 393 s (ff_hot), 378 s (tt), 361 s (ss_cold); handover 293 s (ff_hot); model 279 s (ss_cold); qual 257 s; flow 246 s; powerup 245 s (tt) | 120 CPU-min, no job over 6 min | no: 7.6 CPU-min and slowramp's ff_hot and tt runs over |
+| cedwake, fault phase | 316 s (5.3 min) | 6.4 CPU-min | reset_from_raw_q 314 s; en_straight_from_request 112 s; gate_register_without_clear 106 s | 30 CPU-min, no fault over 6 min | yes |
+| cedwake, whole configuration | 1298 s (21.6 min) | 134.0 CPU-min | | | |
+| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 17 s, drc 3 s, lvs, pex and faults 1 s each, as signoff prints them | 2 min | yes |
+| .ci/run, clean clone | 22 min 15 s | 139 CPU-min user, 1.3 system | | 30 min | yes |
+
+The spec phase's CPU and its three slowramp runs miss their budgets and stand in signoff/pending (ci:spec_phase_cpu,
+ci:slowramp_job_time). The clean-clone run of the commit before (29e1bef, the same circuit with slowramp and
+powerup on Sparse 1.3) gave 120.6 CPU-min and slowramp 336 to 375 s, less than this run although KLU takes about 9%
+off those two decks, so the same work varies by several percent from one run to the next on this machine. slowramp
+at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the control latch stopped half-way at
+ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in place of Sparse 1.3 (about 9% less time alone) brings its time
+under 6 minutes with a margin. The model bench runs 8 decks side by side at each corner, and the sweeps and the
+trim and hand-over benches several, so while they run there are more ngspice processes than cores.
 
 CPU-minutes are the CPU of `signoff run signoff/cedwake.toml` and of the children it had waited for, read from
 /proc every 2 s while the run went on, at the moment that each phase printed its result; the spec phase includes
@@ -210,7 +226,7 @@ folder, from its first file to its last. The drift and supply sweeps, the model,
 several ngspice processes side by side inside one job, so their CPU is larger than their time. Each command
 bench's `minutes` is at least three times its time in this run.
 
-The steps that keep the benches within these budgets come from the step study in the design notes ("CI time"):
+The steps that bring the benches' time down come from the step study in the design notes ("CI time"):
 each bench takes the largest step whose judged figures agree with a 5 ns run at every judged corner and at every
 crossing where it was run. A 10 ns step let cw_ctl's latch fall back after a decision at ff, 70 C and 1.6 V,
 which the three corners did not show, so startup and powerup keep 5 ns. slowramp and powerup, the longest decks,

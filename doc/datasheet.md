@@ -158,7 +158,7 @@ or maximum, and the qualifier's rows run once.
 | hand-over margin, Q past 90% of the supply to the fired d's peak, both ranges | 2.211 | 3.219 | 5.365 | ns | at least 1 ns | extracted core | handover, signoff/cedwake.toml | met |
 | hand-over margin of the first hand-over each way in each range after enable | 2.211 | 3.219 | 5.373 | ns | at least 1 ns | extracted core | handover_first, signoff/cedwake.toml | met |
 | clean cycles in a 2 ms low-range run from enable | 26 | 33 | 45 |  | at least 16 | extracted core | lowrun, signoff/cedwake.toml | met |
-| clean cycles after a 3 ms supply ramp with en tied high | 25 | 41 | 41 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
+| clean cycles after a 3 ms supply ramp with en tied high | 34 | 41 | 52 |  | at least 16 | extracted core | slowramp, signoff/cedwake.toml | met |
 | trimmed error from the target at 25 C and 1.8 V, high range | 0.1447 | 0.3941 | 0.4947 | % | at most 1.2 % | extracted core | trim, signoff/cedwake.toml | met |
 | trimmed error from 140 kHz at the corner's own supply and temperature, high range | 0.9033 | 0.9033 | 1.988 | % | at most 4 % | extracted core | trim, signoff/cedwake.toml | met |
 | trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | 1.758 | 1.758 | 6.097 | % | at most 7 % | extracted core | trim, signoff/cedwake.toml | met |
