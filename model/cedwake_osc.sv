@@ -57,8 +57,11 @@ module cedwake_osc #(
     // The model holds osc low below the operating range (V)
     parameter real SUPPLY_MIN = 1.6,
 
-    // Integration step (ns)
-    parameter real STEP = 5.0
+    // Integration step (ns) while the reference starts
+    parameter real STEP = 5.0,
+
+    // Share of the settled reference current above which the ramp is taken as a straight line
+    parameter real SETTLED_SHARE = 0.999999
 ) (
     input logic en,
     input logic range,
@@ -81,6 +84,10 @@ module cedwake_osc #(
                                UNITS_GROUP4 + UNITS_GROUP5;
 
     real start;
+    real began;
+    // A wake-up scheduled at the end of a straight ramp; a later one's count differs, so each is an event
+    int wake_count = 0;
+    int wake = 0;
     real level;
     real slope;
     logic ramp_range;
@@ -150,7 +157,17 @@ module cedwake_osc #(
             // Integrate the ramp until it reaches the decision level
             while (en === 1'b1 && level < decision(ramp_range)) begin
                 slope = ramp_slope(ramp_range) * current_share($realtime - start + STEP / 2.0);
-                if (slope > 0.0 && decision(ramp_range) - level <= slope * STEP / 1000.0) begin
+                if (current_share($realtime - start) >= SETTLED_SHARE) begin
+                    // The reference has settled, so the ramp is a straight line: wait for the decision level,
+                    // or for a change of en, range, the code, the supply or the temperature if one comes first
+                    slope = ramp_slope(ramp_range);
+                    began = $realtime;
+                    wake_count = wake_count + 1;
+                    wake <= #((decision(ramp_range) - level) * 1000.0 / slope) wake_count;
+                    @(wake or en or range or trim or supply or temperature);
+                    if (wake == wake_count) level = decision(ramp_range);
+                    else level = level + slope * ($realtime - began) / 1000.0;
+                end else if (slope > 0.0 && decision(ramp_range) - level <= slope * STEP / 1000.0) begin
                     #((decision(ramp_range) - level) * 1000.0 / slope);
                     level = decision(ramp_range);
                 end else begin

@@ -470,6 +470,21 @@ frequencies within 0.06% of Sparse 1.3, so slowramp takes it. powerup, the next 
 same counts (41, 34, 51, 40) and frequencies within 0.05%, in 7 to 10% less time, and takes it too. The other decks
 keep the default solver; noise must, since KLU breaks .noise.
 
+**KLU moved the model bench's fits by more than the step study's tolerance.** Run with KLU at tt and ff_hot, the
+model bench's transistor periods moved by 0.01 to 0.04% and its fitted control delays, about 10 to 16 ns taken at
+a 5 ns step, by up to 1.5%, so the worst period error over the codes moved from 1.434 to 1.440% at tt and from
+2.392 to 2.436% at ff_hot, against a tolerance of 0.2% of the value (0.003 and 0.005). The model bench keeps Sparse
+1.3.
+
+**The qualifier bench spent its time in the model's 5 ns ramp steps.** Icarus took 112 s for the qualifier's
+testbench alone (257 s in the clean-clone run), and 11 s with the model's step at 50 ns, so the time was the
+model's integration of each ramp in 5 ns steps over about 15 ms of three corners. The ramp is integrated in steps
+only while the reference's share of its current rises; once it is within 1e-6 of one, the ramp is a straight line,
+and the model now waits for the decision level at once, or for a change of en, range, the code, the supply or the
+temperature, whichever comes first. The testbench then took 13 s with the same figures (failures 0,
+late_stops_osc_held_high 3, unknown_outputs 0) and the same messages, its event times 40 ns earlier after 9.5 to
+15 ms; the model bench at tt gave all 46 of its figures unchanged.
+
 <!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
 
 | bench | step | tt | ss_cold | ff_hot | ff_hot_lv | agrees |
