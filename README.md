@@ -34,7 +34,7 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone of 0bf1a5e (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
+`make test` on a clean clone of 79b84a4 (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
 row is met at every corner but one, refstart_collapse, the reference's restart after a forced collapse, which
 takes 469 us at ss_cold against 200 us and stands in signoff/pending with four recorded attempts. The pending list
 also holds items that no row judges and that are not met: a stop with osc held high in the qualifier's own
@@ -200,24 +200,25 @@ longest job. Budgets, on an unloaded 8-core machine: the macro's spec phase at m
 over 6 minutes, its fault phase at most 30 CPU-minutes with no fault over 6 minutes, every other configuration
 within 2 minutes, and the whole of .ci/run on a clean clone within 30 minutes.
 
-The clean-clone run that made the results above (commit 0bf1a5e, empty HOME, 8 cores, nothing else running):
+The clean-clone run that made the results above (commit 79b84a4, empty HOME, 8 cores, nothing else running):
 
 | part | wall time | CPU | longest jobs | budget | met |
 |---|---|---|---|---|---|
-| cedwake, spec phase | 982 s (16.4 min) | 127.6 CPU-min | slowramp 393 s (ff_hot), 378 s (tt), 361 s (ss_cold); handover 293 s (ff_hot); model 279 s (ss_cold); qual 257 s; flow 246 s; powerup 245 s (tt) | 120 CPU-min, no job over 6 min | no: 7.6 CPU-min and slowramp's ff_hot and tt runs over |
-| cedwake, fault phase | 316 s (5.3 min) | 6.4 CPU-min | reset_from_raw_q 314 s; en_straight_from_request 112 s; gate_register_without_clear 106 s | 30 CPU-min, no fault over 6 min | yes |
-| cedwake, whole configuration | 1298 s (21.6 min) | 134.0 CPU-min | | | |
-| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 17 s, drc 3 s, lvs, pex and faults 1 s each, as signoff prints them | 2 min | yes |
-| .ci/run, clean clone | 22 min 15 s | 139 CPU-min user, 1.3 system | | 30 min | yes |
+| cedwake, spec phase | 964 s (16.1 min) | 125.4 CPU-min | slowramp 385 s (ff_hot), 367 s (tt), 353 s (ss_cold); model 281 s (tt, ss_cold); handover 277 s (ff_hot); powerup 257 s (ff_hot); flow 251 s | 120 CPU-min, no job over 6 min | no: 5.4 CPU-min over, and slowramp's ff_hot and tt runs over |
+| cedwake, fault phase | 315 s (5.3 min) | 3.1 CPU-min from the totals, 5.6 summed over the fault runs | reset_from_raw_q 313 s; resistor_chain_shorted 94 s; mirror_output_narrow 49 s | 30 CPU-min, no fault over 6 min | yes |
+| cedwake, whole configuration | 1277 s (21.3 min) | 128.4 CPU-min | | | |
+| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 16 s, drc 3 s, lvs, pex and faults 1 s or less each, as signoff prints them | 2 min | yes |
+| .ci/run, clean clone | 21 min 55 s | 134 CPU-min user, 1.3 system | | 30 min | yes |
 
-The spec phase's CPU and its three slowramp runs miss their budgets and stand in signoff/pending (ci:spec_phase_cpu,
-ci:slowramp_job_time). The clean-clone run of the commit before (29e1bef, the same circuit with slowramp and
-powerup on Sparse 1.3) gave 120.6 CPU-min and slowramp 336 to 375 s, less than this run although KLU takes about 9%
-off those two decks, so the same work varies by several percent from one run to the next on this machine. slowramp
-at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the control latch stopped half-way at
-ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in place of Sparse 1.3 (about 9% less time alone) brings its time
-under 6 minutes with a margin. The model bench runs 8 decks side by side at each corner, and the sweeps and the
-trim and hand-over benches several, so while they run there are more ngspice processes than cores.
+The spec phase's CPU and two of its three slowramp runs miss their budgets and stand in signoff/pending
+(ci:spec_phase_cpu, ci:slowramp_job_time). Two earlier clean-clone runs of the same circuit gave 120.6 CPU-min
+with slowramp 336 to 375 s (29e1bef, slowramp and powerup on Sparse 1.3 and the model stepping every ramp) and 127.6
+CPU-min with slowramp 361 to 393 s (0bf1a5e, with KLU): the same work varies by several percent from one run to the
+next on this machine. slowramp at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the control
+latch stopped half-way at ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in place of
+Sparse 1.3 (about 9% less time alone) brings its time under 6 minutes with a margin. The model bench runs 8 decks
+side by side at each corner, and the sweeps and the trim and hand-over benches several, so while they run there are
+more ngspice processes than cores.
 
 CPU-minutes are the CPU of `signoff run signoff/cedwake.toml` and of the children it had waited for, read from
 /proc every 2 s while the run went on, at the moment that each phase printed its result; the spec phase includes
@@ -231,7 +232,9 @@ each bench takes the largest step whose judged figures agree with a 5 ns run at 
 crossing where it was run. A 10 ns step let cw_ctl's latch fall back after a decision at ff, 70 C and 1.6 V,
 which the three corners did not show, so startup and powerup keep 5 ns. slowramp and powerup, the longest decks,
 solve with KLU in place of ngspice's default Sparse 1.3, for 7 to 10% less time with the same figures; device
-bypass, which would have saved more, moved the frequency by about 1% and was not taken. Faults aim at the shortest bench that
+bypass, which would have saved more, moved the frequency by about 1% and was not taken. The model integrates a ramp
+in 5 ns steps only while the reference starts, and then waits for the decision level at once, which took the
+qualifier bench from 257 s to 47 s with the same figures. Faults aim at the shortest bench that
 catches them: reset_from_raw_q at the first hand-overs (handover_first), and trim_switches_swapped at one
 typical run of the trim step (trim_step_typical) rather than its 30 mismatch samples.
 
