@@ -773,8 +773,8 @@ that the search picks a code of the same unit count as the whole sweep; doc/trim
 {chr(10).join(trim_lines)}
 
 Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
-cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code in 30 fixed-seed
-mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
+cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code, in a DC sweep of
+the code, in 30 fixed-seed mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
 
 | figure | worst of 30 samples | limit | status |
 |---|---|---|---|

@@ -26,8 +26,11 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def read_wave(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+def read_wave(path, scale="time"):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames.
+
+    scale names the first column: time for a transient, v-sweep for a DC sweep of a voltage source.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such waveform")
     with open(path) as handle:
@@ -35,8 +38,8 @@ def read_wave(path):
     if not lines:
         raise MeasureError(f"{path}: empty waveform")
     names = lines[0]
-    if names[0] != "time" or len(set(names)) != len(names):
-        raise MeasureError(f"{path}: header must start with 'time' and name each column once")
+    if names[0] != scale or len(set(names)) != len(names):
+        raise MeasureError(f"{path}: header must start with '{scale}' and name each column once")
     columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
@@ -49,11 +52,11 @@ def read_wave(path):
             raise MeasureError(f"{path}:{number}: value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
-    time = columns["time"]
+    time = columns[scale]
     if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two samples")
     if any(later < earlier for earlier, later in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time runs backwards")
+        raise MeasureError(f"{path}: {scale} runs backwards")
     return columns
 
 
@@ -620,8 +623,18 @@ def measure_system(wave, changes=0, stop=False):
 # A span of one trim code shorter than this share of the median span is a passing code, where the inputs of a
 # count cross mid-supply a few nanoseconds apart, and is left out
 TRIM_PASSING = 0.1
-# Share of the shortest code span, at its end, over which a settled current is averaged
-TRIM_TAIL = 0.25
+
+
+def held_codes(wave, what):
+    """Bits and the trim code at each sample, from the columns v(trim0), v(trim1), ..., each high above half the
+    supply."""
+    bits = sorted(int(match.group(1)) for match in (re.fullmatch(r"v\(trim(\d+)\)", name) for name in wave) if match)
+    if not bits or bits != list(range(len(bits))):
+        raise MeasureError(f"{what} must hold v(trim0) to v(trimN) with no bit missing")
+    supply = column(wave, "v(vdd)")
+    levels = [column(wave, f"v(trim{bit})") for bit in bits]
+    return bits, [sum(1 << bit for bit in bits if levels[bit][index] > 0.5 * supply[index])
+                  for index in range(len(supply))]
 
 
 def trim_spans(wave):
@@ -629,15 +642,9 @@ def trim_spans(wave):
 
     The bits are the columns v(trim0), v(trim1), ..., each high above half the supply.
     """
-    bits = sorted(int(match.group(1)) for match in (re.fullmatch(r"v\(trim(\d+)\)", name) for name in wave) if match)
-    if not bits or bits != list(range(len(bits))):
-        raise MeasureError("waveform must hold v(trim0) to v(trimN) with no bit missing")
-    time = wave["time"]
-    supply = column(wave, "v(vdd)")
-    levels = [column(wave, f"v(trim{bit})") for bit in bits]
+    bits, held = held_codes(wave, "waveform")
     spans = []
-    for index, moment in enumerate(time):
-        code = sum(1 << bit for bit in bits if levels[bit][index] > 0.5 * supply[index])
+    for moment, code in zip(wave["time"], held):
         if spans and spans[-1][0] == code:
             spans[-1][2] = moment
         else:
@@ -676,13 +683,25 @@ def trim_steps(values, nominal):
     }
 
 
+def sweep_codes(wave):
+    """Trim code of each point of a DC sweep of the code, read from the bits v(trim0), v(trim1), ...
+
+    Each bit is high above half the supply. Every code must appear once, at the sweep value equal to it.
+    """
+    bits, codes = held_codes(wave, "sweep")
+    for value, code in zip(wave["v-sweep"], codes):
+        if abs(value - code) > 1e-6:
+            raise MeasureError(f"sweep point {value:g} drives trim code {code}")
+    if sorted(codes) != list(range(2 ** len(bits))):
+        missing = sorted(set(range(2 ** len(bits))) - set(codes))
+        raise MeasureError(f"the sweep must hold every trim code once; missing {missing[:8]}")
+    return codes
+
+
 def measure_trimgap(wave, nominal, signal="i(vout)"):
-    """Copy ratio of every trim code: the mirror's settled output current at the end of each code's span."""
-    spans = trim_spans(wave)
-    time = wave["time"]
-    values = column(wave, signal)
-    tail = TRIM_TAIL * min(end - start for start, end in spans.values())
-    currents = {code: mean_between(time, values, end - tail, end) for code, (start, end) in spans.items()}
+    """Copy ratio of every trim code: the mirror's output current at each point of a DC sweep of the code."""
+    codes = sweep_codes(wave)
+    currents = dict(zip(codes, column(wave, signal)))
     if min(currents.values()) <= 0:
         raise MeasureError("the mirror delivers no current at some trim code")
     figures = trim_steps(currents, nominal)
@@ -859,7 +878,7 @@ def main(argv=None):
         elif arguments.kind == "trimgap":
             if arguments.nominal is None:
                 raise MeasureError("trimgap needs --nominal")
-            figures = measure_trimgap(read_wave(paths[0]), arguments.nominal)
+            figures = measure_trimgap(read_wave(paths[0], scale="v-sweep"), arguments.nominal)
         elif arguments.kind == "system":
             figures = measure_system(read_wave(paths[0]), arguments.changes, arguments.stop)
         elif arguments.kind == "decision":

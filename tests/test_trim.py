@@ -91,12 +91,26 @@ def test_steps_and_gap():
     assert figures["ratio_max"] == pytest.approx(1.06)
 
 
-def test_trimgap_reads_settled_currents(tmp_path):
+def sweep_file(tmp_path, currents, codes=None, name="trimgap.txt"):
+    """A DC sweep of the code as ngspice's wrdata writes it: one row a code, the bits and the output current."""
+    bits = (len(currents) - 1).bit_length()
+    codes = list(range(len(currents))) if codes is None else codes
+    names = ["v-sweep", "v(vdd)"] + [f"v(trim{bit})" for bit in range(bits)] + ["i(vout)"]
+    lines = [" ".join(names)]
+    for point, (code, current) in enumerate(zip(codes, currents)):
+        levels = [VDD * (code >> bit & 1) for bit in range(bits)]
+        lines.append(" ".join(f"{value:.10e}" for value in [point, VDD] + levels + [current]))
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_trimgap_reads_the_sweep(tmp_path):
     print("trimgap: eight codes, the nominal code in the middle")
     currents = [40e-9 + code * 1e-9 for code in range(8)]
     currents[6] = 44.5e-9
-    path = current_wave(tmp_path, currents)
-    figures = measure.measure_trimgap(measure.read_wave(path), nominal=4)
+    path = sweep_file(tmp_path, currents)
+    figures = measure.measure_trimgap(measure.read_wave(path, scale="v-sweep"), nominal=4)
     assert figures["i_nominal_na"] == pytest.approx(44.0)
     assert figures["step_min_pct"] == pytest.approx(-100 * 0.5 / 44)
     assert figures["step_max_pct"] == pytest.approx(100 * 2.5 / 44)
@@ -107,9 +121,25 @@ def test_trimgap_fails_without_current(tmp_path):
     print("trimgap: a code at which the mirror gives nothing fails")
     currents = [40e-9] * 8
     currents[3] = 0.0
-    path = current_wave(tmp_path, currents)
+    path = sweep_file(tmp_path, currents)
     with pytest.raises(measure.MeasureError, match="no current"):
-        measure.measure_trimgap(measure.read_wave(path), nominal=4)
+        measure.measure_trimgap(measure.read_wave(path, scale="v-sweep"), nominal=4)
+
+
+def test_trimgap_fails_where_the_bits_miss_the_sweep(tmp_path):
+    print("trimgap: a sweep point whose bits give another code fails")
+    codes = list(range(8))
+    codes[5] = 4
+    path = sweep_file(tmp_path, [40e-9] * 8, codes=codes)
+    with pytest.raises(measure.MeasureError, match="drives trim code 4"):
+        measure.measure_trimgap(measure.read_wave(path, scale="v-sweep"), nominal=4)
+
+
+def test_trimgap_reads_no_transient(tmp_path):
+    print("trimgap: a transient in place of the sweep fails")
+    path = current_wave(tmp_path, [40e-9] * 8)
+    with pytest.raises(measure.MeasureError, match="must start with 'v-sweep'"):
+        measure.read_wave(path, scale="v-sweep")
 
 
 def clock_wave(tmp_path, periods, name="sweep.txt"):

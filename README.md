@@ -265,7 +265,8 @@ typical run of the trim step (trim_step_typical) rather than its 30 mismatch sam
 ## Testbenches
 
 Every bench drives en, range and the trim inputs through 10 kohm with 10 ns edges and loads osc with 20 fF. Every
-bench but trim and trimgap holds the nominal trim code 26. Each caps ngspice's step at 5 ns, except where the step study
+bench but trim and trimgap holds the nominal trim code 26. trimgap is a DC sweep; every other bench's transient caps
+ngspice's step at 5 ns, except where the step study
 of the design notes ("CI time") found a larger step whose figures agree with the 5 ns run at every judged corner:
 lowrun 100 ns, refstart and system 20 ns, mc and drift 10 ns. The measurement script
 reads the waveforms that the bench writes and prints `name = number`.
@@ -287,7 +288,7 @@ reads the waveforms that the bench writes and prints `name = number`.
 | refstart | cw_iref and cw_mirror from en, with a forced 2 us collapse at 150 us (a and b pulled to vss and pb to vdd through kit transistors driven by the bench), and from a 1 ms supply ramp with en tied high | t_us, overshoot (peak of the current over its final value), collapse_us (end of the collapse to within 5% of final), copies_na (the start-up comparison copies' current at 145 us) and saturation margins |
 | decision | cw_iref and cw_mirror charge the drawn core's vc0 from its reset, in each range | vdec_high_mv, vdec_low_mv, ramp slopes and firing times |
 | trim | the trim search at 25 C and 1.8 V with the corner's process and passives: a run of its own for the nominal code and for the code that its frequency predicts, a prediction corrected from the measured local slope, and neighbours until two codes one unit apart bracket the 140.7 kHz target (it fails if its pick lies at the edge of the codes simulated); then both ranges with the picked code at the corner's own supply and temperature | code, err_trim_pct, err_corner_pct, err_corner_low_pct, the codes simulated and f_code_NN_khz of each |
-| trimgap | cw_iref and cw_mirror into vck held at 0.3 V, stepping through the 64 codes one every 4 us, one mismatch sample a run | gap_pct, step_max_pct, step_min_pct, ratio_min, ratio_max, i_nominal_na |
+| trimgap | cw_iref and cw_mirror into vck held at 0.3 V, a DC sweep of the code through the 64 codes, one mismatch sample a run | gap_pct, step_max_pct, step_min_pct, ratio_min, ratio_max, i_nominal_na |
 | model | block runs of the core charged by the mirror and reset by cw_ctl at three supply and temperature points at the nominal trim code and at the corner's point at codes 0 and 63, then the model in Icarus and the whole circuit in both ranges at each of the three codes, each from en | period_err_pct at the nominal code, period_err_codes_pct (worst of codes 0, 26 and 63) with each code's error, t_settle_code_NN_us and settle_edges_code_NN of each code's whole-circuit run, the copy ratios and decision levels of the end codes, the model's and the transistors' periods, slopes, decision levels and delays |
 | system | whole circuit with cedwake_qual in the loop through d_cosim, from en_req, ending in a stop request 300 ns after an osc rise, and at tt one range change each way | qualified_cycles, bad_pulses, stop_periods |
 | qual | the qualifier's testbench around the model at three typed parameter sets, with start, range and stop cases, and its reset test, in Icarus | failures, unknown_outputs, and apart late_stops_osc_held_high and unknown_outputs_without_reset |

@@ -109,7 +109,7 @@ ff_hot, and the refstart bench gives a peak of 1.10, 1.13 and 1.03 of the final 
 **Binary groups of the old unit leave gaps of about 5%.** Cutting the 60 um2 copy into 47 units of 1.28 um2 in
 binary groups gave a median worst gap of about 4.6% over 30 samples in a count model with the kit's unit sigma (11.6% um,
 read from 100 units at tt), against a budget of 2.4%. Units of 2.4 um2, 64 to the reference, in groups of 1, 2,
-3, 6, 11 and 21 gave about 2.0% in the same model (2.17% at the 95th percentile of 300 sets of 30), and the trimgap bench's worst of 30 samples is 1.96%.
+3, 6, 11 and 21 gave about 2.0% in the same model (2.17% at the 95th percentile of 300 sets of 30), and the trimgap bench's worst of 30 samples is 1.95% (1.96% when it stepped the code in a transient, below).
 
 **A group written with m alone drew the mismatch of one unit.** ngspice's m multiplies the current of an instance,
 but the kit draws one mismatch value for the instance and divides it by the square root of its mult parameter.
@@ -416,7 +416,7 @@ step that disagreed at a judged corner. A step not run at every judged corner is
 change over its tolerance and the run's seconds. Taken: lowrun 100 ns, refstart and system 20 ns, mc and drift
 10 ns. Studied and kept at 5 ns: startup and powerup (10 ns agreed at the three corners but not at ff_hot_lv,
 below), slowramp (below), freq (its ratio moved by 3.5 tolerances at 10 ns at ff_hot), trimgap (its gap by 4.2 at 10 ns, against a
-tolerance of 0.2% of a 1.6% gap), powerdown (its current by 3.8 at 20 ns at ss_cold), noise (at 20 ns the jitter
+tolerance of 0.2% of a 1.6% gap; it is now a DC sweep, below), powerdown (its current by 3.8 at 20 ns at ss_cold), noise (at 20 ns the jitter
 script found no settled ramp at tt), supply (at 10 ns the last high-range period at 2.0 V ran 1.3% long, with no
 edge lost, so the sweep gave no value) and handover (its margin at 10 ns). Not studied, and kept at 5 ns: trim and
 model, which judge frequencies and periods to 0.2% of their value as freq does, handover_first, and power, which
@@ -484,6 +484,17 @@ and the model now waits for the decision level at once, or for a change of en, r
 temperature, whichever comes first. The testbench then took 13 s with the same figures (failures 0,
 late_stops_osc_held_high 3, unknown_outputs 0) and the same messages, its event times 40 ns earlier after 9.5 to
 15 ms; the model bench at tt gave all 46 of its figures unchanged.
+
+**trimgap stepped through the codes in a transient to read a DC current.** The bench counted the trim inputs
+through the 64 codes one every 4 us from 120 us, at 5 ns, about 19 s a sample in a clean-clone run, and read the
+current at the end of each code's span; at 10 ns its gap moved by 4.2 tolerances. The row asks for the copy ratio at DC, so the bench is now a DC sweep of a source
+that holds the code as a voltage, each trim input its bit of it; each point starts from the last one's solution,
+and in all 31 runs below the first operating point found the running reference (a code without current fails
+the measurement). At
+tt without mismatch it gives a gap of 1.559% and a largest step of 1.559% (1.592 and 1.621% from the transient) and
+47.045 nA at the nominal code (47.056 nA); over the 30 samples the worst gap and step are 1.949% (1.962%); the
+planted swapped trim switches give a step of 4.90% against 3%. The 30 samples took 62 CPU-seconds in all. The step
+table's trimgap runs are of the transient bench.
 
 <!-- The step table is written by scripts/step_study.py (make step-study). Do not edit it by hand. -->
 
