@@ -34,7 +34,7 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone of 79b84a4 (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
+`make test` on a clean clone of 59007e3 (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
 row is met at every corner but one, refstart_collapse, the reference's restart after a forced collapse, which
 takes 469 us at ss_cold against 200 us and stands in signoff/pending with four recorded attempts. The pending list
 also holds items that no row judges and that are not met: a stop with osc held high in the qualifier's own
@@ -80,8 +80,8 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | trimmed error from the target at 25 C and 1.8 V, high range | trim, signoff/cedwake.toml | extracted core | 0.3941 % | 0.1447 % | 0.4947 % | at most 1.2 % | met |
 | trimmed error from 140 kHz at the corner's own supply and temperature, high range | trim, signoff/cedwake.toml | extracted core | 0.9033 % | 1.988 % | 1.676 % | at most 4 % | met |
 | trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | trim, signoff/cedwake.toml | extracted core | 1.758 % | 4.487 % | 6.097 % | at most 7 % | met |
-| largest gap between reachable copy ratios, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.962 % | (tt only) | (tt only) | at most 2.4 % at tt | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.962 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.949 % | (tt only) | (tt only) | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | trimgap, signoff/cedwake.toml | schematic | 1.949 % | (tt only) | (tt only) | at most 3 % at tt | met |
 | model period error against the transistors | model, signoff/cedwake.toml | model | 1.387 % | 0.9923 % | 2.282 % | at most 3 % | met |
 | model period error, worst of trim codes 0, 26 and 63 | model, signoff/cedwake.toml | model | 1.434 % | 1.009 % | 2.392 % | at most 3 % | met |
 | failed checks of the qualifier bench | qual, signoff/cedwake.toml | RTL around the model | 0 | (run once) | (run once) | at most 0 | met |
@@ -93,7 +93,7 @@ runs once. The system rows run the whole circuit on the extracted core with the 
 | bad clk_out pulses or periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0 | 0 | 0 | at most 0 | met |
 | stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | system, signoff/cedwake.toml | extracted core with the qualifier's RTL | 0.4562 | 0.4635 | 0.4458 | at most 1 | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | noise, signoff/cedwake.toml | extracted core | 0.09946 | 0.09321 | 0.1107 | at least 0.001 | met |
-| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | trimgap, signoff/cedwake.toml | schematic | 1.621 % | (tt only) | (tt only) | at most 3 % at tt | met |
+| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | trimgap, signoff/cedwake.toml | schematic | 1.559 % | (tt only) | (tt only) | at most 3 % at tt | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | decision, signoff/cw_core.toml | extracted core | 495.1 mV | 539.6 mV | 421.8 mV | 390 to 570 mV | met |
 | area of the drawn core | lvs, signoff/cw_core.toml | layout | 8914 um2 | (one layout) | (one layout) | none | no row |
 <!-- End of the results table. -->
@@ -200,25 +200,32 @@ longest job. Budgets, on an unloaded 8-core machine: the macro's spec phase at m
 over 6 minutes, its fault phase at most 30 CPU-minutes with no fault over 6 minutes, every other configuration
 within 2 minutes, and the whole of .ci/run on a clean clone within 30 minutes.
 
-The clean-clone run that made the results above (commit 79b84a4, empty HOME, 8 cores, nothing else running):
+The clean-clone run that made the results above (commit 59007e3, empty HOME, 8 cores, nothing else running):
 
 | part | wall time | CPU | longest jobs | budget | met |
 |---|---|---|---|---|---|
-| cedwake, spec phase | 964 s (16.1 min) | 125.4 CPU-min | slowramp 385 s (ff_hot), 367 s (tt), 353 s (ss_cold); model 281 s (tt, ss_cold); handover 277 s (ff_hot); powerup 257 s (ff_hot); flow 251 s | 120 CPU-min, no job over 6 min | no: 5.4 CPU-min over, and slowramp's ff_hot and tt runs over |
-| cedwake, fault phase | 315 s (5.3 min) | 3.1 CPU-min from the totals, 5.6 summed over the fault runs | reset_from_raw_q 313 s; resistor_chain_shorted 94 s; mirror_output_narrow 49 s | 30 CPU-min, no fault over 6 min | yes |
-| cedwake, whole configuration | 1277 s (21.3 min) | 128.4 CPU-min | | | |
-| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 16 s, drc 3 s, lvs, pex and faults 1 s or less each, as signoff prints them | 2 min | yes |
-| .ci/run, clean clone | 21 min 55 s | 134 CPU-min user, 1.3 system | | 30 min | yes |
+| cedwake, spec phase | 997 s (16.6 min) | 122.0 CPU-min | slowramp 393 s (ff_hot), 379 s (tt), 365 s (ss_cold); model 306 s (tt); handover 289 s (ff_hot); powerup 275 s (tt); flow 264 s | 120 CPU-min, no job over 6 min | no: 2.0 CPU-min over, and slowramp's ff_hot and tt runs over |
+| cedwake, fault phase | 322 s (5.4 min) | 2.9 CPU-min from the totals, 5.3 summed over the fault runs | reset_from_raw_q 320 s; resistor_chain_shorted 95 s; mirror_output_narrow 50 s | 30 CPU-min, no fault over 6 min | yes |
+| cedwake, whole configuration | 1317 s (22.0 min) | 124.9 CPU-min | | | |
+| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 16 s, drc 3 s, lvs, pex and faults 1 s each, as signoff prints them | 2 min | yes |
+| .ci/run, clean clone | 22 min 36 s | 130 CPU-min user, 1.3 system | | 30 min | yes |
+
+The spec phase's CPU, by bench, summed over the ngspice processes that ran in each bench's run folders: model 27.5
+CPU-min, slowramp 18.2, handover 12.2, trim 8.3, powerup 7.6, supply 6.6, mc 5.7, noise 5.3, handover_first 4.9,
+drift 4.7, freq 4.3, startup 2.9, system 2.4, and under 1.5 each for the rest (116.6 in all; the flow's and the
+qualifier's tools are not in it).
 
 The spec phase's CPU and two of its three slowramp runs miss their budgets and stand in signoff/pending
-(ci:spec_phase_cpu, ci:slowramp_job_time). Two earlier clean-clone runs of the same circuit gave 120.6 CPU-min
-with slowramp 336 to 375 s (29e1bef, slowramp and powerup on Sparse 1.3 and the model stepping every ramp) and 127.6
-CPU-min with slowramp 361 to 393 s (0bf1a5e, with KLU): the same work varies by several percent from one run to the
-next on this machine. slowramp at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the control
-latch stopped half-way at ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in place of
-Sparse 1.3 (about 9% less time alone) brings its time under 6 minutes with a margin. The model bench runs 8 decks
-side by side at each corner, and the sweeps and the trim and hand-over benches several, so while they run there are
-more ngspice processes than cores.
+(ci:spec_phase_cpu, ci:slowramp_job_time). Three earlier clean-clone runs gave 120.6 CPU-min with slowramp 336 to
+375 s (29e1bef, before KLU, the model's straight ramps and the DC trim sweep), 127.6 CPU-min with slowramp 361 to
+393 s (0bf1a5e, with KLU) and 125.4 CPU-min with slowramp 353 to 385 s (79b84a4, with the model's straight ramps as
+well): each change took time off its benches, and the same work still varies by several percent from one run to
+the next on this machine. slowramp at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the
+control latch stopped half-way at ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in
+place of Sparse 1.3 (about 9% less time alone) brings its time under 6 minutes with a margin. The model bench runs 8
+decks side by side at each corner, and the sweeps and the trim and hand-over benches several, so while they run
+there are more ngspice processes than cores; the CPU of a deck was about the same as in runs with no more processes
+than cores (powerup about 150 s a corner in both).
 
 CPU-minutes are the CPU of `signoff run signoff/cedwake.toml` and of the children it had waited for, read from
 /proc every 2 s while the run went on, at the moment that each phase printed its result; the spec phase includes
@@ -234,7 +241,8 @@ which the three corners did not show, so startup and powerup keep 5 ns. slowramp
 solve with KLU in place of ngspice's default Sparse 1.3, for 7 to 10% less time with the same figures; device
 bypass, which would have saved more, moved the frequency by about 1% and was not taken. The model integrates a ramp
 in 5 ns steps only while the reference starts, and then waits for the decision level at once, which took the
-qualifier bench from 257 s to 47 s with the same figures. Faults aim at the shortest bench that
+qualifier bench from 257 s to 47 s with the same figures. trimgap, which asks for the copy ratio at DC, is a DC sweep
+of the code in place of a transient that stepped it every 4 us, 30 samples in about a minute of CPU in all. Faults aim at the shortest bench that
 catches them: reset_from_raw_q at the first hand-overs (handover_first), and trim_switches_swapped at one
 typical run of the trim step (trim_step_typical) rather than its 30 mismatch samples.
 

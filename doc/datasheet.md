@@ -98,13 +98,13 @@ that the search picks a code of the same unit count as the whole sweep; doc/trim
 | ff_hot | 5 | 5 | 141.4 | 0.4947 | 137.7 | 1.676 | 18.57 | 6.097 |
 
 Mismatch decides the gaps that are left, not the nominal step. The trimgap bench of the same run (schematic of
-cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code in 30 fixed-seed
-mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
+cw_iref and cw_mirror) holds vck at 0.3 V and reads the mirror's output current at every code, in a DC sweep of
+the code, in 30 fixed-seed mismatch samples at tt. The worst sample sets each figure. Half the largest gap bounds the error at the trim point.
 
 | figure | worst of 30 samples | limit | status |
 |---|---|---|---|
-| largest gap between reachable copy ratios, 30 mismatch samples | 1.962 % | at most 2.4 % at tt | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | 1.962 % | at most 3 % at tt | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | 1.949 % | at most 2.4 % at tt | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | 1.949 % | at most 3 % at tt | met |
 
 The real-number model takes the trim code on its trim port. Its block runs measure the ramp slope, the decision
 level and the control's delay of each range at codes 0, 26 and 63, and the model takes each of them linear
@@ -162,8 +162,8 @@ or maximum, and the qualifier's rows run once.
 | trimmed error from the target at 25 C and 1.8 V, high range | 0.1447 | 0.3941 | 0.4947 | % | at most 1.2 % | extracted core | trim, signoff/cedwake.toml | met |
 | trimmed error from 140 kHz at the corner's own supply and temperature, high range | 0.9033 | 0.9033 | 1.988 | % | at most 4 % | extracted core | trim, signoff/cedwake.toml | met |
 | trimmed error from 17.5 kHz at the corner's own supply and temperature, low range | 1.758 | 1.758 | 6.097 | % | at most 7 % | extracted core | trim, signoff/cedwake.toml | met |
-| largest gap between reachable copy ratios, 30 mismatch samples | (tt only) | 1.962 | (tt only) | % | at most 2.4 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
-| largest rise of the copy ratio from one code to the next, 30 mismatch samples | (tt only) | 1.962 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| largest gap between reachable copy ratios, 30 mismatch samples | (tt only) | 1.949 | (tt only) | % | at most 2.4 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| largest rise of the copy ratio from one code to the next, 30 mismatch samples | (tt only) | 1.949 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
 | model period error against the transistors | 0.9923 | 1.387 | 2.282 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
 | model period error, worst of trim codes 0, 26 and 63 | 1.009 | 1.434 | 2.392 | % | at most 3 % | model | model, signoff/cedwake.toml | met |
 | failed checks of the qualifier bench | (run once) | 0 | (run once) |  | at most 0 | RTL around the model | qual, signoff/cedwake.toml | met |
@@ -175,7 +175,7 @@ or maximum, and the qualifier's rows run once.
 | bad clk_out pulses or periods, with cedwake_qual in the loop | 0 | 0 | 0 |  | at most 0 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | stop request under an osc pulse to en falling, in settled periods, with cedwake_qual in the loop | 0.4458 | 0.4562 | 0.4635 |  | at most 1 | extracted core with the qualifier's RTL | system, signoff/cedwake.toml | met |
 | share of the charge-current noise from the poly resistors, at 1 kHz | 0.09321 | 0.09946 | 0.1107 |  | at least 0.001 | extracted core | noise, signoff/cedwake.toml | met |
-| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | (tt only) | 1.621 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
+| largest rise of the copy ratio from one trim code to the next, in percent of the nominal code's, at DC at tt without mismatch: the design's own step of one unit in 64 (1.56%), to which the sampled trim_step row adds mismatch; one run, at which the faults of the trim switches aim | (tt only) | 1.559 | (tt only) | % | at most 3 % at tt | schematic | trimgap, signoff/cedwake.toml | met |
 | decision level Vtrig + dV of the drawn core, high-range slew | 421.8 | 495.1 | 539.6 | mV | 390 to 570 mV | extracted core | decision, signoff/cw_core.toml | met |
 | area of the drawn core | (one layout) | 8914 | (one layout) | um2 | none | layout | lvs, signoff/cw_core.toml | no row |
 

@@ -424,7 +424,7 @@ runs under a minute. No run length, ramp, corner or sample count changed.
 
 **A fault on the trim switches took the whole sampled row.** trim_switches_swapped was aimed at trim_step, whose 30
 mismatch samples ran one after another in the fault phase and set its 8.5 minutes in a clean-clone run. The swapped groups add three units from code 3 to code 4 with or without mismatch (4.7% of the
-nominal copy), so the fault now aims at trim_step_typical, the same bench and limit at tt without mismatch (1.62%),
+nominal copy), so the fault now aims at trim_step_typical, the same bench and limit at tt without mismatch (1.62% from the transient bench, 1.56% from the DC sweep below),
 one run of about 20 seconds; the sampled rows are unchanged.
 
 **At a 50 ns step the control latch stopped half-way.** In the powerup bench at ff_hot, at 1210.26 us, vc0 decides,
