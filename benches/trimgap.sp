@@ -15,15 +15,15 @@ rs1n vdd s1n 10k
 vout vc0 0 0.3
 vout1 vc1 0 0.3
 
-* The code as a voltage; bit k of it is floor(code / 2^k) - 2 floor(code / 2^(k+1)), with a margin against
-* rounding of the sweep value
+* The code as a voltage; bit(code, 2^k) is its bit k, with a margin against rounding of the sweep value
+.func bit(code, weight) = floor(code / weight + 1e-3) - 2 * floor(code / (2 * weight) + 1e-3)
 vcode code 0 0
-btrim0 trim0_drive 0 v = {vdd} * (floor(v(code) + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
-btrim1 trim1_drive 0 v = {vdd} * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
-btrim2 trim2_drive 0 v = {vdd} * (floor(v(code) / 4 + 1e-3) - 2 * floor(v(code) / 8 + 1e-3))
-btrim3 trim3_drive 0 v = {vdd} * (floor(v(code) / 8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
-btrim4 trim4_drive 0 v = {vdd} * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
-btrim5 trim5_drive 0 v = {vdd} * (floor(v(code) / 32 + 1e-3) - 2 * floor(v(code) / 64 + 1e-3))
+btrim0 trim0_drive 0 v = {vdd} * bit(v(code), 1)
+btrim1 trim1_drive 0 v = {vdd} * bit(v(code), 2)
+btrim2 trim2_drive 0 v = {vdd} * bit(v(code), 4)
+btrim3 trim3_drive 0 v = {vdd} * bit(v(code), 8)
+btrim4 trim4_drive 0 v = {vdd} * bit(v(code), 16)
+btrim5 trim5_drive 0 v = {vdd} * bit(v(code), 32)
 rtrim0 trim0_drive trim0 10k
 rtrim1 trim1_drive trim1 10k
 rtrim2 trim2_drive trim2 10k

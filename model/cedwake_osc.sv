@@ -156,7 +156,6 @@ module cedwake_osc #(
 
             // Integrate the ramp until it reaches the decision level
             while (en === 1'b1 && level < decision(ramp_range)) begin
-                slope = ramp_slope(ramp_range) * current_share($realtime - start + STEP / 2.0);
                 if (current_share($realtime - start) >= SETTLED_SHARE) begin
                     // The reference has settled, so the ramp is a straight line: wait for the decision level,
                     // or for a change of en, range, the code, the supply or the temperature if one comes first
@@ -167,12 +166,16 @@ module cedwake_osc #(
                     @(wake or en or range or trim or supply or temperature);
                     if (wake == wake_count) level = decision(ramp_range);
                     else level = level + slope * ($realtime - began) / 1000.0;
-                end else if (slope > 0.0 && decision(ramp_range) - level <= slope * STEP / 1000.0) begin
-                    #((decision(ramp_range) - level) * 1000.0 / slope);
-                    level = decision(ramp_range);
                 end else begin
-                    #(STEP);
-                    level = level + slope * STEP / 1000.0;
+                    // The reference is still starting: step, with the slope at the middle of the step
+                    slope = ramp_slope(ramp_range) * current_share($realtime - start + STEP / 2.0);
+                    if (slope > 0.0 && decision(ramp_range) - level <= slope * STEP / 1000.0) begin
+                        #((decision(ramp_range) - level) * 1000.0 / slope);
+                        level = decision(ramp_range);
+                    end else begin
+                        #(STEP);
+                        level = level + slope * STEP / 1000.0;
+                    end
                 end
 
                 // A range change shares the charge with the range capacitor, which is taken as empty

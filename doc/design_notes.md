@@ -485,6 +485,13 @@ temperature, whichever comes first. The testbench then took 13 s with the same f
 late_stops_osc_held_high 3, unknown_outputs 0) and the same messages, its event times 40 ns earlier after 9.5 to
 15 ms; the model bench at tt gave all 46 of its figures unchanged.
 
+**Two first cuts of the model's straight ramp failed in Icarus.** Waiting in a fork of the delay and the events,
+joined with join_any and ended with disable fork, grew vvp to 24 GB in five minutes and the kernel killed it; the
+model now schedules a wake-up as a delayed assignment of a count and waits on it with the events, so nothing is
+left running. The next cut hung at one time step: a wait that rounds below Icarus's 1 ps resolution wakes at
+once with the level unchanged, and the loop never advanced; the level is now set to the decision level whenever
+the scheduled wake-up itself ends the wait.
+
 **trimgap stepped through the codes in a transient to read a DC current.** The bench counted the trim inputs
 through the 64 codes one every 4 us from 120 us, at 5 ns, about 19 s a sample in a clean-clone run, and read the
 current at the end of each code's span; at 10 ns its gap moved by 4.2 tolerances. The row asks for the copy ratio at DC, so the bench is now a DC sweep of a source
