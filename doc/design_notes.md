@@ -486,9 +486,9 @@ late_stops_osc_held_high 3, unknown_outputs 0) and the same messages, its event 
 15 ms; the model bench at tt gave all 46 of its figures unchanged.
 
 **Two first cuts of the model's straight ramp failed in Icarus.** Waiting in a fork of the delay and the events,
-joined with join_any and ended with disable fork, grew vvp to 24 GB in five minutes and the kernel killed it; the
-model now schedules a wake-up as a delayed assignment of a count and waits on it with the events, so nothing is
-left running. The next cut hung at one time step: a wait that rounds below Icarus's 1 ps resolution wakes at
+joined with join_any and ended with disable fork, grew vvp to 24 GB in five minutes and the kernel killed it (the
+forked threads are the likely cause; it was not traced further). The model now schedules a wake-up as a delayed
+assignment of a count and waits on it with the events, with no forked thread, and runs the testbench in 13 s. The next cut hung at one time step: a wait that rounds below Icarus's 1 ps resolution wakes at
 once with the level unchanged, and the loop never advanced; the level is now set to the decision level whenever
 the scheduled wake-up itself ends the wait.
 
