@@ -313,8 +313,8 @@ fix and test.
        bench is set by the step study, sweeps run one point a run, and each fault aims at the shortest bench that
        catches it (reset_from_raw_q at handover_first).
      - The clean-clone run of .ci/run, with each phase's time and its longest jobs in the README's notes on CI. In
-       the run of 59007e3 the fault phase, cw_core and the whole run (22 min 36 s) met their budgets; the spec
-       phase took 122.0 CPU-minutes and slowramp up to 393 s a corner, both over, and both stand in the pending
+       the run of 63a56b6 the fault phase, cw_core and the whole run (22 min 44 s) met their budgets; the spec
+       phase took 120.3 CPU-minutes and slowramp 367 to 400 s a corner, both over, and both stand in the pending
        list.
    * - 41
      - A time step shown at one corner against a tenth of the loosest margin proves little where a figure sits at

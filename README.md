@@ -34,7 +34,7 @@ SystemVerilog model of the macro stands in for the transistors in logic simulati
 ## Results
 
 The figures below come from `signoff run signoff/cedwake.toml` and `signoff run signoff/cw_core.toml`, run by
-`make test` on a clean clone of 59007e3 (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
+`make test` on a clean clone of 63a56b6 (notes on CI). cw_core gave SIGNOFF PASS. cedwake gave SIGNOFF OPEN, so it is not signed off: every
 row is met at every corner but one, refstart_collapse, the reference's restart after a forced collapse, which
 takes 469 us at ss_cold against 200 us and stands in signoff/pending with four recorded attempts. The pending list
 also holds items that no row judges and that are not met: a stop with osc held high in the qualifier's own
@@ -200,26 +200,26 @@ longest job. Budgets, on an unloaded 8-core machine: the macro's spec phase at m
 over 6 minutes, its fault phase at most 30 CPU-minutes with no fault over 6 minutes, every other configuration
 within 2 minutes, and the whole of .ci/run on a clean clone within 30 minutes.
 
-The clean-clone run that made the results above (commit 59007e3, empty HOME, 8 cores, nothing else running):
+The clean-clone run that made the results above (commit 63a56b6, empty HOME, 8 cores, nothing else running):
 
 | part | wall time | CPU | longest jobs | budget | met |
 |---|---|---|---|---|---|
-| cedwake, spec phase | 997 s (16.6 min) | 122.0 CPU-min | slowramp 393 s (ff_hot), 379 s (tt), 365 s (ss_cold); model 306 s (tt); handover 289 s (ff_hot); powerup 275 s (tt); flow 264 s | 120 CPU-min, no job over 6 min | no: 2.0 CPU-min over, and slowramp's ff_hot and tt runs over |
-| cedwake, fault phase | 322 s (5.4 min) | 2.9 CPU-min from the totals, 5.3 summed over the fault runs | reset_from_raw_q 320 s; resistor_chain_shorted 95 s; mirror_output_narrow 50 s | 30 CPU-min, no fault over 6 min | yes |
-| cedwake, whole configuration | 1317 s (22.0 min) | 124.9 CPU-min | | | |
-| cw_core, whole configuration | under 30 s | 0.9 CPU-min | spec 16 s, drc 3 s, lvs, pex and faults 1 s each, as signoff prints them | 2 min | yes |
-| .ci/run, clean clone | 22 min 36 s | 130 CPU-min user, 1.3 system | | 30 min | yes |
+| cedwake, spec phase | 991 s (16.5 min) | 120.3 CPU-min | slowramp 400 s (ff_hot), 387 s (tt), 367 s (ss_cold); handover 286 s (ff_hot); model 283 s (tt, ss_cold); powerup 270 s (tt); flow 244 s | 120 CPU-min, no job over 6 min | no: 0.3 CPU-min over, and all three slowramp runs over |
+| cedwake, fault phase | 333 s (5.6 min) | 8.5 CPU-min from the totals, 5.6 summed over the fault runs | reset_from_raw_q 331 s; resistor_chain_shorted 98 s; mirror_output_narrow 51 s | 30 CPU-min, no fault over 6 min | yes |
+| cedwake, whole configuration | 1324 s (22.1 min) | 128.8 CPU-min | | | |
+| cw_core, whole configuration | under 30 s | 1.0 CPU-min | spec 19 s, drc 4 s, faults 2 s, lvs and pex 1 s each, as signoff prints them | 2 min | yes |
+| .ci/run, clean clone | 22 min 44 s | 129 CPU-min user, 1.2 system | | 30 min | yes |
 
-The spec phase's CPU, by bench, summed over the ngspice processes that ran in each bench's run folders: model 27.5
-CPU-min, slowramp 18.2, handover 12.2, trim 8.3, powerup 7.6, supply 6.6, mc 5.7, noise 5.3, handover_first 4.9,
-drift 4.7, freq 4.3, startup 2.9, system 2.4, and under 1.5 each for the rest (116.6 in all; the flow's and the
+The spec phase's CPU, by bench, summed over the ngspice processes that ran in each bench's run folders: model 25.6
+CPU-min, slowramp 18.4, handover 12.4, trim 8.4, powerup 7.5, supply 6.5, mc 5.8, noise 5.3, handover_first 4.9,
+drift 4.7, freq 4.3, startup 2.9, system 2.3, and under 1.5 each for the rest (114.7 in all; the flow's and the
 qualifier's tools are not in it).
 
-The spec phase's CPU and two of its three slowramp runs miss their budgets and stand in signoff/pending
-(ci:spec_phase_cpu, ci:slowramp_job_time). Three earlier clean-clone runs gave 120.6 CPU-min with slowramp 336 to
+The spec phase's CPU and its three slowramp runs miss their budgets and stand in signoff/pending
+(ci:spec_phase_cpu, ci:slowramp_job_time). Four earlier clean-clone runs gave 120.6 CPU-min with slowramp 336 to
 375 s (29e1bef, before KLU, the model's straight ramps and the DC trim sweep), 127.6 CPU-min with slowramp 361 to
-393 s (0bf1a5e, with KLU) and 125.4 CPU-min with slowramp 353 to 385 s (79b84a4, with the model's straight ramps as
-well): each change took time off its benches, and the same work still varies by several percent from one run to
+393 s (0bf1a5e, with KLU), 125.4 CPU-min with slowramp 353 to 385 s (79b84a4, with the model's straight ramps as
+well) and 122.0 CPU-min with slowramp 365 to 393 s (59007e3, with the DC trim sweep as well): each change took time off its benches, and the same work still varies by several percent from one run to
 the next on this machine. slowramp at 5 ns is at least 660,000 points, and neither a larger step (at 20 ns the
 control latch stopped half-way at ff_hot, at 10 ns it fell back at ff, 70 C and 1.6 V; design notes) nor KLU in
 place of Sparse 1.3 (about 9% less time alone) brings its time under 6 minutes with a margin. The model bench runs 8
