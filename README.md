@@ -118,16 +118,20 @@ and about 150 fF on each range plate, of which 61 fF is between the two plates.
 
 The crossings of process, passives, supply and temperature, ff at 0 C at 1.6 V and 2.0 V among them, are run by
 `make crossings`, outside CI, and recorded in `doc/crossings.md` (schematic for refstart, extracted core for the
-rest). The untrimmed high-range frequency leaves the stretch window at the two passive crossings (106 and
-193 kHz). The trim search runs at every crossing too: the chosen code lands within 0.59% of the target at 25 C
-and 1.8 V, and the trimmed high range is within 3.2% of 140 kHz and the low range within 5.3% of 17.5 kHz at the
-crossings' own supply and temperature. The hand-over margin is at least 2.00 ns (ff at 0 C and 2.0 V), the
-reference settles within 42 us with an overshoot of 1.02 to 1.13, and every row of the crossing configuration
-holds at every crossing (SIGNOFF PASS, each bench at its committed step; the run took 15.5 minutes on 8
-cores). The refstart bench also prints two figures that no crossing row judges: the restart after a forced collapse
-takes 215 to 407 us at the three crossings at 1.6 V with ss or ff at 0 C (ss_cold_lv, ss_passives_low,
-ff_cold_lv) and 31 to 116 us at the others, and the start-up copies draw 1.12 nA at ss_passives_low, above their
-1 nA budget, and 0.55 to 0.95 nA at the others; both stand in signoff/pending.
+rest). The crossings of supply and temperature take typical resistors and capacitors; only the two passive
+crossings take others (ff with high passives at 2.0 V and 70 C, ss with low passives at 1.6 V and 0 C). The
+untrimmed high-range frequency leaves the stretch window at those two (106 and 193 kHz), and it is also above
+180 kHz with fast devices and low passives (the pairing of the ff_hot corner) at 0 C, at 1.6 V and at 2.0 V, a
+pairing that the crossing table does not run. The trim search runs at every crossing too: the chosen code lands
+within 0.59% of the target at 25 C and 1.8 V, and the trimmed high range is within 3.2% of 140 kHz and the low
+range within 5.3% of 17.5 kHz at the crossings' own supply and temperature. The hand-over margin is at least
+2.00 ns (ff at 0 C and 2.0 V), the reference settles within 42 us with an overshoot of 1.02 to 1.13, and every row
+of the crossing configuration but the stretch row holds at every crossing (SIGNOFF PASS, each bench at its
+committed step; the run took 15.5 minutes on 8 cores). The refstart bench also prints two figures that no crossing
+row judges: the restart after a forced collapse takes 215 to 407 us at the three crossings at 1.6 V with ss or ff
+at 0 C (ss_cold_lv, ss_passives_low, ff_cold_lv) and 31 to 116 us at the others, and the start-up copies draw
+1.12 nA at ss_passives_low, above their 1 nA budget, and 0.55 to 0.95 nA at the others; both stand in
+signoff/pending.
 
 The reference starts without a kick. In power-down its cascode gate sits at vss and its mirror gate at vdd, so
 en moves no large gate; a diode tie into b starts the loop, and both the tie and the hold of the cascode gate end
