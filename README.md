@@ -119,10 +119,9 @@ and about 150 fF on each range plate, of which 61 fF is between the two plates.
 The crossings of process, passives, supply and temperature, ff at 0 C at 1.6 V and 2.0 V among them, are run by
 `make crossings`, outside CI, and recorded in `doc/crossings.md` (schematic for refstart, extracted core for the
 rest). The crossings of supply and temperature take typical resistors and capacitors; only the two passive
-crossings take others (ff with high passives at 2.0 V and 70 C, ss with low passives at 1.6 V and 0 C). The
-untrimmed high-range frequency leaves the stretch window at those two (106 and 193 kHz), and it is also above
-180 kHz with fast devices and low passives (the pairing of the ff_hot corner) at 0 C, at 1.6 V and at 2.0 V, a
-pairing that the crossing table does not run. The trim search runs at every crossing too: the chosen code lands
+crossings take others. The untrimmed high-range frequency leaves the stretch window at those two (106 and 193 kHz),
+and it is also above 180 kHz with fast devices and low passives (the pairing of the ff_hot corner) at 0 C, at 1.6 V
+and at 2.0 V, a pairing that no crossing takes. The trim search runs at every crossing too: the chosen code lands
 within 0.59% of the target at 25 C and 1.8 V, and the trimmed high range is within 3.2% of 140 kHz and the low
 range within 5.3% of 17.5 kHz at the crossings' own supply and temperature. The hand-over margin is at least
 2.00 ns (ff at 0 C and 2.0 V), the reference settles within 42 us with an overshoot of 1.02 to 1.13, and every row
@@ -213,6 +212,10 @@ The clean-clone run that made the results above (commit 63a56b6, empty HOME, 8 c
 | cedwake, whole configuration | 1324 s (22.1 min) | 128.8 CPU-min | | | |
 | cw_core, whole configuration | under 30 s | 1.0 CPU-min | spec 19 s, drc 4 s, faults 2 s, lvs and pex 1 s each, as signoff prints them | 2 min | yes |
 | .ci/run, clean clone | 22 min 44 s | 129 CPU-min user, 1.2 system | | 30 min | yes |
+
+A later clean-clone run, of ba41a03, which changed only the README, gave the same verdicts and pending list in
+23 min 5 s (132 CPU-min user, 1.3 system): the spec phase 1011 s and the fault phase 333 s, as signoff printed
+them. Its job times and each phase's CPU were not recorded.
 
 The spec phase's CPU, by bench, summed over the ngspice processes that ran in each bench's run folders: model 25.6
 CPU-min, slowramp 18.4, handover 12.4, trim 8.4, powerup 7.5, supply 6.5, mc 5.8, noise 5.3, handover_first 4.9,
